@@ -1,0 +1,110 @@
+"""The project's steps, one block at a time; `all` runs every step and prints the tally.
+
+Each step is a command that exits non-zero on a miss. `all` goes on after a failed step,
+prints one line per step, the unmet list, and a closing 'N passed, N failed' line.
+"""
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import ROOT, BUILD, kit, specs
+
+PY = sys.executable
+
+
+def layout_cmd(block, gds, extra=()):
+    return ["klayout", "-zz", "-r", f"blocks/{block}/layout/{block}_layout.py",
+            "-rd", f"out={gds}", *extra]
+
+
+def steps(block, form):
+    b = BUILD / block
+    gds = b / "layout" / f"{block}.gds"
+    lay = layout_cmd(block, gds)
+    net = [PY, "-m", "knitphase.netlist", f"blocks/{block}/xschem/{block}.sch",
+           f"blocks/{block}/xschem/{block}.sym", str(b / "lvs")]
+    return {
+        "sim": [[PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "schematic"],
+                [PY, "-m", "knitphase.specs", "check", "--block", block, "--form", form, "--source", "schematic"]],
+        "drc": [lay, [PY, "-m", "knitphase.signoff", "drc", "--gds", str(gds), "--top", block,
+                      "--rundir", str(b / "drc")]],
+        "lvs": [lay, net, [PY, "-m", "knitphase.signoff", "lvs", "--gds", str(gds), "--netlist",
+                           str(b / "lvs" / f"{block}_lvs.spice"), "--top", block, "--rundir", str(b / "lvs")]],
+        "pex": [lay, [PY, "-m", "knitphase.pex", "--block", block, "--gds", str(gds), "--check"]],
+        "postsim": [[PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "pex"],
+                    [PY, "-m", "knitphase.specs", "check", "--block", block, "--form", form, "--source", "pex"]],
+        "lef": [lay, [PY, "-m", "knitphase.pex", "--block", block, "--gds", str(gds), "--lef"]],
+        "faults": [[PY, "-m", "knitphase.signoff", "faults", "--block", block],
+                   [PY, "-m", "knitphase.faults", "--block", block]],
+    }
+
+
+ORDER = ["drc", "lvs", "pex", "lef", "sim", "postsim", "faults"]
+
+
+def run_step(block, step, form):
+    env = kit.env()
+    log = BUILD / block / "logs" / f"{step}.txt"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    ok = True
+    with open(log, "w") as f:
+        for cmd in steps(block, form)[step]:
+            f.write("$ " + " ".join(map(str, cmd)) + "\n")
+            f.flush()
+            p = subprocess.run(list(map(str, cmd)), cwd=ROOT, env=env, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+            f.write(p.stdout)
+            # the figures each tool prints are the step's report
+            for line in p.stdout.splitlines():
+                if line.startswith(("DRC", "LVS", "PEX", "LEF", "FAULT", "SPEC", "  ", "tap", "RESULT")) or \
+                        line.startswith(block):
+                    print(f"  {line}")
+            if p.returncode != 0:
+                ok = False
+                print(f"  [{step}] command failed (exit {p.returncode}): {' '.join(map(str, cmd))}")
+                print("  " + "\n  ".join(p.stdout.splitlines()[-15:]))
+                break
+    return ok, time.time() - t0
+
+
+def main():
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("step", choices=["all", "unit"] + ORDER)
+    ap.add_argument("--block", action="append", default=None)
+    ap.add_argument("--form", default="full", choices=["short", "full"])
+    a = ap.parse_args()
+    kit.check()
+    blocks = a.block or ["tap"]
+    if a.step != "all":
+        ok = True
+        for blk in blocks:
+            print(f"== {blk}: {a.step} ({a.form})")
+            r, dt = run_step(blk, a.step, a.form)
+            ok &= r
+        sys.exit(0 if ok else 1)
+    tally = []
+    print("== unit tests (knitphase)")
+    p = subprocess.run([PY, "-m", "pytest", "-q", "tests"], cwd=ROOT)
+    tally.append(("knitphase unit tests", p.returncode == 0, 0))
+    for blk in blocks:
+        for st in ORDER:
+            print(f"== {blk}: {st} ({a.form})", flush=True)
+            r, dt = run_step(blk, st, a.form)
+            print(f"== {blk}: {st}: {'PASS' if r else 'FAIL'} ({dt:.0f} s)", flush=True)
+            tally.append((f"{blk} {st}", r, dt))
+    specs.unmet()
+    npass = sum(1 for _, r, _ in tally if r)
+    nfail = len(tally) - npass
+    print("\nsteps:")
+    for name, r, dt in tally:
+        print(f"  {'PASS' if r else 'FAIL'}  {name}")
+    print(f"{npass} passed, {nfail} failed")
+    sys.exit(1 if nfail else 0)
+
+
+if __name__ == "__main__":
+    main()
