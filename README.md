@@ -1,0 +1,14 @@
+# knitphase
+
+A port of the 15-tap multi-notch switched-capacitor bandpass interpolating filter of U, Martins
+and Franca (JSSC 2004, 0.35 um, 2.5 V) to IHP SG13G2 at 1.2 V: 22-24 MHz at 80 MS/s in,
+56-58 MHz at 320 MS/s out; then the 8-bit 80 MS/s current-steering DAC that feeds it.
+
+Two commands, on a fresh machine with the tools of this workplace (xschem, ngspice 45, KLayout
+0.30, Magic, Netgen) and the IHP SG13G2 kit under `PDK_ROOT`:
+
+    make          # characterise and sign off every block on its full benches (default kit ihp-sg13g2)
+    make test     # the CI check: short benches at tt/ss/ff + Monte Carlo, DRC, LVS, extraction,
+                  # post-layout benches, LEF, planted faults, then the list of rows not yet met
+
+Both install what they need first (`make setup`: a venv in `.venv` with CACE from PyPI).
