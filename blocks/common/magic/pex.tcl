@@ -33,7 +33,7 @@ cellname rename ${top}_pexflat $top
 select top cell
 
 extract path $out
-extract style ngspice
+extract style ngspice()
 if {!$nores} { extract do resistance }
 extract do capacitance
 extract do coupling
@@ -55,6 +55,7 @@ ext2spice hierarchy off
 ext2spice cthresh $cth
 ext2spice rthresh $rth
 ext2spice merge none
+ext2spice subcircuit top on
 if {!$nores} { ext2spice extresist on }
 ext2spice -o $out/$top.spice
 puts "PEX: done [expr {[::tcl::clock::milliseconds]-$t0}] ms"
