@@ -1,0 +1,504 @@
+# KLayout generator for the fully differential SC tap branch `tap` (IHP SG13G2).
+#
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#     klayout -zz -r blocks/tap/layout/tap_layout.py -rd out=build/tap/layout/tap.gds \
+#       [-rd units=4] [-rd wu=8u ...] [-rd fault=cap20|switch|open|short|spacing]
+#
+# Parameter defaults come from the template of blocks/tap/xschem/tap.sym (the single
+# source of truth); any of units wu wn wp ngn ngp lsw may be overridden with -rd.
+#
+# Organisation (see README.md): the p side is the upper half (y > 0), the n side its
+# mirror image about y = 0.  Left: the sampling-capacitor array (units x cmim PCells,
+# merged Metal5 bottom plate = x, merged TopMetal1 top plate = y).  Right: four
+# transmission-gate columns TG1 (in-x), TG3 (x-vcm), TG4 (y-out), TG2 (y-vcm); nmos
+# next to the axis (shared substrate tie on the axis), pmos outside in an n-well with
+# an n-well tie strip.  Clock, vcm and vdd lines are vertical Metal3 lines crossing
+# the axis, hence geometrically identical for both sides.
+
+import math
+import os
+import re
+
+import pya
+
+# ------------------------------------------------------------------ parameters
+def _num(v):
+    v = str(v).strip()
+    suf = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", v)
+    if not m:
+        raise ValueError("bad number %r" % v)
+    return float(m.group(1)) * suf.get(m.group(2), 1.0)
+
+
+def _sym_defaults():
+    here = None
+    try:
+        here = os.path.dirname(os.path.abspath(__file__))
+    except NameError:
+        pass
+    cands = []
+    if here:
+        cands.append(os.path.join(here, "..", "xschem", "tap.sym"))
+    cands.append(os.path.join(os.getcwd(), "blocks", "tap", "xschem", "tap.sym"))
+    for c in cands:
+        if os.path.exists(c):
+            txt = open(c).read()
+            m = re.search(r'template="([^"]*)"', txt, re.S)
+            p = dict(re.findall(r"(\w+)=(\S+)", m.group(1)))
+            p.pop("name", None)
+            return p
+    raise SystemExit("tap_layout: cannot find blocks/tap/xschem/tap.sym")
+
+
+G = globals()
+P = _sym_defaults()
+for k in ("units", "wu", "wn", "wp", "ngn", "ngp", "lsw"):
+    if k in G and G[k] not in (None, ""):
+        P[k] = G[k]
+UNITS = int(round(_num(P["units"])))
+WU = round(_num(P["wu"]) * 1e6, 3)
+WN = round(_num(P["wn"]) * 1e6, 3)
+WP = round(_num(P["wp"]) * 1e6, 3)
+NGN = int(round(_num(P["ngn"])))
+NGP = int(round(_num(P["ngp"])))
+LSW = round(_num(P["lsw"]) * 1e6, 4)
+OUT = G.get("out") or "build/tap/layout/tap.gds"
+FAULT = G.get("fault") or ""
+FAULTS = ("", "cap20", "switch", "open", "short", "spacing")
+if FAULT not in FAULTS:
+    raise SystemExit("tap_layout: unknown fault %r (known: %s)" % (FAULT, ", ".join(FAULTS[1:])))
+if not 1 <= UNITS <= 64:
+    raise SystemExit("tap_layout: units out of range")
+
+# ------------------------------------------------------------------ layout set-up
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("tap")
+if pya.Library.library_by_name("SG13_dev") is None:
+    raise SystemExit("tap_layout: SG13_dev library missing (run with klayout -zz and KLAYOUT_PATH)")
+
+L = {}
+for name, (l, d) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "prBoundary": (189, 0),
+}.items():
+    L[name] = ly.layer(l, d)
+PIN = {"Metal1": (8,), "Metal2": (10,), "Metal3": (30,), "Metal4": (50,), "Metal5": (67,)}
+
+GRID = 0.005
+
+
+def sn(v):
+    return round(round(v / GRID) * GRID, 4)
+
+
+def rect(layer, x0, y0, x1, y1, s=1):
+    """Axis-aligned rectangle in um; s=-1 mirrors it about y = 0."""
+    if s < 0:
+        y0, y1 = -y1, -y0
+    top.shapes(L[layer]).insert(pya.DBox(sn(min(x0, x1)), sn(min(y0, y1)),
+                                         sn(max(x0, x1)), sn(max(y0, y1))))
+
+
+def both(layer, x0, y0, x1, y1):
+    rect(layer, x0, y0, x1, y1, 1)
+    rect(layer, x0, y0, x1, y1, -1)
+
+
+VIA = {  # cut size, cut space, lower-metal enclosure, upper-metal enclosure
+    "Via1": (0.19, 0.22, 0.05, 0.05), "Via2": (0.19, 0.22, 0.05, 0.05),
+    "Via3": (0.19, 0.22, 0.05, 0.05), "Via4": (0.19, 0.22, 0.05, 0.05),
+    "Cont": (0.16, 0.18, 0.07, 0.07), "TopVia1": (0.42, 0.42, 0.1, 0.42),
+}
+
+
+def cuts(layer, x0, y0, x1, y1, s=1, maxn=None):
+    """Fill box with an array of cuts, centred; returns count."""
+    a, sp, _, _ = VIA[layer]
+    nx = max(1, int((x1 - x0 + sp + 1e-6) // (a + sp)))
+    ny = max(1, int((y1 - y0 + sp + 1e-6) // (a + sp)))
+    if maxn:
+        nx, ny = min(nx, maxn), min(ny, maxn)
+    wx = nx * a + (nx - 1) * sp
+    wy = ny * a + (ny - 1) * sp
+    ox = sn((x0 + x1 - wx) / 2)
+    oy = sn((y0 + y1 - wy) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = ox + i * (a + sp), oy + j * (a + sp)
+            rect(layer, cx, cy, cx + a, cy + a, s)
+    return nx * ny
+
+
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+
+
+def via_stack(x, y, lo, hi, s=1, w=0.7, h=0.7):
+    """2x2 via stack centred on (x, y) from metal `lo` to metal `hi` (Metal1..Metal5)."""
+    i0, i1 = STACK.index(lo), STACK.index(hi)
+    for k in range(i0, i1 + 1):
+        name = STACK[k]
+        if name.startswith("Via"):
+            cuts(name, x - 0.3, y - 0.3, x + 0.3, y + 0.3, s, maxn=2)
+        else:
+            rect(name, x - w / 2, y - h / 2, x + w / 2, y + h / 2, s)
+
+
+def pcell(name, params, x, y, s=1):
+    c = ly.create_cell(name, "SG13_dev", params)
+    if c is None:
+        raise SystemExit("tap_layout: PCell %s failed" % name)
+    t = pya.DTrans(0, s < 0, pya.DVector(x, y * s))
+    top.insert(pya.DCellInstArray(c.cell_index(), t))
+    return c
+
+
+def cell_boxes(c, layer):
+    reg = pya.Region(c.begin_shapes_rec(L[layer])).merged()
+    return sorted([p.bbox().to_dtype(ly.dbu) for p in reg.each()], key=lambda b: (b.left, b.bottom))
+
+
+def label(text, layer, x0, y0, x1, y1, s=1):
+    """Pin: shape on <metal>/2 plus text on <metal>/25 at its centre."""
+    ln = PIN[layer][0]
+    if s < 0:
+        y0, y1 = -y1, -y0
+    box = pya.DBox(sn(x0), sn(min(y0, y1)), sn(x1), sn(max(y0, y1)))
+    top.shapes(ly.layer(ln, 2)).insert(box)
+    top.shapes(ly.layer(ln, 25)).insert(pya.DText(text, pya.DTrans(box.center().to_v())))
+
+
+# ------------------------------------------------------------------ device templates
+def mos_template(kind, w, ng):
+    c = ly.create_cell(kind, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % LSW, "ng": ng})
+    act = cell_boxes(c, "Activ")
+    a = act[0]
+    for b in act:
+        a = a + b
+    strips = [b for b in cell_boxes(c, "Metal1")]
+    polys = [b for b in cell_boxes(c, "GatPoly")]
+    return {"cell": c, "W": a.width(), "fw": a.height(), "strips": strips, "polys": polys,
+            "params": {"w": "%gu" % w, "l": "%gu" % LSW, "ng": ng}}
+
+
+NT = mos_template("nmos", WN, NGN)
+PT = mos_template("pmos", WP, NGP)
+FWN, FWP = NT["fw"], PT["fw"]
+WNA, WPA = NT["W"], PT["W"]
+
+# vertical plan of the upper half (n side is the mirror)
+YN0 = 1.0                      # nmos Activ bottom
+YP0 = YN0 + FWN + 0.9          # pmos Activ bottom
+YT0 = YP0 + FWP + 0.8          # n-well tie Activ bottom
+NW_TOP = YT0 + 0.36 + 0.4
+
+
+def bars(y0, fw):
+    """Lower / upper Metal2 S/D bars inside an Activ of height fw starting at y0."""
+    h = min(0.4, max(0.26, (fw - 0.6) / 2))
+    lo = (y0 + fw * 0.25 - h / 2, y0 + fw * 0.25 + h / 2)
+    hi = (y0 + fw * 0.75 - h / 2, y0 + fw * 0.75 + h / 2)
+    if fw * 0.5 - h < 0.21:
+        raise SystemExit("tap_layout: finger width too small for two Metal2 bars")
+    return lo, hi
+
+
+NLO, NHI = bars(YN0, FWN)
+PLO, PHI = bars(YP0, FWP)
+BAND = {"nlo": NLO, "nhi": NHI, "plo": PLO, "phi": PHI}
+
+
+def draw_mos(t, x0, y0, s, gate_side, lo_net_even, fault_w=None):
+    """Place a MOS PCell (Activ lower-left at x0, y0 in the upper-half frame), widen its
+    S/D strips, drop Via1 onto the Metal2 bars (even strips on bar 'lo_net_even'),
+    and draw the gate poly bar + contacts + Metal1 pad + Metal2 gate line.
+    Returns the gate Metal2 line y-range."""
+    kind = "nmos" if t is NT else "pmos"
+    t0 = t
+    if fault_w:
+        t = mos_template(kind, fault_w, int(t["params"]["ng"]))
+    params = t["params"]
+    fw, strips, polys = t["fw"], t["strips"], t["polys"]
+    pcell(kind, params, x0, y0, s)
+    lo, hi = bars(y0, t0["fw"])      # bars of the nominal device (fault keeps routing)
+    for i, st in enumerate(strips):
+        cx = x0 + (st.left + st.right) / 2
+        rect("Metal1", cx - 0.13, y0, cx + 0.13, y0 + fw, s)
+        even = (i % 2 == 0)
+        b = lo if (even == lo_net_even) else hi
+        cuts("Via1", cx - 0.13, b[0], cx + 0.13, b[1], s, maxn=1)
+    px0 = x0 + polys[0].left - 0.1
+    px1 = x0 + polys[-1].right + 0.1
+    if gate_side < 0:   # gate bar below the Activ
+        yg1 = y0 - 0.20
+        yg0 = yg1 - 0.30
+        for p in polys:
+            rect("GatPoly", x0 + p.left, yg1, x0 + p.right, y0 - 0.1, s)
+    else:
+        yg0 = y0 + fw + 0.20
+        yg1 = yg0 + 0.30
+        for p in polys:
+            rect("GatPoly", x0 + p.left, y0 + fw + 0.1, x0 + p.right, yg0, s)
+    rect("GatPoly", px0, yg0, px1, yg1, s)
+    for p in polys:
+        cxp = x0 + (p.left + p.right) / 2
+        rect("Cont", cxp - 0.08, (yg0 + yg1) / 2 - 0.08, cxp + 0.08, (yg0 + yg1) / 2 + 0.08, s)
+    rect("Metal1", px0 - 0.02, yg0, px1 + 0.02, yg1, s)
+    for i, p in enumerate(polys):
+        if i % 2 == 0:
+            cxp = x0 + (p.left + p.right) / 2
+            cuts("Via1", cxp - 0.1, yg0, cxp + 0.1, yg1, s, maxn=1)
+    return (yg0 - 0.05, yg1) if gate_side < 0 else (yg0, yg1 + 0.05)
+
+
+# ------------------------------------------------------------------ horizontal plan
+# capacitor array geometry
+CGAP = 1.0                      # MIM to MIM
+COLGAP = 1.2
+CPITCH = WPA + COLGAP
+
+
+def _extent(nr):
+    """(width, height) of the cell for nr capacitor rows per side."""
+    nc = int(math.ceil(UNITS / float(nr)))
+    w = 1.0 + nc * WU + (nc - 1) * CGAP + 0.6 + 0.7 + 1.05 + 0.8 + WPA + 3 * CPITCH + 0.8 + 0.6
+    h = 2 * (max(NW_TOP, 1.0 + nr * WU + (nr - 1) * CGAP + 0.6) + 0.3)
+    return w, h
+
+
+def _cost(nr):
+    # smallest area, with a penalty on aspect ratios beyond 4:1
+    w, h = _extent(nr)
+    return w * h * max(1.0, max(w / h, h / w) / 4.0)
+
+
+if G.get("rows"):
+    NR = int(G["rows"])
+else:
+    NR = min(range(1, UNITS + 1), key=_cost)
+NC = int(math.ceil(UNITS / float(NR)))
+NR = int(math.ceil(UNITS / float(NC)))
+PITCH = WU + CGAP
+YC0 = 0.4 + 0.6                 # MIM bottom of the first row (Metal5 plate at 0.4)
+XM0 = 1.0                       # left MIM edge of the array (Metal5 plate at 0.4)
+XM1 = XM0 + NC * WU + (NC - 1) * CGAP   # right MIM edge
+XPE = XM1 + 0.6                 # Metal5 plate right edge
+CY = XPE + 0.3 + 0.4            # y-net TopVia1 stack centre
+XX = CY + 1.05                  # x-net Metal3 riser
+XC = [XX + 0.8 + WPA / 2 + i * CPITCH for i in range(4)]
+XC = [sn(v) for v in XC]
+TN, TLJ, TRJ, TPK = -2.4, -0.9, 0.9, 2.4     # Metal3 track offsets within a column
+if WNA / 2 > abs(TN) - 0.5 or WPA / 2 < TPK + 0.2 or WNA / 2 < TRJ + 0.2:
+    raise SystemExit("tap_layout: switch sizes outside the range this floorplan handles")
+XV = XC[3] + WPA / 2 + 0.8      # vdd riser
+XB = XV + 0.6                   # right boundary
+
+CAP_TOP = YC0 + NR * WU + (NR - 1) * CGAP + 0.6
+YTOP = sn(max(NW_TOP, CAP_TOP) + 0.3)
+
+# column definitions: (name, nets left/right, lower-bar net, nmos clock, pmos clock)
+# nets are side-relative: in, x, y, out, vcm
+COLS = [
+    ("TG1", "in", "x", "in", "p1", "p1b"),
+    ("TG3", "x", "vcm", "vcm", "p2", "p2b"),
+    ("TG4", "out", "y", "out", "p2", "p2b"),
+    ("TG2", "y", "vcm", "vcm", "p1e", "p1eb"),
+]
+
+
+def side(s):
+    sfx = "p" if s > 0 else "n"
+    fault = FAULT if s > 0 else ""
+    gates = {}
+    for ci, (tg, ln, rn, lonet, nclk, pclk) in enumerate(COLS):
+        xc = XC[ci]
+        lo_even = (lonet == ln)   # even strips carry the left net
+        fw_fault = None
+        if fault == "switch" and tg == "TG1":
+            fw_fault = round(WN * 0.9, 3)
+        gn = draw_mos(NT, xc - WNA / 2, YN0, s, -1, lo_even, fw_fault)
+        gp = draw_mos(PT, xc - WPA / 2, YP0, s, +1, lo_even)
+        gates[ci] = (gn, gp)
+        # nmos gate line to its clock track, pmos gate line over the pmos
+        rect("Metal2", xc + TN - 0.35, gn[0], xc + WNA / 2, gn[1], s)
+        rect("Metal2", xc - WPA / 2, gp[0], xc + WPA / 2, gp[1], s)
+    # p2 / p2b gate lines bridged between TG3 and TG4
+    rect("Metal2", XC[1], gates[1][0][0], XC[2], gates[1][0][1], s)
+    rect("Metal2", XC[1], gates[1][1][0], XC[2], gates[1][1][1], s)
+
+    # Metal2 S/D bars
+    def bar(band, xa, xb):
+        b = BAND[band]
+        rect("Metal2", xa, b[0], xb, b[1], s)
+    for ci, (tg, ln, rn, lonet, nclk, pclk) in enumerate(COLS):
+        xc = XC[ci]
+        lo_b, hi_b = ("lo", "hi")
+        for dev, half in (("n", WNA / 2), ("p", WPA / 2)):
+            bar(dev + "lo", xc - half, xc + half)
+            bar(dev + "hi", xc - half, xc + half)
+    # shared bars: x on the upper level from the x riser to TG3, y from TG4 to TG2
+    for dev, half in (("n", WNA / 2), ("p", WPA / 2)):
+        bar(dev + "hi", XX - 0.35, XC[1] + half)
+        bar(dev + "hi", XC[2] - half, XC[3] + half)
+
+    def band_c(band):
+        b = BAND[band]
+        return (b[0] + b[1]) / 2
+
+    def riser(x, y0, y1, net_pin=None):
+        rect("Metal3", x - 0.15, y0 - 0.25, x + 0.15, y1 + 0.25, s)
+        for yy in (y0, y1):
+            cuts("Via2", x - 0.1, yy - 0.1, x + 0.1, yy + 0.1, s, maxn=1)
+    # in: TG1 lower bars, riser to the edge
+    riser(XC[0] + TLJ, band_c("nlo"), band_c("plo"))
+    rect("Metal3", XC[0] + TLJ - 0.15, band_c("plo"), XC[0] + TLJ + 0.15, YTOP, s)
+    label("in" + sfx, "Metal3", XC[0] + TLJ - 0.15, YTOP - 0.6, XC[0] + TLJ + 0.15, YTOP, s)
+    # out: TG4 lower bars
+    riser(XC[2] + TLJ, band_c("nlo"), band_c("plo"))
+    rect("Metal3", XC[2] + TLJ - 0.15, band_c("plo"), XC[2] + TLJ + 0.15, YTOP, s)
+    label("out" + sfx, "Metal3", XC[2] + TLJ - 0.15, YTOP - 0.6, XC[2] + TLJ + 0.15, YTOP, s)
+    # y: TG4 upper bars, up to Metal4 and left to the top-plate stack
+    riser(XC[2] + TRJ, band_c("nhi"), band_c("phi"))
+    yy = band_c("phi")
+    cuts("Via3", XC[2] + TRJ - 0.1, yy - 0.1, XC[2] + TRJ + 0.1, yy + 0.1, s, maxn=1)
+    if fault == "open":
+        rect("Metal4", CY - 0.35, yy - 0.2, XX + 2.0, yy + 0.2, s)
+        rect("Metal4", XX + 2.6, yy - 0.2, XC[2] + TRJ + 0.2, yy + 0.2, s)
+    else:
+        rect("Metal4", CY - 0.35, yy - 0.2, XC[2] + TRJ + 0.2, yy + 0.2, s)
+    via_stack(CY, yy, "Metal4", "Metal5", s, 0.8, 0.8)
+    rect("TopVia1", CY - 0.21, yy - 0.21, CY + 0.21, yy + 0.21, s)
+    rect("TopMetal1", XM1 - 0.22 - 1.0, yy - 0.82, CY + 0.65, yy + 0.82, s)
+    # x: riser at XX joining the upper bars, down to Metal5 tab of the bottom plate
+    riser(XX, band_c("nhi"), band_c("phi"))
+    xy = band_c("nhi")
+    via_stack(XX, xy, "Metal3", "Metal5", s)
+    rect("Metal5", XPE - 1.0, xy - 0.35, XX + 0.35, xy + 0.35, s)
+
+    if fault == "short":   # Metal2 bridge between in (lower bar) and x (upper bar) of TG1 nmos
+        x = XC[0] + TLJ + 0.6
+        rect("Metal2", x - 0.15, NLO[0], x + 0.15, NHI[1], s)
+    if fault == "spacing":  # notch of 0.15 um in the in-riser Metal3 (same net, LVS neutral)
+        x = XC[0] + TLJ + 0.15
+        rect("Metal3", x + 0.15, YTOP - 3.0, x + 0.45, YTOP - 1.0, s)
+        rect("Metal3", x, YTOP - 1.3, x + 0.45, YTOP - 1.0, s)
+
+    # capacitor array
+    caps(s, fault)
+    return gates
+
+
+def caps(s, fault):
+    boxes = []
+    k = 0
+    for r in range(NR):
+        for c in range(NC):
+            if k >= UNITS:
+                break
+            x0 = XM0 + c * PITCH
+            y0 = YC0 + r * PITCH
+            w = WU
+            if fault == "cap20" and r == NR - 1 and c == 0:
+                w = sn(WU * math.sqrt(1.2))
+                x0 = x0 + WU - w       # grow outwards (left / up)
+            boxes.append(((r, c), pya.DBox(x0, y0, x0 + w, y0 + w)))
+            pcell("cmim", {"w": "%gu" % w, "l": "%gu" % w}, x0, y0, s)
+            k += 1
+    # Merged top plate: each unit's TopMetal1 core (0.22 inside its MIM), a bridge to
+    # every existing right / upper neighbour over their common span, and a corner fill
+    # only where a full 2x2 block exists (no holes, no TopMetal1 edge near a MIM).
+    pos = {rc: b for rc, b in boxes}
+    core = {rc: pya.DBox(b.left + 0.22, b.bottom + 0.22, b.right - 0.22, b.top - 0.22)
+            for rc, b in boxes}
+    for (r, c), a in core.items():
+        rect("TopMetal1", a.left, a.bottom, a.right, a.top, s)
+        b = core.get((r, c + 1))
+        if b:
+            rect("TopMetal1", a.right, max(a.bottom, b.bottom), b.left, min(a.top, b.top), s)
+        u = core.get((r + 1, c))
+        if u:
+            rect("TopMetal1", max(a.left, u.left), a.top, min(a.right, u.right), u.bottom, s)
+        d = core.get((r + 1, c + 1))
+        if b and u and d:
+            rect("TopMetal1", a.right, a.top, b.left, u.bottom, s)
+    for (r, c), b in boxes:
+        rect("Metal5", b.left - 0.6, b.bottom - 0.6, b.right + 0.6, b.top + 0.6, s)
+
+
+gates = None
+for s in (1, -1):
+    gates = side(s)
+
+# ------------------------------------------------------------------ shared (axis-symmetric) parts
+gn, gp = gates[0]
+# clocks: one vertical Metal3 line per clock, full height, pins at both ends
+CLK = [(0, TN, "p1", "n"), (0, TPK, "p1b", "p"), (1, TN, "p2", "n"), (1, TPK, "p2b", "p"),
+       (3, TN, "p1e", "n"), (3, TPK, "p1eb", "p")]
+for ci, t, name, dev in CLK:
+    x = XC[ci] + t
+    both("Metal3", x - 0.15, 0, x + 0.15, YTOP)
+    g = gates[ci][0] if dev == "n" else gates[ci][1]
+    yc = (g[0] + g[1]) / 2
+    for s in (1, -1):
+        cuts("Via2", x - 0.1, yc - 0.1, x + 0.1, yc + 0.1, s, maxn=1)
+        label(name, "Metal3", x - 0.15, YTOP - 0.6, x + 0.15, YTOP, s)
+# vcm: TG3 and TG2 right-net risers, full height, joined on the axis in Metal4
+bc = lambda b: (BAND[b][0] + BAND[b][1]) / 2
+for ci in (1, 3):
+    x = XC[ci] + TRJ
+    ytop = YTOP if ci == 1 else bc("plo") + 0.25
+    both("Metal3", x - 0.15, 0, x + 0.15, ytop)
+    for s in (1, -1):
+        for b in ("nlo", "plo"):
+            cuts("Via2", x - 0.1, bc(b) - 0.1, x + 0.1, bc(b) + 0.1, s, maxn=1)
+    cuts("Via3", x - 0.1, -0.1, x + 0.1, 0.1)
+    rect("Metal3", x - 0.15, -0.3, x + 0.15, 0.3)
+for s in (1, -1):
+    label("vcm", "Metal3", XC[1] + TRJ - 0.15, YTOP - 0.6, XC[1] + TRJ + 0.15, YTOP, s)
+rect("Metal4", XC[1] + TRJ - 0.2, -0.2, XC[3] + TRJ + 0.2, 0.2)
+
+# substrate tie on the axis (vss), Metal2 strap to the right boundary
+XS0, XS1 = XX - 0.6, XV - 0.5
+rect("pSD", XS0 - 0.15, -0.33, XS1 + 0.15, 0.33)
+rect("Activ", XS0, -0.18, XS1, 0.18)
+cuts("Cont", XS0 + 0.1, -0.18, XS1 - 0.1, 0.18)
+rect("Metal1", XS0, -0.15, XS1, 0.15)
+rect("Metal2", XS0, -0.15, XB, 0.15)
+k = 0
+x = XS0 + 0.3
+while x < XS1 - 0.3:
+    cuts("Via1", x - 0.1, -0.1, x + 0.1, 0.1, 1, maxn=1)
+    x += 1.0
+label("vss", "Metal2", XB - 0.6, -0.15, XB, 0.15)
+
+# n-well + n-well tie strips (vdd), vdd riser at the right
+NX0, NX1 = XC[0] - WPA / 2 - 0.31, XC[3] + WPA / 2 + 0.31
+NX1 = max(NX1, XV + 0.6)
+for s in (1, -1):
+    rect("NWell", NX0, YP0 - 0.31, NX1, NW_TOP, s)
+    rect("Activ", NX0 + 0.3, YT0, NX1 - 0.3, YT0 + 0.36, s)
+    cuts("Cont", NX0 + 0.4, YT0, NX1 - 0.4, YT0 + 0.36, s)
+    rect("Metal1", NX0 + 0.3, YT0, NX1 - 0.3, YT0 + 0.36, s)
+    rect("Metal2", NX0 + 0.3, YT0, XV + 0.35, YT0 + 0.36, s)
+    x = NX0 + 0.6
+    while x < NX1 - 0.6:
+        cuts("Via1", x - 0.1, YT0 + 0.08, x + 0.1, YT0 + 0.28, s, maxn=1)
+        x += 1.0
+    cuts("Via2", XV - 0.1, YT0 + 0.08, XV + 0.1, YT0 + 0.28, s, maxn=1)
+    label("vdd", "Metal3", XV - 0.15, YTOP - 0.6, XV + 0.15, YTOP, s)
+both("Metal3", XV - 0.15, 0, XV + 0.15, YTOP)
+
+# boundary
+bb = top.dbbox()
+rect("prBoundary", bb.left - 0.2, -YTOP, XB, YTOP)
+
+os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
+ly.write(OUT)
+bb = top.dbbox()
+print("tap_layout: wrote %s units=%d fault=%s size %.2f x %.2f um" % (
+    OUT, UNITS, FAULT or "none", bb.width(), bb.height()))
