@@ -10,7 +10,7 @@ from . import kit
 def xschem_netlist(sch, outdir, lvs=True, top_is_subckt=True):
     """Netlist an xschem schematic with the kit's xschemrc; return the .spice path."""
     root = kit.check()
-    outdir = Path(outdir)
+    outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     sch = Path(sch).resolve()
     tcl = f"set lvs_netlist {int(lvs)}; set top_is_subckt {int(top_is_subckt)}"
@@ -60,8 +60,9 @@ def lvs_netlist(sch, sym, outdir, **override):
     """Concrete LVS netlist of a parametric cell: xschem netlist + bound defaults."""
     p = symbol_defaults(sym)
     p.update({k: str(v) for k, v in override.items()})
+    outdir = Path(outdir).resolve()
     raw = xschem_netlist(sch, outdir, lvs=True)
-    out = Path(outdir) / (Path(sch).stem + "_lvs.spice")
+    out = outdir / (Path(sch).stem + "_lvs.spice")
     out.write_text(bind(raw.read_text(), p))
     return out
 
