@@ -35,7 +35,8 @@ def steps(block, form):
         "pex": [lay, [PY, "-m", "knitphase.pex", "--block", block, "--gds", str(gds), "--check"]],
         "postsim": [[PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "pex"],
                     [PY, "-m", "knitphase.specs", "check", "--block", block, "--form", form, "--source", "pex"]],
-        "lef": [lay, [PY, "-m", "knitphase.pex", "--block", block, "--gds", str(gds), "--lef"]],
+        "lef": [lay, [PY, "-m", "knitphase.pex", "--block", block, "--gds", str(gds), "--lef"],
+                [PY, "-m", "knitphase.flow", "viewcheck", f"blocks/{block}/{block}.lef"]],
         "faults": [[PY, "-m", "knitphase.signoff", "faults", "--block", block],
                    [PY, "-m", "knitphase.faults", "--block", block]],
     }
@@ -59,7 +60,7 @@ def run_step(block, step, form):
             f.write(p.stdout)
             # the figures each tool prints are the step's report
             for line in p.stdout.splitlines():
-                if line.startswith(("DRC", "LVS", "PEX", "LEF", "FAULT", "SPEC", "  ", "tap", "RESULT")) or \
+                if line.startswith(("DRC", "LVS", "FAULT", "SPEC", "RESULT", "VIEW", "pex ", "lef ", "  ")) or \
                         line.startswith(block):
                     print(f"  {line}")
             if p.returncode != 0:
@@ -70,7 +71,19 @@ def run_step(block, step, form):
     return ok, time.time() - t0
 
 
+def viewcheck(path):
+    """A committed view must equal the one the flow just wrote."""
+    p = subprocess.run(["git", "diff", "--quiet", "--", path], cwd=ROOT)
+    if p.returncode:
+        print(f"VIEW {path}: differs from the committed view (commit the regenerated one)")
+        sys.exit(1)
+    print(f"VIEW {path}: equals the committed view")
+    sys.exit(0)
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "viewcheck":
+        viewcheck(sys.argv[2])
     import argparse
     ap = argparse.ArgumentParser()
     ap.add_argument("step", choices=["all", "unit"] + ORDER)
