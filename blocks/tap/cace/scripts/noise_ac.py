@@ -1,0 +1,12 @@
+"""CACE postprocess of tap_noise_ac: static .noise variances against kT/Cs (no print())."""
+K = 1.380649e-23
+TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0, "mc": 27.0}
+
+
+def postprocess(results, conditions):
+    kt = K * (TEMP[conditions["corner"]] + 273.15)
+    cs = results["cs_meas"][0]
+    ktc = kt / cs
+    s_tg = results["s_p1"][0] / 2.0          # p1 loop = input TG + top-plate TG, both at vcm
+    return {"ratio_p1": [results["var_p1"][0] / ktc], "ratio_p2": [results["var_p2"][0] / ktc],
+            "s_tg": [s_tg], "r_tg": [s_tg / (4 * kt)], "cs": [cs]}

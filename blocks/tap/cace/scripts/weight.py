@@ -1,0 +1,18 @@
+"""CACE postprocess of tap_weight: least-squares weight, gain error, offset per run (no print())."""
+import numpy as np
+
+
+def postprocess(results, conditions):
+    it = np.asarray(results["iter"], dtype=float)
+    x = np.asarray(results["x"], dtype=float)
+    y = np.asarray(results["y"], dtype=float)
+    units = float(conditions["units"])
+    out = {"gain_error": [], "offset": [], "weight": [], "inl": []}
+    for run in dict.fromkeys(it.tolist()):          # run order kept
+        m = it == run
+        w, b = np.polyfit(x[m], y[m], 1)
+        out["weight"].append(float(w))
+        out["gain_error"].append(float(w / units - 1.0))         # fraction (unit '%')
+        out["offset"].append(float(b / w))                        # V, input-referred differential
+        out["inl"].append(float(np.max(np.abs(y[m] - (w * x[m] + b))) / w))   # V, input-referred
+    return out

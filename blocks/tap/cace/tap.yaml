@@ -1,0 +1,223 @@
+# CACE datasheet of the tap branch (blocks/tap/xschem/tap.sch), cace_format 5.2.
+# Run through knitphase (python -m knitphase.cace_run --block tap --form short|full --source schematic|pex),
+# which sets the form (record lengths, Monte Carlo runs), the cell parameters from tap.sym and the
+# DUT netlist (condition `dut`, a path relative to blocks/tap). Plain `cace cace/tap.yaml -s schematic`
+# runs the short form on the schematic. Limits below are placeholders; knitphase/specs.py holds the
+# figures against the project's limits.
+name: tap
+description: Fully differential SC tap branch (bottom-plate sampled, charge delivered to a virtual ground)
+PDK: ihp-sg13g2
+cace_format: 5.2
+
+authorship:
+  designer: knitphase
+  company: knitphase
+  creation_date: 2025
+
+paths:
+  root: ..
+  schematic: xschem
+  netlist: netlist
+  templates: cace/templates
+  scripts: cace/scripts
+
+pins:
+  - {name: inp, description: positive input, type: signal, direction: input}
+  - {name: inn, description: negative input, type: signal, direction: input}
+  - {name: vcm, description: common mode 0.6 V, type: signal, direction: inout}
+  - {name: p1, description: phase 1, type: digital, direction: input}
+  - {name: p1b, description: phase 1 complement, type: digital, direction: input}
+  - {name: p1e, description: early phase 1 (top-plate switch), type: digital, direction: input}
+  - {name: p1eb, description: early phase 1 complement, type: digital, direction: input}
+  - {name: p2, description: phase 2, type: digital, direction: input}
+  - {name: p2b, description: phase 2 complement, type: digital, direction: input}
+  - {name: outp, description: charge output to the summing node (positive), type: signal, direction: inout}
+  - {name: outn, description: charge output to the summing node (negative), type: signal, direction: inout}
+  - {name: vdd, description: 1.2 V supply, type: power, direction: inout}
+  - {name: vss, description: ground, type: ground, direction: inout}
+
+default_conditions:
+  corner:
+    description: tt 27 C cap_typ, ss 125 C cap_wcs, ff -40 C cap_bcs (mc = tt mismatch)
+    enumerate: [tt, ss, ff]
+  dut:
+    description: DUT netlist relative to blocks/tap (CACE schematic netlist, or an extracted tap.spice)
+    typical: netlist/schematic/tap.spice
+  dut_noise:
+    description: noise variant of the schematic DUT (written by knitphase.cace_run), relative to blocks/tap
+    typical: ../../build/tap/noise/tap_noise.spice
+  iterations:
+    description: seed (Monte Carlo run index)
+    typical: 1
+  units: {description: unit caps per side (tap.sym), typical: 4}
+  wu: {description: unit cap side (tap.sym), typical: 8e-6}
+  wn: {description: switch NMOS width (tap.sym), typical: 12e-6}
+  ngn: {description: switch NMOS fingers (tap.sym), typical: 6}
+  wp: {description: switch PMOS width (tap.sym), typical: 24e-6}
+  ngp: {description: switch PMOS fingers (tap.sym), typical: 12}
+  lsw: {description: switch length (tap.sym), typical: 0.13e-6}
+
+parameters:
+  weight:
+    display: Weight (gain error, offset) over corners
+    description: >-
+      9 DC differential levels -0.3..+0.3 V, 2 cycles each at 80 MS/s; least-squares fit y = w x + b of the
+      differential integrator output at the end of p2. gain_error = w/units - 1, offset = b/w (input-referred).
+    spec:
+      gain_error:
+        display: Gain error
+        unit: '%'
+        minimum: {value: -1}
+        maximum: {value: 1}
+      offset:
+        display: Offset (input-referred, differential)
+        unit: mV
+        minimum: {value: -0.2}
+        maximum: {value: 0.2}
+      weight:
+        display: Weight
+        typical: {value: any}
+    tool:
+      ngspice:
+        template: tap_weight.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables: [iter, x, y]
+        script: weight.py
+        script_variables: [gain_error, offset, weight, inl]
+
+  weight_mc:
+    display: Weight, Monte Carlo mismatch (tt 27 C)
+    description: Same bench with mos_tt_mismatch and cap_typ_mismatch, one fixed seed per run.
+    spec:
+      gain_error:
+        display: Gain error
+        unit: '%'
+        minimum: {value: -1}
+        maximum: {value: 1}
+      offset:
+        display: Offset (input-referred, differential)
+        unit: mV
+        minimum: {value: -0.2}
+        maximum: {value: 0.2}
+    tool:
+      ngspice:
+        template: tap_weight.sch
+        spiceinit_path: cace/spiceinit
+        collate: iterations
+        format: ascii
+        suffix: .data
+        variables: [iter, x, y]
+        script: weight.py
+        script_variables: [gain_error, offset, weight, inl]
+    conditions:
+      corner: {enumerate: [mc]}
+      iterations: {minimum: 1, maximum: 8, step: linear}
+
+  fft:
+    display: Coherent FFT of the transferred samples
+    description: >-
+      0.6 Vpp differential sine at cycles/nfft x 80 MHz (22-24 MHz), nfft samples y[n] after nskip cycles,
+      rectangular window (coherent). SNDR and the largest spur of the sample record.
+    spec:
+      sndr:
+        display: SNDR
+        unit: dB
+        minimum: {value: 60}
+      max_spur:
+        display: Largest spur
+        unit: dBc
+        maximum: {value: -60}
+      thd:
+        display: THD
+        unit: dB
+        typical: {value: any}
+    tool:
+      ngspice:
+        template: tap_fft.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables: [y]
+        script: fft.py
+        script_variables: [sndr, max_spur, thd, amplitude]
+    conditions:
+      nfft: {typical: 256}
+      cycles: {typical: 73}
+      nskip: {typical: 2}
+
+  noise_ac:
+    display: Static .noise across Cs vs kT/C
+    description: >-
+      .noise across the capacitor core with phase-1 switches held on (p1 loop) and phase-2 switches held on
+      into an ideal virtual ground (p2 loop), 1 MHz..1 THz. Ratios to kT/Cs; switch PSD S_tg = S_loop/2.
+    spec:
+      ratio_p1:
+        display: p1 loop variance / (kT/Cs)
+        typical: {value: any}
+      ratio_p2:
+        display: p2 loop variance / (kT/Cs)
+        typical: {value: any}
+      s_tg:
+        display: One held-on TG noise PSD (one-sided)
+        unit: V²/Hz
+        typical: {value: any}
+      r_tg:
+        display: TG noise resistance S_tg/(4kT)
+        unit: Ohm
+        typical: {value: any}
+      cs:
+        display: Cs
+        unit: fF
+        typical: {value: any}
+    tool:
+      ngspice:
+        template: tap_noise_ac.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables: [s_p1, var_p1, s_p2, var_p2, cs_meas]
+        script: noise_ac.py
+        script_variables: [ratio_p1, ratio_p2, s_tg, r_tg, cs]
+    conditions:
+      corner: {enumerate: [tt]}
+
+  noise_tran:
+    display: Transient kT/C noise with trnoise sources
+    description: >-
+      Zero input; per side a voltage source in series with Cs (so in both the p1 and the p2 loop) carries
+      Gaussian samples every NT = 20 ps of rms NA = sqrt(S/(2 NT)), S the loop PSD from .noise, linear in
+      between (the trnoise waveform; XSPICE filesource fed by sgauss after setseed, because trnoise is not
+      repeatable under setseed in this ngspice 45), nsamp samples. Input-referred differential variance var(y)/units^2 against 2 x (var_p1 + var_p2) from .noise
+      (= 4 x var_p1 at zero input) and against the ideal 4kT/Cs. noise_z = (measured/expected - 1)/sqrt(2/nsamp).
+    spec:
+      noise_z:
+        display: Transient vs .noise, in sigmas of the variance estimate
+        minimum: {value: -3}
+        maximum: {value: 3}
+      noise_tran:
+        display: Input-referred differential noise, transient
+        unit: uV
+        typical: {value: any}
+      noise_ac:
+        display: Input-referred differential noise expected from .noise
+        unit: uV
+        typical: {value: any}
+      noise_ktc:
+        display: Ideal sqrt(4kT/Cs)
+        unit: uV
+        typical: {value: any}
+    tool:
+      ngspice:
+        template: tap_noise_tran.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables: [y, s_loop, var_loop, cs_meas]
+        script: noise_tran.py
+        script_variables: [noise_z, noise_tran, noise_ac, noise_ktc, ratio_tran_ktc, ratio_tran_ac, nsamp]
+    conditions:
+      corner: {enumerate: [tt]}
+      nsamp: {typical: 256}
+      nskip: {typical: 2}

@@ -1,0 +1,228 @@
+"""Run a block's CACE datasheet in batch and collect its figures per corner into JSON.
+
+    python -m knitphase.cace_run --block tap --form short|full --source schematic|pex
+
+DUT selection: CACE 2.13 always runs here with netlist_source=schematic (no layout path in the
+datasheet, so CACE never starts its own Magic extraction). The benches do not place the DUT symbol;
+they `.include CACE{root}/CACE{dut}` and instantiate the subcircuit by its 13 pins, so `--source pex`
+only points the `dut` condition at build/<block>/pex/<block>.spice (or --netlist FILE). CACE's own
+pex/rcx route would need a layout file beside the datasheet and reruns Magic whenever the netlist is
+older than the layout, so it is not used.
+
+Output: build/<block>/results_<source>_<form>.json, a list of {param, corner, value, unit}; values in
+display units (%, mV, dB, dBc, uV ...). Monte Carlo runs appear as corner "mc<seed>" and their
+mean/sigma as param "<name>_mean"/"<name>_sigma" with corner "mc". Limits are not judged here
+(knitphase/specs.py does that); exit status is non-zero only when a figure is missing.
+"""
+import argparse
+import json
+import os
+import re
+import statistics
+import sys
+import time
+from pathlib import Path
+
+from . import BUILD, ROOT, kit
+from .netlist import symbol_defaults
+
+CELL_PARAMS = ("units", "wu", "wn", "ngn", "wp", "ngp", "lsw")
+
+FORMS = {
+    # per parameter: condition overrides
+    "short": {"fft": {"nfft": 256, "cycles": 73}, "weight_mc": {"iterations": 8},
+              "noise_tran": {"nsamp": 256}},
+    "full": {"fft": {"nfft": 1024, "cycles": 293}, "weight_mc": {"iterations": 32},
+             "noise_tran": {"nsamp": 1024}},
+}
+# benches whose probes name internal nodes of the schematic (x1.xcsp.1): schematic only
+SCHEMATIC_ONLY = ("noise_ac", "noise_tran")
+# figures reported: (CACE parameter, result) -> (JSON param, display unit, transform of the CACE value).
+# CACE values are in base units (fraction, V, F); JSON values are in the display unit. The names
+# are the ones specs/specs.yaml holds (gain_error, offset, sndr, spur, mc_*, noise_*_vs_ktc).
+PCT = ("%", lambda v: 100.0 * v)
+PCT1 = ("%", lambda v: 100.0 * (v - 1.0))
+MV = ("mV", lambda v: 1e3 * v)
+UV = ("uV", lambda v: 1e6 * v)
+ONE = ("", float)
+DB = ("dB", float)
+REPORT = {
+    "weight": {"gain_error": ("gain_error", *PCT), "offset": ("offset", *MV),
+               "weight": ("weight", *ONE), "inl": ("inl", *MV)},
+    "weight_mc": {"gain_error": ("mc_gain_error", *PCT), "offset": ("mc_offset", *MV)},
+    "fft": {"sndr": ("sndr", *DB), "max_spur": ("spur", "dBc", float), "thd": ("thd", *DB),
+            "amplitude": ("amplitude", "V", float)},
+    "noise_ac": {"ratio_p1": ("noise_ac_vs_ktc", *PCT1), "ratio_p2": ("noise_ac_p2_vs_ktc", *PCT1),
+                 "s_tg": ("s_tg", "V^2/Hz", float), "r_tg": ("r_tg", "Ohm", float),
+                 "cs": ("cs", "fF", lambda v: 1e15 * v)},
+    "noise_tran": {"ratio_tran_ktc": ("noise_tran_vs_ktc", *PCT1),
+                   "ratio_tran_ac": ("noise_tran_vs_ac", *PCT1),
+                   "noise_tran": ("noise_tran", *UV), "noise_ac": ("noise_ac", *UV),
+                   "noise_ktc": ("noise_ktc", *UV), "noise_z": ("noise_z", *ONE)},
+}
+
+
+FILESOURCE = ('.model {m} filesource (file="{f}" amploffset=[0] amplscale=[1] timeoffset=0 '
+              'timescale=1 timerelative=false amplstep=false)')
+
+
+def noise_dut(block):
+    """Bench-only copy of the schematic netlist for the transient noise bench.
+
+    Every sampling capacitor `XCS<s> top bot cap_cmim ...` gets an XSPICE filesource in series at
+    its bottom plate (`bot_ns` - `bot`), reading ns_xcs<s>.txt from the simulation folder: a voltage
+    in series with Cs lies in both the phase-1 and the phase-2 charge loop, so one source per side
+    carries the sampled switch noise of both phases. The cell itself stays noiseless and unchanged.
+    """
+    from .netlist import xschem_netlist
+    out = BUILD / block / "noise"
+    raw = xschem_netlist(ROOT / "blocks" / block / "xschem" / f"{block}.sch", out.resolve(), lvs=False)
+
+    def rep(m):
+        name, top, bot, rest = m.groups()
+        tag = name.lower()
+        return (f"{name} {top} {bot}_ns cap_cmim{rest}\n"
+                f"a{tag}_ns %vd([{bot}_ns {bot}]) ns_{tag}\n" + FILESOURCE.format(m=f"ns_{tag}", f=f"ns_{tag}.txt"))
+    text, n = re.subn(r"^(XCS\w*)\s+(\S+)\s+(\S+)\s+cap_cmim(.*)$", rep, raw.read_text(), flags=re.M)
+    if n == 0:
+        raise SystemExit(f"{raw}: no XCS* cap_cmim to put a noise source on")
+    dst = out / f"{block}_noise.spice"
+    dst.write_text(text)
+    return dst
+
+
+def subckt_pins(path, name):
+    text = Path(path).read_text().replace("\n+", " ")
+    m = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise SystemExit(f"{path}: no .subckt {name}")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def sym_pins(sym):
+    return re.findall(r"^B 5 .*\{name=(\S+)", Path(sym).read_text(), re.M)
+
+
+def build_manager(block, form, source, netlist, jobs, params):
+    from cace.parameter.parameter_manager import ParameterManager
+
+    bdir = ROOT / "blocks" / block
+    sheet = bdir / "cace" / f"{block}.yaml"
+    run_path = BUILD / block / f"cace_{source}_{form}"
+    run_path.mkdir(parents=True, exist_ok=True)
+    pm = ParameterManager(max_runs=2, run_path=str(run_path), max_jobs=jobs)
+    if pm.load_datasheet(str(sheet)):          # chdir()s to the CACE root (blocks/<block>)
+        raise SystemExit(f"CACE could not load {sheet}")
+    ds = pm.datasheet
+    dc = ds["default_conditions"]
+    # the cell parameters come from the symbol, the one place they are defined
+    sym = bdir / "xschem" / f"{block}.sym"
+    for k, v in symbol_defaults(sym).items():
+        if k in dc:
+            dc[k]["typical"] = v
+    if source == "pex":
+        net = Path(netlist) if netlist else BUILD / block / "pex" / f"{block}.spice"
+        net = net.resolve()
+        if not net.is_file():
+            raise SystemExit(f"no extracted netlist {net}")
+        want = sym_pins(sym)
+        got = subckt_pins(net, block)
+        if [p.lower() for p in got] != [p.lower() for p in want]:
+            raise SystemExit(f"{net}: pins {got} differ from {sym.name} {want}")
+        dc["dut"]["typical"] = os.path.relpath(net, bdir)
+    if source == "schematic" and "dut_noise" in dc and (not params or "noise_tran" in params):
+        dc["dut_noise"]["typical"] = os.path.relpath(noise_dut(block), bdir)
+    for pname, over in FORMS[form].items():
+        if pname not in ds["parameters"]:
+            continue
+        conds = ds["parameters"][pname].setdefault("conditions", {})
+        for k, v in over.items():
+            conds[k] = ({"minimum": 1, "maximum": v, "step": "linear"} if k == "iterations"
+                        else {"typical": v})
+    pm.set_runtime_options("netlist_source", "schematic")
+    pm.set_runtime_options("force", False)
+    pm.set_runtime_options("noplot", True)
+    pm.set_runtime_options("sequential", False)
+    pm.set_runtime_options("parallel_parameters", 4)
+    names = [p for p in pm.get_all_pnames() if (not params or p in params)
+             and not (source != "schematic" and p in SCHEMATIC_ONLY)]
+    return pm, names
+
+
+def collect(pm, names, source):
+    ds = pm.datasheet
+    results = pm.get_results()
+    rows, missing = [], []
+    for pname in names:
+        par = ds["parameters"][pname]
+        conds = {**ds["default_conditions"], **par.get("conditions", {})}
+        corners = conds["corner"].get("enumerate", [conds["corner"].get("typical")])
+        mc = "collate" in par["tool"]["ngspice"]
+        res = results.get(pname, {})
+        nsamp = res.get("nsamp")
+        extra = {"samples": int(nsamp.values[0])} if nsamp is not None and nsamp.values else {}
+        for var, (name, unit, f) in REPORT.get(pname, {}).items():
+            vals = [f(v) for v in (res[var].values if var in res else [])]
+            if not vals:
+                missing.append(f"{pname}.{var}")
+                continue
+            base = dict(source=source, **extra)
+            if mc:
+                for i, v in enumerate(vals, 1):
+                    rows.append(dict(param=name, corner=f"mc{i}", value=v, unit=unit, **base))
+                rows.append(dict(param=name + "_mean", corner="mc", value=statistics.fmean(vals),
+                                 unit=unit, **base))
+                rows.append(dict(param=name + "_sigma", corner="mc",
+                                 value=statistics.stdev(vals) if len(vals) > 1 else 0.0, unit=unit, **base))
+            else:
+                if len(vals) != len(corners):
+                    missing.append(f"{pname}.{var} ({len(vals)} values for {len(corners)} corners)")
+                for c, v in zip(corners, vals):
+                    rows.append(dict(param=name, corner=str(c), value=v, unit=unit, **base))
+    return rows, missing
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--block", default="tap")
+    ap.add_argument("--form", choices=FORMS, default="short")
+    ap.add_argument("--source", choices=("schematic", "pex"), default="schematic")
+    ap.add_argument("--netlist", help="extracted netlist for --source pex "
+                    "(default build/<block>/pex/<block>.spice)")
+    ap.add_argument("--jobs", type=int, default=2, help="simulations at once (at most 4)")
+    ap.add_argument("--param", action="append", help="run only these datasheet parameters")
+    a = ap.parse_args(argv)
+    if not 1 <= a.jobs <= 4:
+        raise SystemExit("--jobs must be 1..4")
+    if a.netlist:
+        a.netlist = str(Path(a.netlist).resolve())     # CACE chdir()s to the block
+    env = kit.env()
+    os.environ.update({k: env[k] for k in ("PDK", "PDK_ROOT")})
+    t0 = time.time()
+    pm, names = build_manager(a.block, a.form, a.source, a.netlist, a.jobs, a.param)
+    for n in names:
+        pm.queue_parameter(n)
+    if pm.run_parameters_async():
+        raise SystemExit("CACE failed to dispatch parameters")
+    pm.join_parameters()
+    wall = time.time() - t0
+    rows, missing = collect(pm, names, a.source)
+    rows.append(dict(param="wall_time", corner="-", value=round(wall, 1), unit="s"))
+    out = BUILD / a.block / f"results_{a.source}_{a.form}.json"
+    out.write_text(json.dumps(rows, indent=1) + "\n")
+    types = pm.get_result_types()
+    w = max(len(r["param"]) for r in rows)
+    for r in rows:
+        print(f"{a.block} {r['param']:<{w}}  {r['corner']:<5} {r['value']:>12.6g} {r['unit']}")
+    print(f"{a.block} results: {out}  ({wall:.0f} s wall, {a.jobs} jobs, form {a.form})")
+    from cace.parameter.parameter import ResultType
+    bad = [f"{n}: {types.get(n)}" for n in names
+           if types.get(n) not in (ResultType.SUCCESS, ResultType.FAILURE)]
+    if missing or bad:
+        print("MISSING: " + "; ".join(missing + bad), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
