@@ -166,7 +166,7 @@ def collect(pm, names, source):
             if not vals:
                 missing.append(f"{pname}.{var}")
                 continue
-            base = dict(source=source, **extra)
+            base = dict(source=source, bench=pname, **extra)
             if mc:
                 for i, v in enumerate(vals, 1):
                     rows.append(dict(param=name, corner=f"mc{i}", value=v, unit=unit, **base))
@@ -207,8 +207,13 @@ def main(argv=None):
     pm.join_parameters()
     wall = time.time() - t0
     rows, missing = collect(pm, names, a.source)
-    rows.append(dict(param="wall_time", corner="-", value=round(wall, 1), unit="s"))
+    rows.append(dict(param="wall_time", corner="-", value=round(wall, 1), unit="s",
+                     source=a.source, bench="+".join(names)))
     out = BUILD / a.block / f"results_{a.source}_{a.form}.json"
+    if a.param and out.exists():        # a partial run replaces only its own benches' rows
+        keep = [r for r in json.loads(out.read_text())
+                if r.get("bench") not in names and r["param"] != "wall_time"]
+        rows = keep + rows
     out.write_text(json.dumps(rows, indent=1) + "\n")
     types = pm.get_result_types()
     w = max(len(r["param"]) for r in rows)
