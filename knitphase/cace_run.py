@@ -30,9 +30,11 @@ CELL_PARAMS = ("units", "wu", "wn", "ngn", "wp", "ngp", "lsw")
 
 FORMS = {
     # per parameter: condition overrides
-    "short": {"fft": {"nfft": 256, "cycles": 73}, "weight_mc": {"iterations": 8},
+    "short": {"fft": {"nfft": 256, "cycles": 73}, "fft_track": {"nfft": 256, "cycles": 73},
+              "weight_mc": {"iterations": 8},
               "noise_tran": {"nsamp": 256}},
-    "full": {"fft": {"nfft": 1024, "cycles": 293}, "weight_mc": {"iterations": 32},
+    "full": {"fft": {"nfft": 1024, "cycles": 293}, "fft_track": {"nfft": 1024, "cycles": 293},
+             "weight_mc": {"iterations": 32},
              "noise_tran": {"nsamp": 1024}},
 }
 # benches whose probes name internal nodes of the schematic (x1.xcsp.1): schematic only
@@ -52,9 +54,11 @@ REPORT = {
     "weight_mc": {"gain_error": ("mc_gain_error", *PCT), "offset": ("mc_offset", *MV)},
     "fft": {"sndr": ("sndr", *DB), "max_spur": ("spur", "dBc", float), "thd": ("thd", *DB),
             "amplitude": ("amplitude", "V", float)},
+    "fft_track": {"sndr": ("sndr_track", *DB), "max_spur": ("spur_track", "dBc", float)},
     "noise_ac": {"ratio_p1": ("noise_ac_vs_ktc", *PCT1), "ratio_p2": ("noise_ac_p2_vs_ktc", *PCT1),
                  "s_tg": ("s_tg", "V^2/Hz", float), "r_tg": ("r_tg", "Ohm", float),
-                 "cs": ("cs", "fF", lambda v: 1e15 * v)},
+                 "cs": ("cs", "fF", lambda v: 1e15 * v), "r_loop": ("r_loop", "Ohm", float),
+                 "f_noise": ("f_noise", "", float), "ratio_model": ("noise_ac_vs_model", *PCT1)},
     "noise_tran": {"ratio_tran_ktc": ("noise_tran_vs_ktc", *PCT1),
                    "ratio_tran_ac": ("noise_tran_vs_ac", *PCT1),
                    "noise_tran": ("noise_tran", *UV), "noise_ac": ("noise_ac", *UV),
@@ -189,6 +193,7 @@ def main(argv=None):
     ap.add_argument("--source", choices=("schematic", "pex"), default="schematic")
     ap.add_argument("--netlist", help="extracted netlist for --source pex "
                     "(default build/<block>/pex/<block>.spice)")
+    ap.add_argument("--tag", help="results file name instead of the source (planted-fault runs)")
     ap.add_argument("--jobs", type=int, default=2, help="simulations at once (at most 4)")
     ap.add_argument("--param", action="append", help="run only these datasheet parameters")
     a = ap.parse_args(argv)
@@ -209,7 +214,7 @@ def main(argv=None):
     rows, missing = collect(pm, names, a.source)
     rows.append(dict(param="wall_time", corner="-", value=round(wall, 1), unit="s",
                      source=a.source, bench="+".join(names)))
-    out = BUILD / a.block / f"results_{a.source}_{a.form}.json"
+    out = BUILD / a.block / f"results_{a.tag or a.source}_{a.form}.json"
     if a.param and out.exists():        # a partial run replaces only its own benches' rows
         keep = [r for r in json.loads(out.read_text())
                 if r.get("bench") not in names and r["param"] != "wall_time"]

@@ -48,10 +48,13 @@ def results_for(block, source, form):
     return json.loads(p.read_text())
 
 
-def check(block, sources, form, out=sys.stdout):
-    """Hold every gating row of `block` against the results; return the number of misses."""
+def check(block, sources, form, out=sys.stdout, ids=None):
+    """Hold every gating row of `block` (or the rows `ids`, whatever their sources) against the
+    results; return the number of misses."""
     misses = 0
     rows = [r for r in load() if r["block"] == block and not r.get("unmet")]
+    if ids:
+        rows = [dict(r, sources=list(sources)) for r in rows if r["id"] in ids]
     for src in sources:
         res = results_for(block, src, form)
         if res is None:

@@ -90,17 +90,17 @@ C {devices/lab_pin.sym} 1500 -470 0 0 {name=l66 sig_type=std_logic lab=xp}
 C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=CSN model=cap_cmim w=\{wu\} l=\{wu\} m=\{units\} spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -230 0 0 {name=l67 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 1500 -170 0 0 {name=l68 sig_type=std_logic lab=xn}
-C {devices/iopin.sym} -200 -800 0 0 {name=p0 lab=inp}
-C {devices/iopin.sym} -200 -760 0 0 {name=p1 lab=inn}
+C {devices/ipin.sym} -200 -800 0 0 {name=p0 lab=inp}
+C {devices/ipin.sym} -200 -760 0 0 {name=p1 lab=inn}
 C {devices/iopin.sym} -200 -720 0 0 {name=p2 lab=outp}
 C {devices/iopin.sym} -200 -680 0 0 {name=p3 lab=outn}
 C {devices/iopin.sym} -200 -640 0 0 {name=p4 lab=vcm}
-C {devices/iopin.sym} -200 -600 0 0 {name=p5 lab=p1}
-C {devices/iopin.sym} -200 -560 0 0 {name=p6 lab=p1b}
-C {devices/iopin.sym} -200 -520 0 0 {name=p7 lab=p1e}
-C {devices/iopin.sym} -200 -480 0 0 {name=p8 lab=p1eb}
-C {devices/iopin.sym} -200 -440 0 0 {name=p9 lab=p2}
-C {devices/iopin.sym} -200 -400 0 0 {name=p10 lab=p2b}
+C {devices/ipin.sym} -200 -600 0 0 {name=p5 lab=p1}
+C {devices/ipin.sym} -200 -560 0 0 {name=p6 lab=p1b}
+C {devices/ipin.sym} -200 -520 0 0 {name=p7 lab=p1e}
+C {devices/ipin.sym} -200 -480 0 0 {name=p8 lab=p1eb}
+C {devices/ipin.sym} -200 -440 0 0 {name=p9 lab=p2}
+C {devices/ipin.sym} -200 -400 0 0 {name=p10 lab=p2b}
 C {devices/iopin.sym} -200 -360 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -200 -320 0 0 {name=p12 lab=vss}
 T {Fully differential SC tap branch: per side Cs = units x cap_cmim(wu x wu), bottom-plate sampling.

@@ -8,5 +8,10 @@ def postprocess(results, conditions):
     cs = results["cs_meas"][0]
     ktc = kt / cs
     s_tg = results["s_p1"][0] / 2.0          # p1 loop = input TG + top-plate TG, both at vcm
+    # the kit's MOS noise is not an equilibrium resistor's: F = S_loop / (4kT R_loop), with R_loop
+    # from the same loop's AC response; a single-pole RC loop then integrates to F kT/Cs
+    r_loop = results["r_p1"][0]
+    f = results["s_p1"][0] / (4 * kt * r_loop)
     return {"ratio_p1": [results["var_p1"][0] / ktc], "ratio_p2": [results["var_p2"][0] / ktc],
-            "s_tg": [s_tg], "r_tg": [s_tg / (4 * kt)], "cs": [cs]}
+            "s_tg": [s_tg], "r_tg": [s_tg / (4 * kt)], "cs": [cs], "r_loop": [r_loop],
+            "f_noise": [f], "ratio_model": [results["var_p1"][0] / (f * ktc)]}

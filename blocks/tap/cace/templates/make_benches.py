@@ -150,11 +150,25 @@ end
     s.write(HERE / "tap_weight.sch")
 
 
-def fft():
+def fft(held=True):
+    """Coherent FFT bench. held=True (tap_fft.sch): the input is a 0.6 Vpp sine through an ideal
+    bench track-and-hold that tracks during p2 and holds through p1, as the filter's taps see it
+    (the DAC output and the ADB outputs are held at 80 MS/s; paper, Sec. IV-E and IV-F).
+    held=False (tap_fft_track.sch): the sine drives the tap directly, so the input switch tracks
+    a moving signal (a stress case, not the filter's condition)."""
     s = Sch()
     common(s)
-    s.vsrc(0, 400, "Vinp", "inp", "GND", "SIN(0.6 0.15 {fin})")
-    s.vsrc(120, 400, "Vinn", "inn", "GND", "SIN(0.6 -0.15 {fin})")
+    if held:
+        for j, (side, sg) in enumerate((("p", "0.15"), ("n", "-0.15"))):
+            x0 = 0 + 480 * j
+            s.vsrc(x0, 400, f"Vs{side}", f"src{side}", "GND", f"SIN(0.6 {sg} {{fin}})")
+            s.garith(x0 + 120, 400, f"Gth{side}", f"src{side}", f"hold{side}",
+                     f"1.0/1.2*V(p2)*V(src{side},hold{side})")
+            s.two("devices/capa.sym", x0 + 240, 400, f"hold{side}", "GND", f"name=Ch{side} value=1p")
+            s.vcvs(x0 + 360, 400, f"Eb{side}", f"in{side}", "GND", f"hold{side}", "GND", "1")
+    else:
+        s.vsrc(0, 400, "Vinp", "inp", "GND", "SIN(0.6 0.15 {fin})")
+        s.vsrc(120, 400, "Vinn", "inn", "GND", "SIN(0.6 -0.15 {fin})")
     ctl = DUT + """.param fin={CACE{cycles}/CACE{nfft}*80e6}
 .control
 setseed CACE{iterations}
@@ -170,9 +184,11 @@ end
 .endc
 """
     s.code(-200, -700, "bench", ctl)
-    s.text(-200, -900, "tap coherent FFT bench: 0.6 Vpp differential sine, fin = cycles/nfft * 80 MHz;\n"
-           "rows: y[n] (differential Cf voltage at end of p2), nskip settling cycles dropped.")
-    s.write(HERE / "tap_fft.sch")
+    how = ("held by an ideal bench T/H (tracks in p2, holds through p1)" if held
+           else "driving the tap directly (input switch tracks a moving signal)")
+    s.text(-200, -900, "tap coherent FFT bench: 0.6 Vpp differential sine, fin = cycles/nfft * 80 MHz,\n"
+           f"{how};\nrows: y[n] (differential Cf voltage at end of p2), nskip settling cycles dropped.")
+    s.write(HERE / ("tap_fft.sch" if held else "tap_fft_track.sch"))
 
 
 NOISE_OUT = "v(x1.xcsp.1,x1.xp)"   # across the capacitor core (the cap_cmim 55 mOhm series R excluded)
@@ -256,9 +272,13 @@ def noise_ac():
 x1 inp inn vcm hi lo hi lo lo hi vcm vcm vdd vss tap
 x2 vcm vcm vcm lo hi lo hi hi lo vcm vcm vdd vss tap
 .control
-ac lin 1 1e6 1e6
-let cs = mag(i(vcref))/(2*pi*1e6)
+ac lin 1 1e8 1e8
+let cs = mag(i(vcref))/(2*pi*1e8)
 set csv = "$&cs"
+** p1 loop resistance: across Cs, H = -1/(1 + j w R C) (bottom plate driven), so R = abs(Im(1/H))/(w C)
+let hinv = 1/v(x1.xcsp.1,x1.xp)
+let rl = abs(imag(hinv))/(2*pi*1e8*cs)
+set rlv = "$&rl"
 noise v(x1.xcsp.1,x1.xp) vinp dec 20 1e6 1e12
 setplot noise1
 let s = onoise_spectrum[0]^2
@@ -273,13 +293,13 @@ set s2v = "$&s"
 setplot noise4
 let v = onoise_total^2
 set v2v = "$&v"
-echo "$s1v $v1v $s2v $v2v $csv" > CACE{simpath}/CACE{filename}_CACE{N}.data
+echo "$s1v $v1v $s2v $v2v $csv $rlv" > CACE{simpath}/CACE{filename}_CACE{N}.data
 .endc
 """
     s.code(-200, -700, "bench", ctl)
     s.text(-200, -900, "tap static .noise bench: noise across Cs (capacitor core) with the phase-1 switches\n"
            "held on (x1) and the phase-2 switches held on into an ideal virtual ground (x2).\n"
-           "row: S_p1 (V^2/Hz at 1 MHz), var_p1 (V^2, 1 MHz..1 THz), S_p2, var_p2, Cs (F)")
+           "row: S_p1 (V^2/Hz at 1 MHz), var_p1 (V^2, 1 MHz..1 THz), S_p2, var_p2, Cs (F), R_p1 loop (Ohm)")
     s.write(HERE / "tap_noise_ac.sch")
 
 
@@ -300,7 +320,8 @@ def corners():
 
 if __name__ == "__main__":
     weight()
-    fft()
+    fft(held=True)
+    fft(held=False)
     noise_tran()
     noise_ac()
     corners()

@@ -54,12 +54,34 @@ C {devices/isource_arith.sym} 1560 0 0 0 {name=Grn CUR="0.1/1.2*V(sn,on)*V(p1)"}
 C {devices/lab_pin.sym} 1560 -30 0 0 {name=l33 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1560 30 0 0 {name=l34 sig_type=std_logic lab=on}
 C {devices/gnd.sym} -200 400 0 0 {name=l0 lab=GND}
-C {devices/vsource.sym} 0 400 0 0 {name=Vinp value="SIN(0.6 0.15 \{fin\})" savecurrent=false}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l35 sig_type=std_logic lab=inp}
+C {devices/vsource.sym} 0 400 0 0 {name=Vsp value="SIN(0.6 0.15 \{fin\})" savecurrent=false}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l35 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l36 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 120 400 0 0 {name=Vinn value="SIN(0.6 -0.15 \{fin\})" savecurrent=false}
-C {devices/lab_pin.sym} 120 370 0 0 {name=l37 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 120 430 0 0 {name=l38 sig_type=std_logic lab=GND}
+C {devices/isource_arith.sym} 120 400 0 0 {name=Gthp CUR="1.0/1.2*V(p2)*V(srcp,holdp)"}
+C {devices/lab_pin.sym} 120 370 0 0 {name=l37 sig_type=std_logic lab=srcp}
+C {devices/lab_pin.sym} 120 430 0 0 {name=l38 sig_type=std_logic lab=holdp}
+C {devices/capa.sym} 240 400 0 0 {name=Chp value=1p}
+C {devices/lab_pin.sym} 240 370 0 0 {name=l39 sig_type=std_logic lab=holdp}
+C {devices/lab_pin.sym} 240 430 0 0 {name=l40 sig_type=std_logic lab=GND}
+C {devices/vcvs.sym} 360 400 0 0 {name=Ebp value=1}
+C {devices/lab_pin.sym} 360 370 0 0 {name=l41 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 360 430 0 0 {name=l42 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 320 380 0 0 {name=l43 sig_type=std_logic lab=holdp}
+C {devices/lab_pin.sym} 320 420 0 0 {name=l44 sig_type=std_logic lab=GND}
+C {devices/vsource.sym} 480 400 0 0 {name=Vsn value="SIN(0.6 -0.15 \{fin\})" savecurrent=false}
+C {devices/lab_pin.sym} 480 370 0 0 {name=l45 sig_type=std_logic lab=srcn}
+C {devices/lab_pin.sym} 480 430 0 0 {name=l46 sig_type=std_logic lab=GND}
+C {devices/isource_arith.sym} 600 400 0 0 {name=Gthn CUR="1.0/1.2*V(p2)*V(srcn,holdn)"}
+C {devices/lab_pin.sym} 600 370 0 0 {name=l47 sig_type=std_logic lab=srcn}
+C {devices/lab_pin.sym} 600 430 0 0 {name=l48 sig_type=std_logic lab=holdn}
+C {devices/capa.sym} 720 400 0 0 {name=Chn value=1p}
+C {devices/lab_pin.sym} 720 370 0 0 {name=l49 sig_type=std_logic lab=holdn}
+C {devices/lab_pin.sym} 720 430 0 0 {name=l50 sig_type=std_logic lab=GND}
+C {devices/vcvs.sym} 840 400 0 0 {name=Ebn value=1}
+C {devices/lab_pin.sym} 840 370 0 0 {name=l51 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 840 430 0 0 {name=l52 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 800 380 0 0 {name=l53 sig_type=std_logic lab=holdn}
+C {devices/lab_pin.sym} 800 420 0 0 {name=l54 sig_type=std_logic lab=GND}
 C {devices/code_shown.sym} -200 -700 0 0 {name=bench only_toplevel=false value="** models and corner (tt/ss/ff or mc), then the DUT netlist picked by the dut condition
 .include CACE\{templates\}/corner_CACE\{corner\}.spice
 .param units=CACE\{units\} wu=CACE\{wu\} wn=CACE\{wn\} ngn=CACE\{ngn\} wp=CACE\{wp\} ngp=CACE\{ngp\} lsw=CACE\{lsw\}
@@ -81,5 +103,6 @@ dowhile n < CACE\{nskip\}+CACE\{nfft\}
 end
 .endc
 "}
-T {tap coherent FFT bench: 0.6 Vpp differential sine, fin = cycles/nfft * 80 MHz;
+T {tap coherent FFT bench: 0.6 Vpp differential sine, fin = cycles/nfft * 80 MHz,
+held by an ideal bench T/H (tracks in p2, holds through p1);
 rows: y[n] (differential Cf voltage at end of p2), nskip settling cycles dropped.} -200 -900 0 0 0.3 0.3 {}

@@ -39,9 +39,13 @@ C {devices/code_shown.sym} -200 -700 0 0 {name=bench only_toplevel=false value="
 x1 inp inn vcm hi lo hi lo lo hi vcm vcm vdd vss tap
 x2 vcm vcm vcm lo hi lo hi hi lo vcm vcm vdd vss tap
 .control
-ac lin 1 1e6 1e6
-let cs = mag(i(vcref))/(2*pi*1e6)
+ac lin 1 1e8 1e8
+let cs = mag(i(vcref))/(2*pi*1e8)
 set csv = \\"$&cs\\"
+** p1 loop resistance: across Cs, H = -1/(1 + j w R C) (bottom plate driven), so R = abs(Im(1/H))/(w C)
+let hinv = 1/v(x1.xcsp.1,x1.xp)
+let rl = abs(imag(hinv))/(2*pi*1e8*cs)
+set rlv = \\"$&rl\\"
 noise v(x1.xcsp.1,x1.xp) vinp dec 20 1e6 1e12
 setplot noise1
 let s = onoise_spectrum[0]^2
@@ -56,9 +60,9 @@ set s2v = \\"$&s\\"
 setplot noise4
 let v = onoise_total^2
 set v2v = \\"$&v\\"
-echo \\"$s1v $v1v $s2v $v2v $csv\\" > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo \\"$s1v $v1v $s2v $v2v $csv $rlv\\" > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
 T {tap static .noise bench: noise across Cs (capacitor core) with the phase-1 switches
 held on (x1) and the phase-2 switches held on into an ideal virtual ground (x2).
-row: S_p1 (V^2/Hz at 1 MHz), var_p1 (V^2, 1 MHz..1 THz), S_p2, var_p2, Cs (F)} -200 -900 0 0 0.3 0.3 {}
+row: S_p1 (V^2/Hz at 1 MHz), var_p1 (V^2, 1 MHz..1 THz), S_p2, var_p2, Cs (F), R_p1 loop (Ohm)} -200 -900 0 0 0.3 0.3 {}

@@ -1,0 +1,63 @@
+# Hand analysis
+
+The numbers quoted here are printed by `python3 docs/hand/tap_limits.py` (fixed seed, counted
+draws), except where a bench result is named.
+
+## The filter from Table I (first look; the first milestone fixes the table)
+
+Table I's capacitors over their subfilter's summing capacitor give the 15 weights
+h = [0.2504, 0.483, 0.3152, -0.1878, -0.5757, -0.1709, 0.6346, 1.0, 0.6346, -0.1709, -0.5757,
+-0.1878, 0.3152, 0.483, 0.2504] (symmetric, linear phase). At 320 MS/s output, with the images of
+a 22-24 MHz input at 80 MS/s falling at 22-24, 102-104 and 136-138 MHz, the ideal response has
+**46.2 dB** stop-band rejection and **0.53 dB** passband droop over 56-58 MHz. In 96 fF units the
+taps are 1.6 to 9.5 units (spread 5.9).
+
+## tap
+
+The tap branch carries one weight: its charge Cs (vin - vcm) = units x Cunit x vin goes into a
+subfilter's accumulator each input cycle. Its rows (specs/specs.yaml T1-T8) follow.
+
+**T1, weight gain error <= 0.5 %.** The stop-band sits on the multi-notch zeros, so it is the
+figure most sensitive to weight errors. Independent errors of sigma 0.5 % leave a median of 45.0 dB
+and a 1st percentile of 40.5 dB; 1 % gives 42.3 / 37.0 dB. The worst sign pattern of +-0.5 % errors
+on all 15 taps (2000 random sign draws) leaves 40.1 dB, F1's limit. A deterministic tap error
+common to all weights only scales the gain; one that differs with the unit count does not, so the
+bound is put on the absolute error of every tap at every corner: |e| <= 0.5 %. A 20 % error in one
+of four units (the planted fault, +5 % of the weight) must and does break it.
+
+**T2, offset <= 0.106 mV.** Eq. (2) at SNR_os = 60 dB (the -60 dBc fixed-pattern row) with
+A = 0.3 V (0.6 Vpp differential) gives sigma_os = A/sqrt(2) 10^(-60/20) = 0.212 mV for a polyphase
+path. A path sums up to four taps (Table I: four per subfilter), independent, so each tap gets
+0.212/sqrt(4) = 0.106 mV, input-referred and differential. (At 45 dB the paper's 2 mV becomes
+1.19 mV at our amplitude.)
+
+**T3, SNDR >= 56 dB.** F5 asks 50 dB for the filter: noise plus distortion at most 1e-5 of the
+signal power. The tap's distortion and settling error may take a quarter of it (-6 dB), the rest
+left to the kT/C noise, the opamps and the MUX: 56 dB. The tap's harmonics add coherently through
+the filter with the same weighting as the signal, so the tap's figure is the filter's share.
+
+The figure is taken with the input held, as every tap of the filter sees it: the DAC's output is
+held at 80 MS/s (the paper's Sec. II; its test chip puts a T/H in front for that reason, Sec. IV-E)
+and the ADB outputs a tap samples are held. The bench's ideal T/H tracks in p2 and holds through
+p1. With the sine driving the tap directly the input switch tracks a moving signal, and the
+signal-dependent Ron of the transmission gate gives HD3 of about -50 dBc at 23 MHz (-69 dBc at
+2.8 MHz): that stress case is measured (fft_track) and printed in the datasheet, and it is the
+reason a tap must never sample an unheld signal in this filter.
+
+**T4, largest spur <= -60 dBc.** The tone rows (F3, F4) are -60 dBc; a tap harmonic that falls in
+the output band passes with the signal's weight, so a single tap must meet them alone.
+
+**T5, T6, Monte Carlo.** Every mismatch sample must hold T1 (0.5 %); that implies sigma <= 0.17 %,
+where 99.9 % of filters keep 42-43 dB. The offset of every sample must be within 3 x 0.106 =
+0.32 mV (the 3 sigma point of T2's budget).
+
+**T7, T8, kT/C.** Per side, phase 1 freezes kT/Cs of charge noise on Cs when p1e opens; phase 2's
+transfer through S3 and S4 adds an independent kT/Cs when p2 opens. Referred to the input that is
+2kT/Cs a side, **4kT/Cs differential**: with Cs = 4 x 97.3 fF = 389 fF, 206 uVrms at 300 K.
+The transient estimate of a variance from M independent samples has a relative standard deviation
+sqrt(2/M); the transient (trnoise sources sized from the held-on switch's `.noise` PSD) must agree
+with the `.noise` figure within 3 sqrt(2/M) (26.5 % at M = 256, 13.3 % at M = 1024).
+The kit's transistor noise model is not an equilibrium resistor: a held-on transmission gate's
+PSD is about 1.4-1.46 x 4kT Ron (kit-notes; measured here in the noise_ac bench), so `.noise`
+integrates to that factor times 4kT/Cs, not to 4kT/Cs itself. T8 therefore holds `.noise`
+against F x 4kT/Cs, F measured from the same gate's PSD and its Ron, within 10 %.
