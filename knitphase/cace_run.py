@@ -114,6 +114,9 @@ def build_manager(block, form, source, netlist, jobs, params):
     sheet = bdir / "cace" / f"{block}.yaml"
     run_path = BUILD / block / f"cace_{source}_{form}"
     run_path.mkdir(parents=True, exist_ok=True)
+    # CACE's rich console (progress, summaries) goes to a log beside its runs, not to the flow's output
+    from cace.logging import console
+    console.file = open(run_path / "cace_console.txt", "w")
     pm = ParameterManager(max_runs=2, run_path=str(run_path), max_jobs=jobs)
     if pm.load_datasheet(str(sheet)):          # chdir()s to the CACE root (blocks/<block>)
         raise SystemExit(f"CACE could not load {sheet}")
@@ -194,11 +197,13 @@ def main(argv=None):
     ap.add_argument("--netlist", help="extracted netlist for --source pex "
                     "(default build/<block>/pex/<block>.spice)")
     ap.add_argument("--tag", help="results file name instead of the source (planted-fault runs)")
-    ap.add_argument("--jobs", type=int, default=2, help="simulations at once (at most 4)")
+    ncpu = len(os.sched_getaffinity(0))
+    ap.add_argument("--jobs", type=int, default=ncpu,
+                    help=f"simulations at once, one ngspice thread each (default and most: nproc = {ncpu})")
     ap.add_argument("--param", action="append", help="run only these datasheet parameters")
     a = ap.parse_args(argv)
-    if not 1 <= a.jobs <= 4:
-        raise SystemExit("--jobs must be 1..4")
+    if not 1 <= a.jobs <= ncpu:
+        raise SystemExit(f"--jobs must be 1..{ncpu} (nproc)")
     if a.netlist:
         a.netlist = str(Path(a.netlist).resolve())     # CACE chdir()s to the block
     env = kit.env()

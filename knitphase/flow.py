@@ -109,6 +109,11 @@ def main():
             r, dt = run_step(blk, st, a.form)
             print(f"== {blk}: {st}: {'PASS' if r else 'FAIL'} ({dt:.0f} s)", flush=True)
             tally.append((f"{blk} {st}", r, dt))
+    from . import datasheet
+    for blk in blocks:
+        # `make` (full form) rewrites the committed datasheet; `make test` writes its own under build/
+        out = ROOT / "blocks" / blk / "README.md" if a.form == "full" else None
+        datasheet.main(["--block", blk, "--form", a.form] + (["--out", str(out)] if out else []))
     specs.unmet()
     npass = sum(1 for _, r, _ in tally if r)
     nfail = len(tally) - npass

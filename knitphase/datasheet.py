@@ -1,0 +1,183 @@
+"""Write a block's datasheet (Markdown) from its measured results and sign-off reports.
+
+    python -m knitphase.datasheet --block tap --form full [--out blocks/tap/README.md]
+
+Reads build/<block>/results_{schematic,pex}_<form>.json (knitphase.cace_run) and the step logs
+build/<block>/logs/<step>.txt (knitphase.flow), holds every row of specs/specs.yaml against them
+as knitphase.specs does, and writes one table a designer reads: row, limit, the brief's figure,
+worst value, margin and corner, on the schematic and on the extracted layout. Nothing is typed in
+by hand: a figure that was not measured shows as MISSING and the row as a miss.
+"""
+import argparse
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import BUILD, ROOT, specs
+
+SOURCES = ("schematic", "pex")
+SRC_NAME = {"schematic": "schematic", "pex": "extracted"}
+# per-corner figures shown beside the rows: (param, label, format)
+CORNER_TABLE = [
+    ("weight", "weight (ideal = units)", "{:.5f}"),
+    ("gain_error", "gain error (%)", "{:+.4f}"),
+    ("offset", "offset, input-referred diff. (mV)", "{:+.5f}"),
+    ("inl", "INL over +-0.3 V (mV)", "{:.5f}"),
+    ("sndr", "SNDR, held input (dB)", "{:.2f}"),
+    ("spur", "largest spur, held input (dBc)", "{:.2f}"),
+    ("thd", "THD, held input (dB)", "{:.2f}"),
+    ("amplitude", "output amplitude, diff. (V)", "{:.4f}"),
+    ("sndr_track", "SNDR, tracking input (dB, stress case)", "{:.2f}"),
+    ("spur_track", "largest spur, tracking input (dBc)", "{:.2f}"),
+]
+NOISE_TABLE = [
+    ("cs", "Cs per side (fF)", "{:.1f}"),
+    ("r_tg", "held-on TG noise resistance S/4kT (Ohm)", "{:.0f}"),
+    ("r_loop", "loop resistance from the .noise pole (Ohm)", "{:.0f}"),
+    ("f_noise", "noise factor F = S_loop / 4kT R_loop", "{:.3f}"),
+    ("noise_ktc", "ideal 4kT/Cs, input-referred diff. (uVrms)", "{:.1f}"),
+    ("noise_ac", ".noise integrated, 2 phases x 2 sides (uVrms)", "{:.1f}"),
+    ("noise_tran", "transient, sampled (uVrms)", "{:.1f}"),
+    ("noise_ac_vs_ktc", ".noise over 4kT/Cs - 1 (%)", "{:+.1f}"),
+    ("noise_tran_vs_ktc", "transient over 4kT/Cs - 1 (%)", "{:+.1f}"),
+]
+SIGNOFF_PREFIX = ("DRC ", "LVS ", "pex ", "lef ", "VIEW ", "FAULT ")
+
+
+def md(s):
+    """A table cell: a pipe inside it is escaped."""
+    return str(s).replace("|", "\\|")
+
+
+def results(block, source, form):
+    return specs.results_for(block, source, form) or []
+
+
+def by_corner(res, param):
+    return {x["corner"]: x["value"] for x in res if x["param"] == param}
+
+
+def row_cell(lim, res, param):
+    vals = [x for x in res if x["param"] == param]
+    if not vals:
+        return "MISSING", "", "", False
+    for x in vals:
+        x["_m"] = specs.margin(lim, x["value"], x.get("samples"))
+    w = min(vals, key=lambda x: x["_m"])
+    ok = all(x["_m"] >= 0 and math.isfinite(x["value"]) for x in vals)
+    note = f" (M = {w['samples']})" if w.get("samples") else ""
+    return f"{w['value']:.4g}{note}", f"{w['_m']:.3g}", w["corner"], ok
+
+
+def step_lines(block):
+    out = {}
+    for step in ("drc", "lvs", "pex", "lef", "faults"):
+        p = BUILD / block / "logs" / f"{step}.txt"
+        lines = p.read_text().splitlines() if p.exists() else []
+        # run times are left out (a datasheet holds no absolute time), and so are build paths
+        out[step] = [re.sub(r" ?\(\d+(\.\d+)? s\)|;? magic [^>]*-> \S+| -> \S+| in \d+(\.\d+)?s", "", l)
+                     for l in lines if l.startswith(SIGNOFF_PREFIX)]
+    return out
+
+
+def commit():
+    try:
+        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.DEVNULL).stdout.strip()
+        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "blocks", "knitphase", "specs"],
+                               cwd=ROOT).returncode
+        return h + ("+changes" if dirty else "")
+    except OSError:
+        return "?"
+
+
+def write(block, form):
+    rows = [r for r in specs.load() if r["block"] == block]
+    res = {s: results(block, s, form) for s in SOURCES}
+    L = []
+    L.append(f"# {block}: datasheet\n")
+    L.append(f"Written by `python -m knitphase.datasheet --block {block} --form {form}` from the "
+             f"{form} benches (`make` runs the full form, `make test` the short one) at commit "
+             f"{commit()}; figures are measured, none typed in. Limits and their reasons: "
+             f"`specs/specs.yaml`, derived in `docs/hand-analysis.md`.\n")
+    L.append("Corners: tt = mos_tt, cap_typ, 27 C; ss = mos_ss, cap_wcs, 125 C; ff = mos_ff, cap_bcs, "
+             "-40 C; mc<k> = mos_tt_mismatch + cap_typ_mismatch, 27 C, seed k. Supply 1.2 V, "
+             "common mode 0.6 V, 80 MS/s.\n")
+    L.append("## Specification rows\n")
+    L.append("| row | figure | limit | brief | " + " | ".join(
+        f"{SRC_NAME[s]} worst | margin | corner" for s in SOURCES) + " | verdict |")
+    L.append("|---|---|---|---|" + "---|---|---|" * len(SOURCES) + "---|")
+    misses = 0
+    for r in rows:
+        if r.get("unmet"):
+            continue
+        cells, ok = [], True
+        for s in SOURCES:
+            if s in r.get("sources", []):
+                v, m, c, good = row_cell(r["limit"], res[s], r["param"])
+                ok &= good
+                cells += [v, m, c]
+            else:
+                cells += ["(schematic only)", "", ""]
+        misses += not ok
+        L.append(f"| {r['id']} | {r['what']} | {md(specs.fmt_limit(r['limit']))} | {r['brief']} | "
+                 + " | ".join(cells) + f" | {'met' if ok else '**MISS**'} |")
+    L.append("")
+    for title, table in (("Figures per corner", CORNER_TABLE), ("kT/C noise (schematic, tt)", NOISE_TABLE)):
+        L.append(f"## {title}\n")
+        cols = [(s, c) for s in SOURCES for c in ("tt", "ss", "ff")
+                if any(by_corner(res[s], p).get(c) is not None for p, _, _ in table)]
+        L.append("| figure | " + " | ".join(f"{SRC_NAME[s]} {c}" for s, c in cols) + " |")
+        L.append("|---|" + "---|" * len(cols))
+        for p, label, f in table:
+            cells = []
+            for s, c in cols:
+                v = by_corner(res[s], p).get(c)
+                cells.append("" if v is None else f.format(v))
+            if any(cells):
+                L.append(f"| {label} | " + " | ".join(cells) + " |")
+        L.append("")
+    for s in SOURCES:
+        mc = res[s]
+        runs = [x for x in mc if x["param"] == "mc_gain_error" and x["corner"] != "mc"]
+        if not runs:
+            continue
+        L.append(f"## Monte Carlo, {SRC_NAME[s]} ({len(runs)} runs, fixed seeds 1..{len(runs)})\n")
+        L.append("| figure | mean | sigma | worst | worst run |")
+        L.append("|---|---|---|---|---|")
+        for p, label in (("mc_gain_error", "gain error (%)"), ("mc_offset", "offset (mV)")):
+            v = by_corner(mc, p)
+            vals = {k: x for k, x in v.items() if k != "mc"}
+            w = max(vals, key=lambda k: abs(vals[k]))
+            L.append(f"| {label} | {by_corner(mc, p + '_mean')['mc']:+.4f} | "
+                     f"{by_corner(mc, p + '_sigma')['mc']:.4f} | {vals[w]:+.4f} | {w} |")
+        L.append("")
+    L.append("## Sign-off (extracted layout of the default cell)\n")
+    L.append("```")
+    for step, lines in step_lines(block).items():
+        L += lines or [f"{step}: no report (step not run)"]
+    L.append("```\n")
+    L.append(f"Rows missed: {misses}. Rows of the filter not yet measured stand in the unmet list "
+             f"that `make test` prints.\n")
+    return "\n".join(L), misses
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--block", default="tap")
+    ap.add_argument("--form", default="full", choices=["short", "full"])
+    ap.add_argument("--out")
+    a = ap.parse_args(argv)
+    text, misses = write(a.block, a.form)
+    out = Path(a.out) if a.out else BUILD / a.block / f"datasheet_{a.form}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"datasheet {a.block}: {out} ({misses} row(s) missed)")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
