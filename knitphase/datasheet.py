@@ -16,6 +16,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+import yaml
+
 from . import BUILD, ROOT, specs
 
 SOURCES = ("schematic", "pex")
@@ -81,6 +84,52 @@ def step_lines(block):
         out[step] = [re.sub(r" ?\(\d+(\.\d+)? s\)|;? magic [^>]*-> \S+| -> \S+| in \d+(\.\d+)?s", "", l)
                      for l in lines if l.startswith(SIGNOFF_PREFIX)]
     return out
+
+
+def fft_records(block, source, form, param="fft"):
+    """{corner: (samples, nfft, cycles)} from the newest CACE run of a coherent-FFT bench."""
+    runs = sorted((BUILD / block / f"cace_{source}_{form}").glob("RUN_*"))
+    out = {}
+    for run in runs[-1:]:
+        for d in sorted((run / "parameters" / param).glob("run_*")):
+            c = yaml.safe_load((d / "conditions.yaml").read_text())
+            data = sorted(d.glob("*.data"))
+            if not data:
+                continue
+            y = np.loadtxt(data[0], ndmin=1)
+            n = int(float(c["nfft"]))
+            out[str(c["corner"])] = (y[-n:], n, int(float(c["cycles"])))
+    return out
+
+
+def plot_fft(block, form, png):
+    """Spectra of the transferred samples (held input), schematic and extracted, every corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from .measure import power_spectrum
+    fs = 80.0                                            # MS/s
+    fig, axes = plt.subplots(1, len(SOURCES), figsize=(11, 3.8), sharey=True)
+    drawn = 0
+    for ax, s in zip(axes, SOURCES):
+        for corner, (y, n, cyc) in sorted(fft_records(block, s, form).items()):
+            p = power_spectrum(y)
+            f = np.arange(len(p)) * fs / n
+            ax.plot(f[1:], 10 * np.log10(np.maximum(p[1:], 1e-30) / p[cyc]), lw=0.8,
+                    label=f"{corner}")
+            drawn += 1
+        ax.axhline(-60, color="r", ls="--", lw=0.8, label="T4 limit -60 dBc")
+        ax.set_title(f"{block} {SRC_NAME[s]}: {form} FFT, 0.6 Vpp diff., 80 MS/s")
+        ax.set_xlabel("frequency (MHz)")
+        ax.set_ylim(-140, 5)
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=8, loc="upper right")
+    axes[0].set_ylabel("dBc")
+    fig.tight_layout()
+    if drawn:
+        fig.savefig(png, dpi=90)
+    plt.close(fig)
+    return drawn
 
 
 def commit():
@@ -155,6 +204,11 @@ def write(block, form):
             L.append(f"| {label} | {by_corner(mc, p + '_mean')['mc']:+.4f} | "
                      f"{by_corner(mc, p + '_sigma')['mc']:.4f} | {vals[w]:+.4f} | {w} |")
         L.append("")
+    png = (ROOT / "blocks" / block / f"{block}_fft.png") if form == "full" else (BUILD / block / f"{block}_fft_{form}.png")
+    if plot_fft(block, form, png):
+        rel = png.name if form == "full" else png
+        L.append("## Spectrum of the transferred samples (held input)\n")
+        L.append(f"![coherent FFT, schematic and extracted, tt ss ff]({rel})\n")
     L.append("## Sign-off (extracted layout of the default cell)\n")
     L.append("```")
     for step, lines in step_lines(block).items():

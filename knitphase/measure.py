@@ -11,6 +11,17 @@ def _fold(k, n):
     return n - k if k > n // 2 else k
 
 
+def power_spectrum(x):
+    """One-sided power per bin of a record (a sine of amplitude A gives A^2/2 in its bin); DC zeroed."""
+    x = np.asarray(x, dtype=float)
+    n = len(x)
+    p = 2.0 * np.abs(np.fft.rfft(x - x.mean()) / n) ** 2
+    p[0] = 0.0
+    if n % 2 == 0:
+        p[-1] /= 2.0                      # Nyquist bin is not doubled
+    return p
+
+
 def coherent_fft(samples, cycles, harmonics=9):
     """SNDR, SFDR, largest spur and THD of a coherent record.
 
@@ -23,11 +34,7 @@ def coherent_fft(samples, cycles, harmonics=9):
         raise ValueError("cycles must lie in (0, n/2)")
     if np.gcd(int(cycles), n) != 1:
         raise ValueError("cycles and record length must be coprime")
-    spec = np.fft.rfft(x - x.mean()) / n
-    p = 2.0 * np.abs(spec) ** 2          # one-sided power per bin (sine amp A -> A^2/2)
-    p[0] = 0.0
-    if n % 2 == 0:
-        p[-1] /= 2.0                      # Nyquist bin is not doubled
+    p = power_spectrum(x)
     psig = p[cycles]
     rest = p.copy()
     rest[cycles] = 0.0

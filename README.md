@@ -12,3 +12,10 @@ Two commands, on a fresh machine with the tools of this workplace (xschem, ngspi
                   # post-layout benches, LEF, planted faults, then the list of rows not yet met
 
 Both install what they need first (`make setup`: a venv in `.venv` with CACE from PyPI).
+
+Where things are: `blocks/<block>/README.md` is each block's datasheet (rows, limit, worst value,
+margin and corner on the schematic and the extracted layout, sign-off, planted faults), written by
+`make` from the full benches; `make test` writes the same from its short benches to
+`build/<block>/datasheet_short.md`. `specs/specs.yaml` holds the specification table,
+`docs/port-report.md` every change from the paper, `docs/hand-analysis.md` where each limit comes from.
+One step of one block: `make BLOCK=tap sim|drc|lvs|pex|postsim|lef|faults` (fails on a miss).
