@@ -40,29 +40,25 @@ FORMS = {
 # benches whose probes name internal nodes of the schematic (x1.xcsp.1): schematic only
 SCHEMATIC_ONLY = ("noise_ac", "noise_tran")
 # figures reported: (CACE parameter, result) -> (JSON param, display unit, transform of the CACE value).
-# CACE values are in base units (fraction, V, F); JSON values are in the display unit. The names
-# are the ones specs/specs.yaml holds (gain_error, offset, sndr, spur, mc_*, noise_*_vs_ktc).
-PCT = ("%", lambda v: 100.0 * v)
+# CACE values are in the datasheet's display units (the scripts convert), except the ratios, which
+# are printed as ratio - 1 in %. The names are the ones specs/specs.yaml holds.
 PCT1 = ("%", lambda v: 100.0 * (v - 1.0))
-MV = ("mV", lambda v: 1e3 * v)
-UV = ("uV", lambda v: 1e6 * v)
 ONE = ("", float)
-DB = ("dB", float)
 REPORT = {
-    "weight": {"gain_error": ("gain_error", *PCT), "offset": ("offset", *MV),
-               "weight": ("weight", *ONE), "inl": ("inl", *MV)},
-    "weight_mc": {"gain_error": ("mc_gain_error", *PCT), "offset": ("mc_offset", *MV)},
-    "fft": {"sndr": ("sndr", *DB), "max_spur": ("spur", "dBc", float), "thd": ("thd", *DB),
+    "weight": {"gain_error": ("gain_error", "%", float), "offset": ("offset", "mV", float),
+               "weight": ("weight", *ONE), "inl": ("inl", "mV", float)},
+    "weight_mc": {"gain_error": ("mc_gain_error", "%", float), "offset": ("mc_offset", "mV", float)},
+    "fft": {"sndr": ("sndr", "dB", float), "max_spur": ("spur", "dBc", float), "thd": ("thd", "dB", float),
             "amplitude": ("amplitude", "V", float)},
-    "fft_track": {"sndr": ("sndr_track", *DB), "max_spur": ("spur_track", "dBc", float)},
+    "fft_track": {"sndr": ("sndr_track", "dB", float), "max_spur": ("spur_track", "dBc", float)},
     "noise_ac": {"ratio_p1": ("noise_ac_vs_ktc", *PCT1), "ratio_p2": ("noise_ac_p2_vs_ktc", *PCT1),
                  "s_tg": ("s_tg", "V^2/Hz", float), "r_tg": ("r_tg", "Ohm", float),
-                 "cs": ("cs", "fF", lambda v: 1e15 * v), "r_loop": ("r_loop", "Ohm", float),
-                 "f_noise": ("f_noise", "", float), "ratio_model": ("noise_ac_vs_model", *PCT1)},
+                 "cs": ("cs", "fF", float), "r_loop": ("r_loop", "Ohm", float),
+                 "f_noise": ("f_noise", *ONE), "ratio_model": ("noise_ac_vs_model", *PCT1)},
     "noise_tran": {"ratio_tran_ktc": ("noise_tran_vs_ktc", *PCT1),
                    "ratio_tran_ac": ("noise_tran_vs_ac", *PCT1),
-                   "noise_tran": ("noise_tran", *UV), "noise_ac": ("noise_ac", *UV),
-                   "noise_ktc": ("noise_ktc", *UV), "noise_z": ("noise_z", *ONE)},
+                   "noise_tran": ("noise_tran", "uV", float), "noise_ac": ("noise_ac", "uV", float),
+                   "noise_ktc": ("noise_ktc", "uV", float), "noise_z": ("noise_z", *ONE)},
 }
 
 

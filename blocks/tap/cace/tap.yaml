@@ -2,8 +2,8 @@
 # Run through knitphase (python -m knitphase.cace_run --block tap --form short|full --source schematic|pex),
 # which sets the form (record lengths, Monte Carlo runs), the cell parameters from tap.sym and the
 # DUT netlist (condition `dut`, a path relative to blocks/tap). Plain `cace cace/tap.yaml -s schematic`
-# runs the short form on the schematic. Limits below are placeholders; knitphase/specs.py holds the
-# figures against the project's limits.
+# runs the short form on the schematic. The limits below are the ones specs/specs.yaml holds (a unit
+# test keeps them equal); knitphase/specs.py is what gates CI.
 name: tap
 description: Fully differential SC tap branch (bottom-plate sampled, charge delivered to a virtual ground)
 PDK: ihp-sg13g2
@@ -67,13 +67,13 @@ parameters:
       gain_error:
         display: Gain error
         unit: '%'
-        minimum: {value: -1}
-        maximum: {value: 1}
+        minimum: {value: -0.5}
+        maximum: {value: 0.5}
       offset:
         display: Offset (input-referred, differential)
         unit: mV
-        minimum: {value: -0.2}
-        maximum: {value: 0.2}
+        minimum: {value: -0.106}
+        maximum: {value: 0.106}
       weight:
         display: Weight
         typical: {value: any}
@@ -94,13 +94,13 @@ parameters:
       gain_error:
         display: Gain error
         unit: '%'
-        minimum: {value: -1}
-        maximum: {value: 1}
+        minimum: {value: -0.5}
+        maximum: {value: 0.5}
       offset:
         display: Offset (input-referred, differential)
         unit: mV
-        minimum: {value: -0.2}
-        maximum: {value: 0.2}
+        minimum: {value: -0.32}
+        maximum: {value: 0.32}
     tool:
       ngspice:
         template: tap_weight.sch

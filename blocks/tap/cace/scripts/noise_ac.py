@@ -13,5 +13,5 @@ def postprocess(results, conditions):
     r_loop = results["r_p1"][0]
     f = results["s_p1"][0] / (4 * kt * r_loop)
     return {"ratio_p1": [results["var_p1"][0] / ktc], "ratio_p2": [results["var_p2"][0] / ktc],
-            "s_tg": [s_tg], "r_tg": [s_tg / (4 * kt)], "cs": [cs], "r_loop": [r_loop],
+            "s_tg": [s_tg], "r_tg": [s_tg / (4 * kt)], "cs": [1e15 * cs], "r_loop": [r_loop],
             "f_noise": [f], "ratio_model": [results["var_p1"][0] / (f * ktc)]}

@@ -22,6 +22,7 @@ def postprocess(results, conditions):
     var_exp = 4.0 * results["var_loop"][0]
     var_ktc = 4.0 * kt / cs
     z = (var_meas / var_exp - 1.0) / np.sqrt(2.0 / m)
-    return {"noise_z": [float(z)], "noise_tran": [var_meas**0.5], "noise_ac": [var_exp**0.5],
-            "noise_ktc": [var_ktc**0.5], "ratio_tran_ktc": [var_meas / var_ktc],
+    uv = 1e6                                   # display unit uV
+    return {"noise_z": [float(z)], "noise_tran": [uv * var_meas**0.5], "noise_ac": [uv * var_exp**0.5],
+            "noise_ktc": [uv * var_ktc**0.5], "ratio_tran_ktc": [var_meas / var_ktc],
             "ratio_tran_ac": [var_meas / var_exp], "nsamp": [float(m)]}

@@ -1,4 +1,5 @@
-"""CACE postprocess of tap_weight: least-squares weight, gain error, offset per run (no print())."""
+"""CACE postprocess of tap_weight: least-squares weight, gain error (%), offset and INL (mV) per run
+(values in the datasheet's display units; no print())."""
 import numpy as np
 
 
@@ -12,7 +13,7 @@ def postprocess(results, conditions):
         m = it == run
         w, b = np.polyfit(x[m], y[m], 1)
         out["weight"].append(float(w))
-        out["gain_error"].append(float(w / units - 1.0))         # fraction (unit '%')
-        out["offset"].append(float(b / w))                        # V, input-referred differential
-        out["inl"].append(float(np.max(np.abs(y[m] - (w * x[m] + b))) / w))   # V, input-referred
+        out["gain_error"].append(float(100.0 * (w / units - 1.0)))       # %
+        out["offset"].append(float(1e3 * b / w))                          # mV, input-referred differential
+        out["inl"].append(float(1e3 * np.max(np.abs(y[m] - (w * x[m] + b))) / w))   # mV, input-referred
     return out

@@ -25,3 +25,10 @@ Filter With 320-MS/s Output for DDFS System in 0.35-um CMOS", JSSC 2004
 | transfer | charge transfer to accumulator | p2: bottom plate to vcm, top plate to the summing node | delivers Cs (vin - vcm) to the accumulator each cycle; the sign is chosen by crossing the differential outputs at the filter level |
 | bodies | - | nMOS to vss, pMOS to vdd, hand-drawn substrate and n-well ties | no tap devices in LVS; every body tied |
 
+
+## Bench methods that differ from the brief's wording
+
+| brief | bench | reason |
+|---|---|---|
+| kT/C noise from sized `trnoise` sources | the same waveform (Gaussian samples every NT = 20 ps of rms sqrt(S/(2 NT)), S the one-sided PSD from `.noise` on the held-on switch loop, linear in between), drawn with `sgauss` after `setseed` and played by an XSPICE `filesource` in series with each Cs | ngspice 45's `trnoise` draws from a Gaussian pool that it fills at start-up from the process seed, so `setseed N` + `reset`, `.options seed=N` and `set rndseed=N` in `.spiceinit` all leave it different from run to run (measured: two runs of one deck, three different sample sets each); a CI check must repeat. `sgauss` does repeat under `setseed`. The sizing from `.noise` and the comparison with `.noise` are as the brief asks (rows T7, T8). |
+| checked against `.noise` on a static case | `.noise` with the phase-1 loop and the phase-2 loop held on, integrated across the capacitor core | the sampled variance of a switch-RC loop is the integral of its noise across C; the kit's MOS channel noise is about 1.37 x 4kTR, so `.noise` is held against F x kT/Cs with F measured, and the transient against `.noise` |

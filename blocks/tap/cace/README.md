@@ -18,7 +18,7 @@ Plain CACE also works on the schematic, short form: `cd blocks/tap && ../../.ven
 Corners: `templates/corner_<c>.spice` (tt: mos_tt cap_typ 27 C; ss: mos_ss cap_wcs 125 C;
 ff: mos_ff cap_bcs -40 C; mc: mos_tt_mismatch cap_typ_mismatch 27 C). Forms: short = FFT 256
 samples (73 cycles, 22.81 MHz), 8 MC runs, 256 noise samples; full = 1024 samples (293 cycles,
-22.89 MHz), 32 MC runs, 1024 noise samples. Limits in tap.yaml are placeholders; specs/specs.yaml rules.
+22.89 MHz), 32 MC runs, 1024 noise samples. The limits in tap.yaml equal those of specs/specs.yaml (tests/test_sheets.py keeps them so); specs.yaml gates CI.
 
 Monte Carlo: the cap mismatch model draws one factor per instance with sigma 1 %/sqrt(w l / um^2) and
 ignores m, so the schematic's Cs (one cap_cmim, m=units) varies like a single unit (0.125 %), while
