@@ -103,12 +103,12 @@ def sym_pins(sym):
     return re.findall(r"^B 5 .*\{name=(\S+)", Path(sym).read_text(), re.M)
 
 
-def build_manager(block, form, source, netlist, jobs, params):
+def build_manager(block, form, source, netlist, jobs, params, tag=None):
     from cace.parameter.parameter_manager import ParameterManager
 
     bdir = ROOT / "blocks" / block
     sheet = bdir / "cace" / f"{block}.yaml"
-    run_path = BUILD / block / f"cace_{source}_{form}"
+    run_path = BUILD / block / f"cace_{tag or source}_{form}"
     run_path.mkdir(parents=True, exist_ok=True)
     # CACE's rich console (progress, summaries) goes to a log beside its runs, not to the flow's output
     from cace.logging import console
@@ -205,7 +205,7 @@ def main(argv=None):
     env = kit.env()
     os.environ.update({k: env[k] for k in ("PDK", "PDK_ROOT")})
     t0 = time.time()
-    pm, names = build_manager(a.block, a.form, a.source, a.netlist, a.jobs, a.param)
+    pm, names = build_manager(a.block, a.form, a.source, a.netlist, a.jobs, a.param, a.tag)
     for n in names:
         pm.queue_parameter(n)
     if pm.run_parameters_async():

@@ -2,7 +2,8 @@
 
 cap20: one of the `units` sampling unit capacitors of the p side 20 % larger in area, in the
 schematic netlist the benches simulate; the weight bench runs on it and row T1 (gain error) must
-fail. (The layout faults are knitphase.signoff faults.)
+fail. p1e2x: the p side's top-plate switch nMOS (opened early, by p1e) twice as wide; row T2
+(charge-injection offset) must fail. (The layout faults are knitphase.signoff faults.)
 """
 import re
 import subprocess
@@ -15,6 +16,7 @@ from .netlist import xschem_netlist
 FAULTS = {
     # name: (what, rows that must miss, datasheet parameters to run)
     "cap20": ("one p-side sampling unit cap_cmim +20 % area in the schematic", ["T1"], ["weight"]),
+    "p1e2x": ("p-side top-plate (p1e) nMOS switch twice as wide in the schematic", ["T2"], ["weight"]),
 }
 
 
@@ -27,6 +29,16 @@ def plant_cap20(text):
     good = f"{m.group(1)}w={{wu}} l={{wu}} m={{units-1}}"
     bad = f"XCSPF {m.group(2)} {m.group(3)} cap_cmim w={{wu*1.0954451}} l={{wu*1.0954451}} m=1"
     return text[:m.start()] + good + "\n" + bad + text[m.end():]
+
+
+def plant_p1e2x(text):
+    """The p side's early (bottom-plate-sampling) nMOS switch at twice its width and fingers: its
+    extra channel charge lands on the p side only, a differential charge-injection offset."""
+    pat = re.compile(r"^(XMN2P\s+\S+\s+p1e\s+\S+\s+\S+\s+sg13_lv_nmos\s+)w=\{wn\}(\s+l=\{lsw\}\s+)ng=\{ngn\}", re.M)
+    text, n = pat.subn(r"\1w={2*wn}\2ng={2*ngn}", text)
+    if n != 1:
+        raise SystemExit("fault p1e2x: XMN2P card not found in the schematic netlist")
+    return text
 
 
 def main():
