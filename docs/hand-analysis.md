@@ -30,6 +30,10 @@ A = 0.3 V (0.6 Vpp differential) gives sigma_os = A/sqrt(2) 10^(-60/20) = 0.212 
 path. A path sums up to four taps (Table I: four per subfilter), independent, so each tap gets
 0.212/sqrt(4) = 0.106 mV, input-referred and differential. (At 45 dB the paper's 2 mV becomes
 1.19 mV at our amplitude.)
+By symmetry the two sides' charge injection cancels in the difference, so the offset of a good
+cell is tiny at every corner and the row is really a symmetry check of schematic and layout; the
+mismatch part is T6. It does fail when the symmetry breaks: the planted fault p1e2x (the p side's
+p1e nMOS switch at twice its width) measures 18.2 mV at ff (short form), 170 times the limit.
 
 **T3, SNDR >= 56 dB.** F5 asks 50 dB for the filter: noise plus distortion at most 1e-5 of the
 signal power. The tap's distortion and settling error may take a quarter of it (-6 dB), the rest
