@@ -170,7 +170,7 @@ def write(block, form):
                 ok &= good
                 cells += [v, m, c]
             else:
-                cells += ["(schematic only)", "", ""]
+                cells += [f"(held on {', '.join(SRC_NAME[x] for x in r['sources'])})", "", ""]
         misses += not ok
         L.append(f"| {r['id']} | {r['what']} | {md(specs.fmt_limit(r['limit']))} | {r['brief']} | "
                  + " | ".join(cells) + f" | {'met' if ok else '**MISS**'} |")

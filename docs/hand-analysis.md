@@ -55,6 +55,35 @@ the output band passes with the signal's weight, so a single tap must meet them 
 where 99.9 % of filters keep 42-43 dB. The offset of every sample must be within 3 x 0.106 =
 0.32 mV (the 3 sigma point of T2's budget).
 
+Where the offset comes from (`docs/hand/offset_attribution.py`, schematic, tt mismatch, 32 seeds,
+zero input; mismatch switched on one switch group at a time with the model's `mm_ok` flag):
+
+| mismatch on | sigma (mV) |
+|---|---|
+| all devices | 0.195 |
+| S2, top-plate TG (opens first, p1e) | 0.138 |
+| S4, output TG (p2, into the virtual ground) | 0.141 |
+| S1 input TG / S3 bottom-plate TG / sampling caps | 0.0006 / 0.0074 / 0 |
+| all, threshold and mobility terms only (dL = 0) | 0.056 |
+| all, length term only | 0.135 |
+
+The offset is the mismatch of the channel charge that the two constant-voltage switches, S2 and
+S4, leave on each side; the switches at signal nodes (S1, S3) inject nothing differential, as
+bottom-plate sampling intends. The kit's length mismatch (2 nm absolute, one draw per instance,
+not scaled by area or by ng) dominates. Its per-instance draw is what separates schematic from
+layout: the schematic's switch is one `sg13_lv_nmos ng=6` instance, one length error for all six
+fingers, while the extracted netlist has six finger devices with six independent errors, as six
+gates are in silicon; the length term then averages down by sqrt(6). Measured: schematic weight-bench
+Monte Carlo (32 seeds) sigma 0.129 mV, worst 0.38 mV; extracted 0.095 mV, worst 0.25 mV. T6 is
+therefore held on the extracted netlist, which is also where the brief binds its rows; the
+schematic figure is printed in the datasheet.
+
+The 0.106 mV budget itself is conservative, and stays: it adds each tap's input-referred offset
+at the path input with unit weight. A path's output offset is the sum of its taps' charges, sum q_i,
+against a signal of A |sum C_i e^{-jwd_i}|; Table I's path 0 has |sum C_i e^{-jwd_i}| = 10.3 units
+(990 fF) at 57 MHz, 2.5 times a 4-unit tap's Cs. Referred that way, four 4-unit taps of offset
+sigma s give a path sigma of 0.79 s, and eq. (2)'s 0.212 mV allows s = 0.27 mV.
+
 **T7, T8, kT/C.** Per side, phase 1 freezes kT/Cs of charge noise on Cs when p1e opens; phase 2's
 transfer through S3 and S4 adds an independent kT/Cs when p2 opens. Referred to the input that is
 2kT/Cs a side, **4kT/Cs differential**: with Cs = 4 x 97.3 fF = 389 fF, 206 uVrms at 300 K.
