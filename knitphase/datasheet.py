@@ -9,7 +9,6 @@ worst value, margin and corner, on the schematic and on the extracted layout. No
 by hand: a figure that was not measured shows as MISSING and the row as a miss.
 """
 import argparse
-import json
 import math
 import re
 import subprocess
@@ -109,6 +108,7 @@ def plot_fft(block, form, png):
     import matplotlib.pyplot as plt
     from .measure import power_spectrum
     fs = 80.0                                            # MS/s
+    spur = next((r for r in specs.load() if r["block"] == block and r.get("param") == "spur"), None)
     fig, axes = plt.subplots(1, len(SOURCES), figsize=(11, 3.8), sharey=True)
     drawn = 0
     for ax, s in zip(axes, SOURCES):
@@ -118,7 +118,9 @@ def plot_fft(block, form, png):
             ax.plot(f[1:], 10 * np.log10(np.maximum(p[1:], 1e-30) / p[cyc]), lw=0.8,
                     label=f"{corner}")
             drawn += 1
-        ax.axhline(-60, color="r", ls="--", lw=0.8, label="T4 limit -60 dBc")
+        if spur:
+            ax.axhline(spur["limit"]["max"], color="r", ls="--", lw=0.8,
+                       label=f"{spur['id']} limit {spur['limit']['max']} dBc")
         ax.set_title(f"{block} {SRC_NAME[s]}: {form} FFT, 0.6 Vpp diff., 80 MS/s")
         ax.set_xlabel("frequency (MHz)")
         ax.set_ylim(-140, 5)
@@ -136,7 +138,9 @@ def commit():
     try:
         h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
                            stdout=subprocess.PIPE, stderr=subprocess.DEVNULL).stdout.strip()
-        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "blocks", "knitphase", "specs"],
+        # sources only: the datasheet and its plot are this program's own output
+        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "blocks", "knitphase", "specs",
+                                ":(exclude)blocks/*/README.md", ":(exclude)blocks/*/*_fft.png"],
                                cwd=ROOT).returncode
         return h + ("+changes" if dirty else "")
     except OSError:
