@@ -134,6 +134,21 @@ def plot_fft(block, form, png):
     return drawn
 
 
+def cell(block):
+    """The cell as placed: pins (symbol), parameters (symbol defaults), size (committed LEF)."""
+    from .netlist import symbol_defaults
+    sym = ROOT / "blocks" / block / "xschem" / f"{block}.sym"
+    lef = ROOT / "blocks" / block / f"{block}.lef"
+    pins = re.findall(r"^B 5 .*\{name=(\S+) dir=([^\s}]+)", sym.read_text(), re.M)
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)", lef.read_text(), re.M) if lef.exists() else None
+    L = ["## Cell\n"]
+    if size:
+        L.append(f"Size {size.group(1)} x {size.group(2)} um (`{lef.name}`). Parameters (symbol defaults): "
+                 + ", ".join(f"{k} = {v}" for k, v in symbol_defaults(sym).items()) + ".\n")
+    L.append("Pins: " + ", ".join(f"{n} ({d})" for n, d in pins) + ".\n")
+    return L
+
+
 def commit():
     try:
         h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
@@ -159,6 +174,7 @@ def write(block, form):
     L.append("Corners: tt = mos_tt, cap_typ, 27 C; ss = mos_ss, cap_wcs, 125 C; ff = mos_ff, cap_bcs, "
              "-40 C; mc<k> = mos_tt_mismatch + cap_typ_mismatch, 27 C, seed k. Supply 1.2 V, "
              "common mode 0.6 V, 80 MS/s.\n")
+    L += cell(block)
     L.append("## Specification rows\n")
     L.append("| row | figure | limit | brief | " + " | ".join(
         f"{SRC_NAME[s]} worst | margin | corner" for s in SOURCES) + " | verdict |")
@@ -198,7 +214,10 @@ def write(block, form):
         runs = [x for x in mc if x["param"] == "mc_gain_error" and x["corner"] != "mc"]
         if not runs:
             continue
-        L.append(f"## Monte Carlo, {SRC_NAME[s]} ({len(runs)} runs, fixed seeds 1..{len(runs)})\n")
+        held = [r["id"] for r in rows if r.get("param") in ("mc_gain_error", "mc_offset")
+                and s in r.get("sources", [])]
+        L.append(f"## Monte Carlo, {SRC_NAME[s]} ({len(runs)} runs, fixed seeds 1..{len(runs)}; "
+                 f"rows held: {', '.join(held) or 'none, printed only'})\n")
         L.append("| figure | mean | sigma | worst | worst run |")
         L.append("|---|---|---|---|---|")
         for p, label in (("mc_gain_error", "gain error (%)"), ("mc_offset", "offset (mV)")):
