@@ -148,22 +148,13 @@ def lvs_verdict(lvsdb, top):
         cname = nm(cp.first()) if cp.first() else nm(cp.second())
         if st != "Match":
             problems.append(f"circuit {cname}: {st}")
-        for dp in xref.each_device_pair(cp):
-            s = _status_name(dp.status())
-            if s != "Match":
-                problems.append(f"device {dev(dp.first())} <-> {dev(dp.second())}: {s}")
-        for np_ in xref.each_net_pair(cp):
-            s = _status_name(np_.status())
-            if s != "Match":
-                problems.append(f"net {nm(np_.first())} <-> {nm(np_.second())}: {s}")
-        for pp in xref.each_pin_pair(cp):
-            s = _status_name(pp.status())
-            if s != "Match":
-                problems.append(f"pin {nm(pp.first())} <-> {nm(pp.second())}: {s}")
-        for sp in xref.each_subcircuit_pair(cp):
-            s = _status_name(sp.status())
-            if s != "Match":
-                problems.append(f"subcircuit {nm(sp.first())} <-> {nm(sp.second())}: {s}")
+        for kind, pairs, show in (("device", xref.each_device_pair, dev), ("net", xref.each_net_pair, nm),
+                                  ("pin", xref.each_pin_pair, nm),
+                                  ("subcircuit", xref.each_subcircuit_pair, nm)):
+            for pr in pairs(cp):
+                s = _status_name(pr.status())
+                if s != "Match":
+                    problems.append(f"{kind} {show(pr.first())} <-> {show(pr.second())}: {s}")
     return not problems, ndev, nnet, problems
 
 
