@@ -6,8 +6,11 @@
 
 DRC: full deck (--no_density --antenna), items counted in <rundir>/<stem>_<top>_full.lyrdb.
 LVS: the kit deck exits 0 even on a mismatch, so the verdict comes from the .lvsdb
-cross-reference (every circuit, net, device and pin pair must be Match), plus a
-non-empty extracted netlist with as many devices as the reference.
+cross-reference (every circuit, net, device, pin and subcircuit pair must be Match AND
+have both sides: a pin with no label, or a pin net cut off inside the cell, gives a pin
+pair of status Match with one side missing), plus a non-empty extracted netlist with as
+many devices as the reference, plus the deck's own log <rundir>/<layout base>.log (its
+strict port check): it must hold "Congratulations! Netlists match." and no "ERROR :".
 """
 import argparse
 import shutil
@@ -22,7 +25,8 @@ from pathlib import Path
 from . import ROOT, BUILD, kit
 
 # fault name -> the check that must catch it
-FAULTS = {"cap20": "LVS", "switch": "LVS", "open": "LVS", "short": "LVS", "spacing": "DRC"}
+FAULTS = {"cap20": "LVS", "switch": "LVS", "open": "LVS", "short": "LVS", "spacing": "DRC",
+          "nolabel": "LVS", "vsscut": "LVS"}
 
 
 def _py():
@@ -90,9 +94,59 @@ def _status_name(st):
     return "None"
 
 
-def lvs_verdict(lvsdb, top):
-    """Read an .lvsdb; return (ok, ndev, nnet, problems)."""
+DECK_PASS = "Congratulations! Netlists match."
+DECK_FAIL = "ERROR : Netlists don't match"
+
+
+def pair_problem(kind, first, second, status):
+    """Judge one cross-reference pair; return a problem string, or None if it is fine.
+
+    first / second: display names of the layout / schematic side, None for a missing
+    side; status: a status name ("Match", "MatchWithWarning", "Mismatch", ...).
+    A pair with a missing side is a failure whatever its status (the comparer gives an
+    unlabelled or cut-off pin status Match with one side missing)."""
+    a = "-" if first is None else first
+    b = "-" if second is None else second
+    if first is None or second is None:
+        return f"{kind} {a} <-> {b}: missing side" + ("" if status == "Match" else f" ({status})")
+    if status != "Match":
+        return f"{kind} {a} <-> {b}: {status}"
+    return None
+
+
+def deck_log_problems(text, name="deck log"):
+    """Judge the text of the kit deck's log (None = no log); return a list of problems.
+
+    The deck runs the comparison with flag_missing_ports (strict port check) and logs
+    its outcome: a pass needs the congratulation line and no error line at all."""
+    if text is None:
+        return [f"{name} missing (no comparison outcome)"]
+    problems = []
+    for line in text.splitlines():
+        if DECK_FAIL in line or "ERROR :" in line or line.lstrip().startswith("ERROR:"):
+            msg = line[line.find("ERROR"):].strip()
+            if f"{name}: {msg}" not in problems:
+                problems.append(f"{name}: {msg}")
+    if DECK_PASS not in text:
+        problems.append(f"{name}: no '{DECK_PASS}'")
+    return problems
+
+
+def deck_log_path(gds, rundir):
+    """The kit runner's log / report base name: the layout file name up to its first dot."""
+    return Path(rundir) / (Path(gds).name.split(".")[0] + ".log")
+
+
+def lvs_verdict(lvsdb, top, log=None):
+    """Read an .lvsdb and the deck's log (default: the .lvsdb path with suffix .log);
+    return (ok, ndev, nnet, problems)."""
     import klayout.db as kdb
+    log = Path(lvsdb).with_suffix(".log") if log is None else Path(log)
+    try:
+        log_text = log.read_text(errors="replace")
+    except OSError:
+        log_text = None
+    log_bad = deck_log_problems(log_text, f"deck log {log.name}")
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(lvsdb))
     problems = []
@@ -100,7 +154,7 @@ def lvs_verdict(lvsdb, top):
     ref = lvs.reference() if callable(lvs.reference) else lvs.reference
     xref = lvs.xref()
     if ext is None or ref is None or xref is None:
-        return False, 0, 0, ["lvsdb holds no extracted/reference netlist or no cross-reference"]
+        return False, 0, 0, ["lvsdb holds no extracted/reference netlist or no cross-reference"] + log_bad
     def find(nl):
         for c in nl.each_circuit():
             if c.name.lower() == top.lower():
@@ -112,7 +166,7 @@ def lvs_verdict(lvsdb, top):
     if rc is None:
         problems.append(f"reference netlist has no circuit {top}")
     if problems:
-        return False, 0, 0, problems
+        return False, 0, 0, problems + log_bad
     ndev = sum(1 for _ in ec.each_device())
     nref = sum(1 for _ in rc.each_device())
     nnet = sum(1 for _ in ec.each_net())
@@ -125,7 +179,7 @@ def lvs_verdict(lvsdb, top):
 
     def nm(o):
         if o is None:
-            return "-"
+            return None
         for a in ("expanded_name", "name"):
             f = getattr(o, a, None)
             if f is not None:
@@ -136,7 +190,7 @@ def lvs_verdict(lvsdb, top):
 
     def dev(o):
         if o is None:
-            return "-"
+            return None
         ps = []
         for pd in o.device_class().parameter_definitions():
             if pd.name in ("w", "l", "W", "L", "m", "A", "P", "ng"):
@@ -144,17 +198,17 @@ def lvs_verdict(lvsdb, top):
         return f"{o.expanded_name()}({o.device_class().name} {' '.join(ps)})"
 
     for cp in xref.each_circuit_pair():
-        st = _status_name(cp.status())
-        cname = nm(cp.first()) if cp.first() else nm(cp.second())
-        if st != "Match":
-            problems.append(f"circuit {cname}: {st}")
+        q = pair_problem("circuit", nm(cp.first()), nm(cp.second()), _status_name(cp.status()))
+        if q:
+            problems.append(q)
         for kind, pairs, show in (("device", xref.each_device_pair, dev), ("net", xref.each_net_pair, nm),
                                   ("pin", xref.each_pin_pair, nm),
                                   ("subcircuit", xref.each_subcircuit_pair, nm)):
             for pr in pairs(cp):
-                s = _status_name(pr.status())
-                if s != "Match":
-                    problems.append(f"{kind} {show(pr.first())} <-> {show(pr.second())}: {s}")
+                q = pair_problem(kind, show(pr.first()), show(pr.second()), _status_name(pr.status()))
+                if q:
+                    problems.append(q)
+    problems += log_bad
     return not problems, ndev, nnet, problems
 
 
@@ -166,8 +220,10 @@ def lvs(gds, netlist, top, rundir, quiet=False):
         if not f.exists():
             raise SystemExit(f"signoff: missing {f}")
     rundir.mkdir(parents=True, exist_ok=True)
-    db_path = rundir / f"{gds.stem}.lvsdb"
+    log_path = deck_log_path(gds, rundir)          # the deck appends to an existing log
+    db_path = log_path.with_suffix(".lvsdb")
     db_path.unlink(missing_ok=True)
+    log_path.unlink(missing_ok=True)
     runner = root / "libs.tech/klayout/tech/lvs/run_lvs.py"
     t0 = time.time()
     _run([_py(), runner, f"--layout={gds}", f"--netlist={netlist}", f"--topcell={top}",
@@ -177,7 +233,7 @@ def lvs(gds, netlist, top, rundir, quiet=False):
         if not quiet:
             print(f"LVS {top}: MISMATCH (no {db_path.name}; see {rundir}/signoff_lvs.log)")
         return False, 0, 0, ["no lvsdb"], dt
-    ok, ndev, nnet, problems = lvs_verdict(db_path, top)
+    ok, ndev, nnet, problems = lvs_verdict(db_path, top, log_path)
     if not quiet:
         if ok:
             print(f"LVS {top}: match ({ndev} devices, {nnet} nets) ({dt:.1f} s)")

@@ -2,7 +2,7 @@
 #
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #     klayout -zz -r blocks/tap/layout/tap_layout.py -rd out=build/tap/layout/tap.gds \
-#       [-rd units=4] [-rd wu=8u ...] [-rd fault=cap20|switch|open|short|spacing]
+#       [-rd units=4] [-rd wu=8u ...] [-rd fault=cap20|switch|open|short|spacing|nolabel|vsscut]
 #
 # Parameter defaults come from the template of blocks/tap/xschem/tap.sym (the single
 # source of truth); any of units wu wn wp ngn ngp lsw may be overridden with -rd.
@@ -65,7 +65,7 @@ NGP = int(round(_num(P["ngp"])))
 LSW = round(_num(P["lsw"]) * 1e6, 4)
 OUT = G.get("out") or "build/tap/layout/tap.gds"
 FAULT = G.get("fault") or ""
-FAULTS = ("", "cap20", "switch", "open", "short", "spacing")
+FAULTS = ("", "cap20", "switch", "open", "short", "spacing", "nolabel", "vsscut")
 if FAULT not in FAULTS:
     raise SystemExit("tap_layout: unknown fault %r (known: %s)" % (FAULT, ", ".join(FAULTS[1:])))
 if not 1 <= UNITS <= 64:
@@ -163,14 +163,16 @@ def cell_boxes(c, layer):
     return sorted([p.bbox().to_dtype(ly.dbu) for p in reg.each()], key=lambda b: (b.left, b.bottom))
 
 
-def label(text, layer, x0, y0, x1, y1, s=1):
-    """Pin: shape on <metal>/2 plus text on <metal>/25 at its centre."""
+def label(text, layer, x0, y0, x1, y1, s=1, with_text=True):
+    """Pin: shape on <metal>/2 plus text on <metal>/25 at its centre (with_text=False
+    draws the pin shape alone: a pin whose label was forgotten, fault `nolabel`)."""
     ln = PIN[layer][0]
     if s < 0:
         y0, y1 = -y1, -y0
     box = pya.DBox(sn(x0), sn(min(y0, y1)), sn(x1), sn(max(y0, y1)))
     top.shapes(ly.layer(ln, 2)).insert(box)
-    top.shapes(ly.layer(ln, 25)).insert(pya.DText(text, pya.DTrans(box.center().to_v())))
+    if with_text:
+        top.shapes(ly.layer(ln, 25)).insert(pya.DText(text, pya.DTrans(box.center().to_v())))
 
 
 # ------------------------------------------------------------------ device templates
@@ -357,7 +359,9 @@ def side(s):
     # in: TG1 lower bars, riser to the edge
     riser(XC[0] + TLJ, band_c("nlo"), band_c("plo"))
     rect("Metal3", XC[0] + TLJ - 0.15, band_c("plo"), XC[0] + TLJ + 0.15, YTOP, s)
-    label("in" + sfx, "Metal3", XC[0] + TLJ - 0.15, YTOP - 0.6, XC[0] + TLJ + 0.15, YTOP, s)
+    # fault nolabel: the inp pin keeps its shape (30/2) but loses its text (30/25)
+    label("in" + sfx, "Metal3", XC[0] + TLJ - 0.15, YTOP - 0.6, XC[0] + TLJ + 0.15, YTOP, s,
+          with_text=(fault != "nolabel"))
     # out: TG4 lower bars
     riser(XC[2] + TLJ, band_c("nlo"), band_c("plo"))
     rect("Metal3", XC[2] + TLJ - 0.15, band_c("plo"), XC[2] + TLJ + 0.15, YTOP, s)
@@ -468,7 +472,11 @@ rect("pSD", XS0 - 0.15, -0.33, XS1 + 0.15, 0.33)
 rect("Activ", XS0, -0.18, XS1, 0.18)
 cuts("Cont", XS0 + 0.1, -0.18, XS1 - 0.1, 0.18)
 rect("Metal1", XS0, -0.15, XS1, 0.15)
-rect("Metal2", XS0, -0.15, XB, 0.15)
+if FAULT == "vsscut":   # 0.3 um gap in the strap between the tie and the vss pin
+    rect("Metal2", XS0, -0.15, XS1, 0.15)
+    rect("Metal2", XS1 + 0.3, -0.15, XB, 0.15)
+else:
+    rect("Metal2", XS0, -0.15, XB, 0.15)
 k = 0
 x = XS0 + 0.3
 while x < XS1 - 0.3:

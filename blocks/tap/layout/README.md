@@ -46,4 +46,14 @@ Faults (p side): `cap20` one unit cmim 20 % larger (grown outwards; stays DRC cl
 `switch` MN1P finger width -10 % (W 12u -> 10.8u), `open` a 0.6 um cut in the Metal4
 route from the y switches to the top plate, `short` a Metal2 bridge in TG1 nmos between
 inp and xp, `spacing` a 0.15 um Metal3 notch on the inp line (same net, LVS still
-matches; DRC M3.b). The first four must fail LVS, the last must fail DRC.
+matches; DRC M3.b), `nolabel` the inp pin keeps its pin shape (30/2) but loses its text
+(30/25), `vsscut` a 0.3 um gap in the vss Metal2 strap between the substrate tie and the
+vss pin at the right edge (the labelled stub floats, the tie net loses its pin).
+`spacing` must fail DRC, all others LVS; `nolabel` and `vsscut` stay DRC clean.
+
+`nolabel` and `vsscut` give no device or net mismatch: the comparer pairs the nets and
+reports the pin pair as Match with one side missing (`pin - <-> INP`, `pin - <-> VSS`),
+and only the deck's strict port check (flag_missing_ports) logs `ERROR : Netlists don't
+match` in `<rundir>/tap.log`. The sign-off verdict fails on both: any cross-reference pair
+with a missing side, and a deck log without `Congratulations! Netlists match.` or with an
+`ERROR :` line (or no log at all).
