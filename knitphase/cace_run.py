@@ -1,15 +1,18 @@
 """Run a block's CACE datasheet in batch and collect its figures per corner into JSON.
 
-    python -m knitphase.cace_run --block tap --form short|full --source schematic|pex
+    python -m knitphase.cace_run --block tap --form short|full --source schematic|pex|ideal
 
 DUT selection: CACE 2.13 always runs here with netlist_source=schematic (no layout path in the
 datasheet, so CACE never starts its own Magic extraction). The benches do not place the DUT symbol;
 they `.include CACE{root}/CACE{dut}` and instantiate the subcircuit by its 13 pins, so `--source pex`
-only points the `dut` condition at build/<block>/pex/<block>.spice (or --netlist FILE). CACE's own
+only points the `dut` condition at build/<block>/pex/<block>.spice (or --netlist FILE), and `--source ideal`
+at blocks/<block>/cace/ideal/<block>_ideal.spice: the cell's ideal equivalent, whose figures are the
+benches' own floors (the fixture alone), run over the same corners and seeds. CACE's own
 pex/rcx route would need a layout file beside the datasheet and reruns Magic whenever the netlist is
 older than the layout, so it is not used.
 
-Output: build/<block>/results_<source>_<form>.json, a list of {param, corner, value, unit}; values in
+Output: build/<block>/results_<source>_<form>.json (source schematic, pex or ideal = the floor),
+a list of {param, corner, value, unit}; values in
 display units (%, mV, dB, dBc, uV ...). Monte Carlo runs appear as corner "mc<seed>" and their
 mean/sigma as param "<name>_mean"/"<name>_sigma" with corner "mc". Limits are not judged here
 (knitphase/specs.py does that); exit status is non-zero only when a figure is missing.
@@ -37,8 +40,10 @@ FORMS = {
              "weight_mc": {"iterations": 32},
              "noise_tran": {"nsamp": 1024}},
 }
-# benches whose probes name internal nodes of the schematic (x1.xcsp.1): schematic only
+# benches whose probes name internal nodes of the schematic (x1.xcsp.1): schematic (and the ideal
+# equivalent, which keeps those names) only
 SCHEMATIC_ONLY = ("noise_ac", "noise_tran")
+SOURCES = ("schematic", "pex", "ideal")
 # figures reported: (CACE parameter, result) -> (JSON param, display unit, transform of the CACE value).
 # CACE values are in the datasheet's display units (the scripts convert), except the ratios, which
 # are printed as ratio - 1 in %. The names are the ones specs/specs.yaml holds.
@@ -51,7 +56,7 @@ REPORT = {
     "fft": {"sndr": ("sndr", "dB", float), "max_spur": ("spur", "dBc", float), "thd": ("thd", "dB", float),
             "amplitude": ("amplitude", "V", float)},
     "fft_track": {"sndr": ("sndr_track", "dB", float), "max_spur": ("spur_track", "dBc", float)},
-    "noise_ac": {"ratio_p1": ("noise_ac_vs_ktc", *PCT1), "ratio_p2": ("noise_ac_p2_vs_ktc", *PCT1),
+    "noise_ac": {"noise_p1": ("noise_ac_p1", "uV", float), "ratio_p1": ("noise_ac_vs_ktc", *PCT1), "ratio_p2": ("noise_ac_p2_vs_ktc", *PCT1),
                  "s_tg": ("s_tg", "V^2/Hz", float), "r_tg": ("r_tg", "Ohm", float),
                  "cs": ("cs", "fF", float), "r_loop": ("r_loop", "Ohm", float),
                  "f_noise": ("f_noise", *ONE), "ratio_model": ("noise_ac_vs_model", *PCT1)},
@@ -66,8 +71,17 @@ FILESOURCE = ('.model {m} filesource (file="{f}" amploffset=[0] amplscale=[1] ti
               'timescale=1 timerelative=false amplstep=false)')
 
 
-def noise_dut(block):
-    """Bench-only copy of the schematic netlist for the transient noise bench.
+def ideal_netlist(block):
+    """The cell's ideal equivalent (bench-only, for the floor runs)."""
+    p = ROOT / "blocks" / block / "cace" / "ideal" / f"{block}_ideal.spice"
+    if not p.is_file():
+        raise SystemExit(f"no ideal equivalent {p} (every bench measures its floor with it)")
+    return p
+
+
+def noise_dut(block, source="schematic"):
+    """Bench-only copy of the schematic netlist (or of the ideal equivalent, for the floor run) for
+    the transient noise bench.
 
     Every sampling capacitor `XCS<s> top bot cap_cmim ...` gets an XSPICE filesource in series at
     its bottom plate (`bot_ns` - `bot`), reading ns_xcs<s>.txt from the simulation folder: a voltage
@@ -76,7 +90,10 @@ def noise_dut(block):
     """
     from .netlist import xschem_netlist
     out = BUILD / block / "noise"
-    raw = xschem_netlist(ROOT / "blocks" / block / "xschem" / f"{block}.sch", out.resolve(), lvs=False)
+    if source == "ideal":
+        raw = ideal_netlist(block)
+    else:
+        raw = xschem_netlist(ROOT / "blocks" / block / "xschem" / f"{block}.sch", out.resolve(), lvs=False)
 
     def rep(m):
         name, top, bot, rest = m.groups()
@@ -86,7 +103,7 @@ def noise_dut(block):
     text, n = re.subn(r"^(XCS\w*)\s+(\S+)\s+(\S+)\s+cap_cmim(.*)$", rep, raw.read_text(), flags=re.M)
     if n == 0:
         raise SystemExit(f"{raw}: no XCS* cap_cmim to put a noise source on")
-    dst = out / f"{block}_noise.spice"
+    dst = out / (f"{block}_noise.spice" if source != "ideal" else f"{block}_ideal_noise.spice")
     dst.write_text(text)
     return dst
 
@@ -123,8 +140,9 @@ def build_manager(block, form, source, netlist, jobs, params, tag=None):
     for k, v in symbol_defaults(sym).items():
         if k in dc:
             dc[k]["typical"] = v
-    if source == "pex":
-        net = Path(netlist) if netlist else BUILD / block / "pex" / f"{block}.spice"
+    if source in ("pex", "ideal"):
+        net = Path(netlist) if netlist else (BUILD / block / "pex" / f"{block}.spice" if source == "pex"
+                                             else ideal_netlist(block))
         net = net.resolve()
         if not net.is_file():
             raise SystemExit(f"no extracted netlist {net}")
@@ -133,8 +151,8 @@ def build_manager(block, form, source, netlist, jobs, params, tag=None):
         if [p.lower() for p in got] != [p.lower() for p in want]:
             raise SystemExit(f"{net}: pins {got} differ from {sym.name} {want}")
         dc["dut"]["typical"] = os.path.relpath(net, bdir)
-    if source == "schematic" and "dut_noise" in dc and (not params or "noise_tran" in params):
-        dc["dut_noise"]["typical"] = os.path.relpath(noise_dut(block), bdir)
+    if source in ("schematic", "ideal") and "dut_noise" in dc and (not params or "noise_tran" in params):
+        dc["dut_noise"]["typical"] = os.path.relpath(noise_dut(block, source), bdir)
     for pname, over in FORMS[form].items():
         if pname not in ds["parameters"]:
             continue
@@ -148,7 +166,7 @@ def build_manager(block, form, source, netlist, jobs, params, tag=None):
     pm.set_runtime_options("sequential", False)
     pm.set_runtime_options("parallel_parameters", 4)
     names = [p for p in pm.get_all_pnames() if (not params or p in params)
-             and not (source != "schematic" and p in SCHEMATIC_ONLY)]
+             and not (source == "pex" and p in SCHEMATIC_ONLY)]
     return pm, names
 
 
@@ -189,7 +207,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--block", default="tap")
     ap.add_argument("--form", choices=FORMS, default="short")
-    ap.add_argument("--source", choices=("schematic", "pex"), default="schematic")
+    ap.add_argument("--source", choices=SOURCES, default="schematic",
+                    help="DUT: the schematic, the extracted netlist, or the ideal equivalent (the floor)")
+    ap.add_argument("--if-missing", action="store_true",
+                    help="do nothing when the results file of this source and form exists")
     ap.add_argument("--netlist", help="extracted netlist for --source pex "
                     "(default build/<block>/pex/<block>.spice)")
     ap.add_argument("--tag", help="results file name instead of the source (planted-fault runs)")
@@ -203,6 +224,10 @@ def main(argv=None):
     if a.netlist:
         a.netlist = str(Path(a.netlist).resolve())     # CACE chdir()s to the block
     env = kit.env()
+    done = BUILD / a.block / f"results_{a.tag or a.source}_{a.form}.json"
+    if a.if_missing and done.exists():
+        print(f"{a.block} results: {done} (exists; --if-missing)")
+        return 0
     os.environ.update({k: env[k] for k in ("PDK", "PDK_ROOT")})
     t0 = time.time()
     pm, names = build_manager(a.block, a.form, a.source, a.netlist, a.jobs, a.param, a.tag)
@@ -224,7 +249,7 @@ def main(argv=None):
     types = pm.get_result_types()
     w = max(len(r["param"]) for r in rows)
     for r in rows:
-        print(f"{a.block} {r['param']:<{w}}  {r['corner']:<5} {r['value']:>12.6g} {r['unit']}")
+        print(f"{a.block} {a.tag or a.source:<9} {r['param']:<{w}}  {r['corner']:<5} {r['value']:>12.6g} {r['unit']}")
     print(f"{a.block} results: {out}  ({wall:.0f} s wall, {a.jobs} jobs, form {a.form})")
     from cace.parameter.parameter import ResultType
     bad = [f"{n}: {types.get(n)}" for n in names

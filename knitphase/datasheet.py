@@ -2,11 +2,13 @@
 
     python -m knitphase.datasheet --block tap --form full [--out blocks/tap/README.md]
 
-Reads build/<block>/results_{schematic,pex}_<form>.json (knitphase.cace_run) and the step logs
+Reads build/<block>/results_{schematic,pex,ideal}_<form>.json (knitphase.cace_run; `ideal` is every
+bench's floor, the fixture with the ideal equivalent of the cell) and the step logs
 build/<block>/logs/<step>.txt (knitphase.flow), holds every row of specs/specs.yaml against them
 as knitphase.specs does, and writes one table a designer reads: row, limit, the brief's figure,
-worst value, margin and corner, on the schematic and on the extracted layout. Nothing is typed in
-by hand: a figure that was not measured shows as MISSING and the row as a miss.
+worst value, margin and corner, on the schematic and on the extracted layout, each beside its
+bench floor; a figure within 10 dB (a factor of 3) of its floor is printed as the bound it proves.
+Nothing is typed in by hand: a figure that was not measured shows as MISSING and the row as a miss.
 """
 import argparse
 import math
@@ -21,7 +23,8 @@ import yaml
 from . import BUILD, ROOT, specs
 
 SOURCES = ("schematic", "pex")
-SRC_NAME = {"schematic": "schematic", "pex": "extracted"}
+FLOOR = "ideal"                  # every bench again, with the cell's ideal equivalent: the floor
+SRC_NAME = {"schematic": "schematic", "pex": "extracted", FLOOR: "floor"}
 # per-corner figures shown beside the rows: (param, label, format)
 CORNER_TABLE = [
     ("weight", "weight (ideal = units)", "{:.5f}"),
@@ -36,13 +39,14 @@ CORNER_TABLE = [
     ("spur_track", "largest spur, tracking input (dBc)", "{:.2f}"),
 ]
 NOISE_TABLE = [
+    ("noise_ac_p1", "p1 loop noise across Cs, .noise (uVrms)", "{:.2f}"),
     ("cs", "Cs per side (fF)", "{:.1f}"),
     ("r_tg", "held-on TG noise resistance S/4kT (Ohm)", "{:.0f}"),
     ("r_loop", "loop resistance from the .noise pole (Ohm)", "{:.0f}"),
     ("f_noise", "noise factor F = S_loop / 4kT R_loop", "{:.3f}"),
     ("noise_ktc", "ideal 4kT/Cs, input-referred diff. (uVrms)", "{:.1f}"),
     ("noise_ac", ".noise integrated, 2 phases x 2 sides (uVrms)", "{:.1f}"),
-    ("noise_tran", "transient, sampled (uVrms)", "{:.1f}"),
+    ("noise_tran", "transient, sampled (uVrms)", "{:.2f}"),
     ("noise_ac_vs_ktc", ".noise over 4kT/Cs - 1 (%)", "{:+.1f}"),
     ("noise_tran_vs_ktc", "transient over 4kT/Cs - 1 (%)", "{:+.1f}"),
 ]
@@ -62,16 +66,19 @@ def by_corner(res, param):
     return {x["corner"]: x["value"] for x in res if x["param"] == param}
 
 
-def row_cell(lim, res, param):
-    vals = [x for x in res if x["param"] == param]
-    if not vals:
-        return "MISSING", "", "", False
-    for x in vals:
-        x["_m"] = specs.margin(lim, x["value"], x.get("samples"))
-    w = min(vals, key=lambda x: x["_m"])
-    ok = all(x["_m"] >= 0 and math.isfinite(x["value"]) for x in vals)
+def row_cell(row, res, ideal):
+    """(worst value or its bound, margin, corner, floor at that corner, floor verdict, ok)."""
+    j = specs.judge(row, res, ideal)
+    if j["missing"]:
+        return "MISSING", "", "", "", "", False
+    w = j["worst"]
     note = f" (M = {w['samples']})" if w.get("samples") else ""
-    return f"{w['value']:.4g}{note}", f"{w['_m']:.3g}", w["corner"], ok
+    f = j["floor"]
+    rel = " %" if (row.get("floor") or {}).get("relative") else ""
+    fv = f"{f['at_worst']:.4g}{rel}" if math.isfinite(f["at_worst"]) else "MISSING"
+    val = (specs.bound_text(row, w["value"], f["at_worst"]) if j["bound"] else f"{w['value']:.4g}") + note
+    fverdict = "ok" if j["floor_ok"] else f"**{f['value']:.4g} at {f['corner']}: too close**"
+    return val, f"{w['_m']:.3g}", w["corner"], fv, fverdict, j["ok"] and j["floor_ok"]
 
 
 def step_lines(block):
@@ -95,23 +102,26 @@ def fft_records(block, source, form, param="fft"):
             data = sorted(d.glob("*.data"))
             if not data:
                 continue
-            y = np.loadtxt(data[0], ndmin=1)
+            d = np.loadtxt(data[0], ndmin=2)
+            # yh, yl: the benches' two-part samples (a one-column record is y itself)
+            y = 1e-4 * d[:, 0] + 1e-10 * d[:, 1] if d.shape[1] > 1 else d[:, 0]
             n = int(float(c["nfft"]))
             out[str(c["corner"])] = (y[-n:], n, int(float(c["cycles"])))
     return out
 
 
 def plot_fft(block, form, png):
-    """Spectra of the transferred samples (held input), schematic and extracted, every corner."""
+    """Spectra of the transferred samples (held input), schematic, extracted and the bench floor
+    (ideal equivalent), every corner."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from .measure import power_spectrum
     fs = 80.0                                            # MS/s
     spur = next((r for r in specs.load() if r["block"] == block and r.get("param") == "spur"), None)
-    fig, axes = plt.subplots(1, len(SOURCES), figsize=(11, 3.8), sharey=True)
+    fig, axes = plt.subplots(1, len(SOURCES) + 1, figsize=(15, 3.8), sharey=True)
     drawn = 0
-    for ax, s in zip(axes, SOURCES):
+    for ax, s in zip(axes, SOURCES + (FLOOR,)):
         for corner, (y, n, cyc) in sorted(fft_records(block, s, form).items()):
             p = power_spectrum(y)
             f = np.arange(len(p)) * fs / n
@@ -123,7 +133,7 @@ def plot_fft(block, form, png):
                        label=f"{spur['id']} limit {spur['limit']['max']} dBc")
         ax.set_title(f"{block} {SRC_NAME[s]}: {form} FFT, 0.6 Vpp diff., 80 MS/s")
         ax.set_xlabel("frequency (MHz)")
-        ax.set_ylim(-140, 5)
+        ax.set_ylim(-170, 5)
         ax.grid(alpha=0.3)
         ax.legend(fontsize=8, loc="upper right")
     axes[0].set_ylabel("dBc")
@@ -164,40 +174,51 @@ def commit():
 
 def write(block, form):
     rows = [r for r in specs.load() if r["block"] == block]
-    res = {s: results(block, s, form) for s in SOURCES}
+    res = {s: results(block, s, form) for s in SOURCES + (FLOOR,)}
     L = []
     L.append(f"# {block}: datasheet\n")
     L.append(f"Written by `python -m knitphase.datasheet --block {block} --form {form}` from the "
              f"{form} benches (`make` runs the full form, `make test` the short one) at commit "
              f"{commit()}; figures are measured, none typed in. Limits and their reasons: "
              f"`specs/specs.yaml`, derived in `docs/hand-analysis.md`.\n")
-    L.append("Corners: tt = mos_tt, cap_typ, 27 C; ss = mos_ss, cap_wcs, 125 C; ff = mos_ff, cap_bcs, "
-             "-40 C; mc<k> = mos_tt_mismatch + cap_typ_mismatch, 27 C, seed k. Supply 1.2 V, "
-             "common mode 0.6 V, 80 MS/s.\n")
+    ct = yaml.safe_load((ROOT / "specs" / "corners.yaml").read_text())
+    L.append("Corners (`specs/corners.yaml`): " + "; ".join(
+        f"{c + ('<k>' if c == 'mc' else '')} = {v['mos']}, {v['cap']}, {v['temp']} C, {v['vdd']} V"
+        + (", seed k" if c == "mc" else "") for c, v in ct.items()) + ". Common mode 0.6 V, 80 MS/s.\n")
+    L.append("Floors: every bench also runs, at the same corners and seeds, with the cell replaced by its "
+             f"ideal equivalent (`blocks/{block}/cace/ideal/`: ideal switches, mismatch-free capacitors), so "
+             "what it reports there is the bench's own floor (stimulus, integrator, clocks, simulator, FFT). "
+             "Each figure is printed beside its floor; a figure within 10 dB (a factor of 3) of its floor "
+             "is printed as the bound it proves, and a row whose floor is not 20 dB (a factor of 10) beyond "
+             "its limit fails.\n")
     L += cell(block)
     L.append("## Specification rows\n")
     L.append("| row | figure | limit | brief | " + " | ".join(
-        f"{SRC_NAME[s]} worst | margin | corner" for s in SOURCES) + " | verdict |")
-    L.append("|---|---|---|---|" + "---|---|---|" * len(SOURCES) + "---|")
+        f"{SRC_NAME[s]} worst | margin | corner | floor there" for s in SOURCES)
+        + " | floor 20 dB / 10x beyond limit | verdict |")
+    L.append("|---|---|---|---|" + "---|---|---|---|" * len(SOURCES) + "---|---|")
     misses = 0
     for r in rows:
         if r.get("unmet"):
             continue
-        cells, ok = [], True
+        cells, ok, fv = [], True, []
         for s in SOURCES:
             if s in r.get("sources", []):
-                v, m, c, good = row_cell(r["limit"], res[s], r["param"])
+                v, m, c, fl, fverdict, good = row_cell(r, res[s], res[FLOOR] or [])
                 ok &= good
-                cells += [v, m, c]
+                cells += [md(v), m, c, fl]
+                fv.append(fverdict)
             else:
-                cells += [f"(held on {', '.join(SRC_NAME[x] for x in r['sources'])})", "", ""]
+                cells += [f"(held on {', '.join(SRC_NAME[x] for x in r['sources'])})", "", "", ""]
         misses += not ok
+        fcell = next((x for x in fv if x != "ok"), "ok" if fv else "")
         L.append(f"| {r['id']} | {r['what']} | {md(specs.fmt_limit(r['limit']))} | {r['brief']} | "
-                 + " | ".join(cells) + f" | {'met' if ok else '**MISS**'} |")
+                 + " | ".join(cells) + f" | {fcell} | {'met' if ok else '**MISS**'} |")
     L.append("")
-    for title, table in (("Figures per corner", CORNER_TABLE), ("kT/C noise (schematic, tt)", NOISE_TABLE)):
+    for title, table in (("Figures per corner (floor: the same bench, ideal equivalent)", CORNER_TABLE),
+                         ("kT/C noise (schematic, tt; floor: the ideal equivalent)", NOISE_TABLE)):
         L.append(f"## {title}\n")
-        cols = [(s, c) for s in SOURCES for c in ("tt", "ss", "ff")
+        cols = [(s, c) for s in SOURCES + (FLOOR,) for c in ("tt", "ss", "ff")
                 if any(by_corner(res[s], p).get(c) is not None for p, _, _ in table)]
         L.append("| figure | " + " | ".join(f"{SRC_NAME[s]} {c}" for s, c in cols) + " |")
         L.append("|---|" + "---|" * len(cols))
@@ -209,8 +230,8 @@ def write(block, form):
             if any(cells):
                 L.append(f"| {label} | " + " | ".join(cells) + " |")
         L.append("")
-    for s in SOURCES:
-        mc = res[s]
+    for s in SOURCES + (FLOOR,):
+        mc = res[s] or []
         runs = [x for x in mc if x["param"] == "mc_gain_error" and x["corner"] != "mc"]
         if not runs:
             continue
@@ -224,14 +245,14 @@ def write(block, form):
             v = by_corner(mc, p)
             vals = {k: x for k, x in v.items() if k != "mc"}
             w = max(vals, key=lambda k: abs(vals[k]))
-            L.append(f"| {label} | {by_corner(mc, p + '_mean')['mc']:+.4f} | "
-                     f"{by_corner(mc, p + '_sigma')['mc']:.4f} | {vals[w]:+.4f} | {w} |")
+            L.append(f"| {label} | {by_corner(mc, p + '_mean')['mc']:+.4g} | "
+                     f"{by_corner(mc, p + '_sigma')['mc']:.4g} | {vals[w]:+.4g} | {w} |")
         L.append("")
     png = (ROOT / "blocks" / block / f"{block}_fft.png") if form == "full" else (BUILD / block / f"{block}_fft_{form}.png")
     if plot_fft(block, form, png):
         rel = png.name if form == "full" else png
         L.append("## Spectrum of the transferred samples (held input)\n")
-        L.append(f"![coherent FFT, schematic and extracted, tt ss ff]({rel})\n")
+        L.append(f"![coherent FFT, schematic, extracted and the bench floor, tt ss ff]({rel})\n")
     L.append("## Sign-off (extracted layout of the default cell)\n")
     L.append("```")
     for step, lines in step_lines(block).items():

@@ -65,7 +65,7 @@ def main():
                            stderr=subprocess.STDOUT, text=True)
         (d / "run.txt").write_text(r.stdout)
         log = open(d / "check.txt", "w")
-        misses = specs.check(a.block, [tag], a.form, out=log, ids=rows)
+        misses = specs.check(a.block, [tag], a.form, out=log, ids=rows, floors_held=False)
         log.close()
         detail = [l.strip() for l in (d / "check.txt").read_text().splitlines() if "FAIL" in l]
         if r.returncode == 0 and misses == len(rows):

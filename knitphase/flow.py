@@ -26,14 +26,18 @@ def steps(block, form):
     net = [PY, "-m", "knitphase.netlist", f"blocks/{block}/xschem/{block}.sch",
            f"blocks/{block}/xschem/{block}.sym", str(b / "lvs")]
     return {
-        "sim": [[PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "schematic"],
+        # the floor first: every bench with the ideal equivalent in place of the cell
+        "sim": [[PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "ideal"],
+                [PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "schematic"],
                 [PY, "-m", "knitphase.specs", "check", "--block", block, "--form", form, "--source", "schematic"]],
         "drc": [lay, [PY, "-m", "knitphase.signoff", "drc", "--gds", str(gds), "--top", block,
                       "--rundir", str(b / "drc")]],
         "lvs": [lay, net, [PY, "-m", "knitphase.signoff", "lvs", "--gds", str(gds), "--netlist",
                            str(b / "lvs" / f"{block}_lvs.spice"), "--top", block, "--rundir", str(b / "lvs")]],
         "pex": [lay, [PY, "-m", "knitphase.pex", "--block", block, "--gds", str(gds), "--check"]],
-        "postsim": [[PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "pex"],
+        "postsim": [[PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "ideal",
+                     "--if-missing"],
+                    [PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "pex"],
                     [PY, "-m", "knitphase.specs", "check", "--block", block, "--form", form, "--source", "pex"]],
         "lef": [lay, [PY, "-m", "knitphase.pex", "--block", block, "--gds", str(gds), "--lef"],
                 [PY, "-m", "knitphase.flow", "viewcheck", f"blocks/{block}/{block}.lef"]],

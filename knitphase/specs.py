@@ -1,7 +1,9 @@
 """The specification table: hold measured figures against it, print the one unmet list.
 
 Results files are JSON lists of {param, corner, value, unit[, source, samples]} written by the
-bench runners (knitphase.cace_run) into build/<block>/results_<source>_<form>.json.
+bench runners (knitphase.cace_run) into build/<block>/results_<source>_<form>.json; source `ideal`
+holds every bench's floor (the device replaced by its ideal equivalent), which each row's figure is
+printed beside and which must lie 20 dB (a factor of 10) beyond the row's limit.
 """
 import json
 import math
@@ -48,37 +50,150 @@ def results_for(block, source, form):
     return json.loads(p.read_text())
 
 
-def check(block, sources, form, out=sys.stdout, ids=None):
+# ------------------------------------------------------------------ bench floors
+# Every bench also runs with the device replaced by its ideal equivalent (source "ideal": the
+# fixture alone). A row's floor is, per corner (Monte Carlo: per seed), the same figure on that run,
+# or, for a row with `floor: {param: P, relative: power}`, the ideal run's P over the cell's P, as a
+# power ratio in % (the share of the measured noise that the fixture itself puts in).
+LOG_UNITS = ("dB", "dBc")
+FLOOR_DB, FLOOR_X = 20.0, 10.0          # a floor must lie this far beyond the row's limit
+NEAR_DB, NEAR_X = 10.0, 3.0             # a figure this close to its floor is only a bound
+
+
+def floors(row, cell, ideal):
+    """{corner: floor value} of a row, from the cell's and the ideal run's results."""
+    f = row.get("floor") or {}
+    p = f.get("param", row["param"])
+    iv = {x["corner"]: x["value"] for x in ideal or [] if x["param"] == p}
+    if f.get("relative") == "power":
+        cv = {x["corner"]: x["value"] for x in cell or [] if x["param"] == p}
+        return {c: (100.0 * (iv[c] / cv[c]) ** 2 if cv[c] else math.inf) for c in cv if c in iv}
+    return iv
+
+
+def floor_margin(row, fv, samples=None):
+    """Signed margin of a floor against its row's limit: positive when the floor lies at least
+    20 dB (dB figures) or a factor of 10 (linear figures) beyond the limit."""
+    lim = row["limit"]
+    rel = (row.get("floor") or {}).get("relative")
+    if not math.isfinite(fv):
+        return -math.inf
+    if lim.get("from_samples"):
+        return 30.0 * math.sqrt(2.0 / samples) - abs(fv)
+    if rel or "absmax" in lim:
+        if not (rel or lim["unit"] not in LOG_UNITS):
+            raise ValueError(f"{row['id']}: an |x| limit in {lim['unit']} has no floor rule")
+        return lim["absmax"] / FLOOR_X - abs(fv)
+    log = lim["unit"] in LOG_UNITS
+    if "min" in lim:
+        if log:
+            return fv - (lim["min"] + FLOOR_DB)
+        if lim["min"] <= 0:
+            raise ValueError(f"{row['id']}: a linear min limit <= 0 has no floor rule")
+        return fv - FLOOR_X * lim["min"]
+    if log:
+        return (lim["max"] - FLOOR_DB) - fv
+    if lim["max"] <= 0:
+        raise ValueError(f"{row['id']}: a linear max limit <= 0 has no floor rule")
+    return lim["max"] / FLOOR_X - abs(fv)
+
+
+def near_floor(row, value, fv):
+    """True when a figure lies within 10 dB (a factor of 3) of its floor: it is then a bound,
+    not the cell's own value."""
+    if (row.get("floor") or {}).get("relative") == "power":
+        return fv >= 100.0 / 10 ** (NEAR_DB / 10)        # the fixture's noise within 10 dB of the cell's
+    if row["limit"]["unit"] in LOG_UNITS:
+        return abs(value - fv) < NEAR_DB
+    return abs(value) < NEAR_X * abs(fv)
+
+
+def bound_text(row, value, fv):
+    """How a figure at its floor is printed: the bound it still proves."""
+    lim, u = row["limit"], row["limit"]["unit"]
+    if (row.get("floor") or {}).get("relative") == "power" or lim.get("from_samples"):
+        return f"{value:.4g} (bound: fixture noise {fv:.3g} % of the cell's)"
+    if u in LOG_UNITS:
+        return (f"> {value:.4g}" if "min" in lim else f"< {value:.4g}") + f" {u}, at the bench floor {fv:.4g}"
+    return f"|x| < {abs(value) + abs(fv):.4g} {u}, at the bench floor {fv:.4g}"
+
+
+def judge(row, res, ideal, with_floor=True):
+    """Hold one row against one source's results; return a dict with the worst value, its margin
+    and corner, the verdict, and (with_floor) the worst floor and its verdict."""
+    lim = row["limit"]
+    vals = [x for x in res if x["param"] == row["param"]]
+    out = dict(row=row, missing=not vals, ok=bool(vals), floor_ok=True, floor=None, bound=False)
+    if not vals:
+        out["floor_ok"] = not with_floor
+        return out
+    for x in vals:
+        x["_m"] = margin(lim, x["value"], x.get("samples"))
+    w = min(vals, key=lambda x: x["_m"])
+    bad = [x for x in vals if not (x["_m"] >= 0 and math.isfinite(x["value"]))]
+    out.update(worst=w, bad=len(bad), n=len(vals), ok=not bad)
+    if not with_floor:
+        return out
+    fl = floors(row, res, ideal)
+    fm = []
+    for x in vals:
+        if x["corner"] not in fl:
+            fm.append((-math.inf, x["corner"], math.nan))
+            continue
+        fv = fl[x["corner"]]
+        fm.append((floor_margin(row, fv, x.get("samples")), x["corner"], fv))
+    fworst = min(fm)
+    out["floor"] = dict(margin=fworst[0], corner=fworst[1], value=fworst[2],
+                        at_worst=fl.get(w["corner"], math.nan))
+    out["floor_ok"] = fworst[0] >= 0
+    fw = fl.get(w["corner"])
+    out["bound"] = fw is not None and math.isfinite(fw) and near_floor(row, w["value"], fw)
+    return out
+
+
+def check(block, sources, form, out=sys.stdout, ids=None, floors_held=True):
     """Hold every gating row of `block` (or the rows `ids`, whatever their sources) against the
-    results; return the number of misses."""
+    results, and (floors_held) every row's bench floor against its limit; return the number of
+    rows that miss on either."""
     misses = 0
     rows = [r for r in load() if r["block"] == block and not r.get("unmet")]
     if ids:
         rows = [dict(r, sources=list(sources)) for r in rows if r["id"] in ids]
+    ideal = results_for(block, "ideal", form) if floors_held else []
+    if ideal is None:
+        print(f"SPEC {block} [ideal]: no floor results (results_ideal_{form}.json): every row fails", file=out)
+        return len(rows)
     for src in sources:
         res = results_for(block, src, form)
         if res is None:
             print(f"SPEC {block} [{src}]: no results file: every row fails", file=out)
             return len(rows)
-        print(f"\n{block} [{src}, {form}]", file=out)
+        print(f"\n{block} [{src}, {form}]" + (" (floor: the same bench on the ideal equivalent)"
+                                               if floors_held else ""), file=out)
         print(f"  {'row':4} {'figure':14} {'limit':>22} {'worst':>10} {'margin':>9}  corner  (brief)", file=out)
         for r in rows:
             if src not in r.get("sources", []):
                 continue
-            vals = [x for x in res if x["param"] == r["param"]]
+            j = judge(r, res, ideal, floors_held)
             lim = r["limit"]
-            if not vals:
+            if j["missing"]:
                 print(f"  {r['id']:4} {r['param']:14} {fmt_limit(lim):>22} {'MISSING':>10}  FAIL", file=out)
                 misses += 1
                 continue
-            for x in vals:
-                x["_m"] = margin(lim, x["value"], x.get("samples"))
-            worst = min(vals, key=lambda x: x["_m"])
-            bad = [x for x in vals if not (x["_m"] >= 0 and math.isfinite(x["value"]))]
-            verdict = "ok" if not bad else f"FAIL ({len(bad)} of {len(vals)})"
-            misses += bool(bad)
-            print(f"  {r['id']:4} {r['param']:14} {fmt_limit(lim):>22} {worst['value']:>10.4g} "
-                  f"{worst['_m']:>9.3g}  {worst['corner']}  ({r['brief']})  {verdict}", file=out)
+            w = j["worst"]
+            verdict = "ok" if j["ok"] else f"FAIL ({j['bad']} of {j['n']})"
+            line = (f"  {r['id']:4} {r['param']:14} {fmt_limit(lim):>22} {w['value']:>10.4g} "
+                    f"{w['_m']:>9.3g}  {w['corner']}  ({r['brief']})  {verdict}")
+            if floors_held:
+                f = j["floor"]
+                rel = (r.get("floor") or {}).get("relative")
+                fl = (f"{f['at_worst']:.4g}" + (" %" if rel else "")) if math.isfinite(f["at_worst"]) else "MISSING"
+                line += (f"  | floor {fl}" + (" (bound: at the floor)" if j["bound"] else "")
+                         + (f"; floor vs limit ok (margin {f['margin']:.3g})" if j["floor_ok"] else
+                            f"; FLOOR FAIL: {f['value']:.4g} at {f['corner']} is not "
+                            f"{'20 dB' if lim['unit'] in LOG_UNITS and not rel else 'a factor of 10'} beyond the limit"))
+            print(line, file=out)
+            misses += (not j["ok"]) or (not j["floor_ok"])
     return misses
 
 

@@ -1,7 +1,8 @@
 # CACE datasheet of the tap branch (blocks/tap/xschem/tap.sch), cace_format 5.2.
 # Run through knitphase (python -m knitphase.cace_run --block tap --form short|full --source schematic|pex),
 # which sets the form (record lengths, Monte Carlo runs), the cell parameters from tap.sym and the
-# DUT netlist (condition `dut`, a path relative to blocks/tap). Plain `cace cace/tap.yaml -s schematic`
+# DUT netlist (condition `dut`, a path relative to blocks/tap: the schematic, the extracted netlist, or
+# the ideal tap cace/ideal/tap_ideal.spice for the floor runs). Plain `cace cace/tap.yaml -s schematic`
 # runs the short form on the schematic. The limits below are the ones specs/specs.yaml holds (a unit
 # test keeps them equal); knitphase/specs.py is what gates CI.
 name: tap
@@ -83,7 +84,7 @@ parameters:
         spiceinit_path: cace/spiceinit
         format: ascii
         suffix: .data
-        variables: [iter, x, y]
+        variables: [iter, x, yh, yl]
         script: weight.py
         script_variables: [gain_error, offset, weight, inl]
 
@@ -108,7 +109,7 @@ parameters:
         collate: iterations
         format: ascii
         suffix: .data
-        variables: [iter, x, y]
+        variables: [iter, x, yh, yl]
         script: weight.py
         script_variables: [gain_error, offset, weight, inl]
     conditions:
@@ -118,8 +119,9 @@ parameters:
   fft:
     display: Coherent FFT of the transferred samples
     description: >-
-      0.6 Vpp differential sine, held by an ideal bench T/H (tracks in p2, holds through p1) as the filter's taps see it, at cycles/nfft x 80 MHz (22-24 MHz), nfft samples y[n] after nskip cycles,
-      rectangular window (coherent). SNDR and the largest spur of the sample record.
+      0.6 Vpp differential sine at cycles/nfft x 80 MHz (22-24 MHz), held as the filter's taps see it: an exact
+      staircase of its sample values (a PWL source written with alter), stepped inside p2 while the input switch
+      is open; nfft samples y[n] after nskip cycles, rectangular window (coherent). SNDR and the largest spur.
     spec:
       sndr:
         display: SNDR
@@ -139,7 +141,7 @@ parameters:
         spiceinit_path: cace/spiceinit
         format: ascii
         suffix: .data
-        variables: [y]
+        variables: [yh, yl]
         script: fft.py
         script_variables: [sndr, max_spur, thd, amplitude]
     conditions:
@@ -171,7 +173,7 @@ parameters:
         spiceinit_path: cace/spiceinit
         format: ascii
         suffix: .data
-        variables: [y]
+        variables: [yh, yl]
         script: fft.py
         script_variables: [sndr, max_spur, thd, amplitude]
     conditions:
@@ -186,6 +188,10 @@ parameters:
       .noise across the capacitor core with phase-1 switches held on (p1 loop) and phase-2 switches held on
       into an ideal virtual ground (p2 loop), 1 MHz..1 THz. Ratios to kT/Cs; switch PSD S_tg = S_loop/2.
     spec:
+      noise_p1:
+        display: p1 loop noise across Cs (rms)
+        unit: uV
+        typical: {value: any}
       ratio_p1:
         display: p1 loop variance / (kT/Cs)
         typical: {value: any}
@@ -223,7 +229,7 @@ parameters:
         suffix: .data
         variables: [s_p1, var_p1, s_p2, var_p2, cs_meas, r_p1]
         script: noise_ac.py
-        script_variables: [ratio_p1, ratio_p2, s_tg, r_tg, cs, r_loop, f_noise, ratio_model]
+        script_variables: [noise_p1, ratio_p1, ratio_p2, s_tg, r_tg, cs, r_loop, f_noise, ratio_model]
     conditions:
       corner: {enumerate: [tt]}
 
@@ -258,7 +264,7 @@ parameters:
         spiceinit_path: cace/spiceinit
         format: ascii
         suffix: .data
-        variables: [y, s_loop, var_loop, cs_meas]
+        variables: [yh, yl, s_loop, var_loop, cs_meas]
         script: noise_tran.py
         script_variables: [noise_z, noise_tran, noise_ac, noise_ktc, ratio_tran_ktc, ratio_tran_ac, nsamp]
     conditions:

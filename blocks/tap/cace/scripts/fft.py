@@ -9,7 +9,8 @@ from knitphase.measure import coherent_fft  # noqa: E402
 def postprocess(results, conditions):
     nfft = int(float(conditions["nfft"]))
     cycles = int(float(conditions["cycles"]))
-    y = results["y"][-nfft:]
+    # each sample is printed as yh = floor(1e4 y) and yl = (1e4 y - yh) 1e6 (echo keeps 6 digits)
+    y = [1e-4 * h + 1e-10 * l for h, l in zip(results["yh"], results["yl"])][-nfft:]
     r = coherent_fft(y, cycles)
     return {"sndr": [r["sndr_db"]], "max_spur": [r["max_spur_dbc"]], "thd": [r["thd_db"]],
             "amplitude": [r["signal_amp"]]}

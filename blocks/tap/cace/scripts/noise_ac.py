@@ -12,6 +12,8 @@ def postprocess(results, conditions):
     # from the same loop's AC response; a single-pole RC loop then integrates to F kT/Cs
     r_loop = results["r_p1"][0]
     f = results["s_p1"][0] / (4 * kt * r_loop)
-    return {"ratio_p1": [results["var_p1"][0] / ktc], "ratio_p2": [results["var_p2"][0] / ktc],
+    # the ideal tap (floor run) is noiseless: F = 0 and the ratio to F kT/Cs is undefined (NaN)
+    model = results["var_p1"][0] / (f * ktc) if f > 0 else float("nan")
+    return {"noise_p1": [1e6 * results["var_p1"][0] ** 0.5], "ratio_p1": [results["var_p1"][0] / ktc], "ratio_p2": [results["var_p2"][0] / ktc],
             "s_tg": [s_tg], "r_tg": [s_tg / (4 * kt)], "cs": [1e15 * cs], "r_loop": [r_loop],
-            "f_noise": [f], "ratio_model": [results["var_p1"][0] / (f * ktc)]}
+            "f_noise": [f], "ratio_model": [model]}

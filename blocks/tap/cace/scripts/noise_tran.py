@@ -13,7 +13,7 @@ TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0, "mc": 27.0}
 
 
 def postprocess(results, conditions):
-    y = np.asarray(results["y"], dtype=float)
+    y = 1e-4 * np.asarray(results["yh"], dtype=float) + 1e-10 * np.asarray(results["yl"], dtype=float)
     m = len(y)
     units = float(conditions["units"])
     kt = K * (TEMP[conditions["corner"]] + 273.15)
@@ -21,8 +21,11 @@ def postprocess(results, conditions):
     var_meas = float(np.var(y, ddof=1)) / units**2
     var_exp = 4.0 * results["var_loop"][0]
     var_ktc = 4.0 * kt / cs
-    z = (var_meas / var_exp - 1.0) / np.sqrt(2.0 / m)
+    # the ideal tap (floor run) is noiseless: .noise finds nothing, the ratios are undefined (NaN)
+    # and what the transient reads is the bench's own noise floor
+    ratio = var_meas / var_exp if var_exp > 0 else float("nan")
+    z = (ratio - 1.0) / np.sqrt(2.0 / m)
     uv = 1e6                                   # display unit uV
     return {"noise_z": [float(z)], "noise_tran": [uv * var_meas**0.5], "noise_ac": [uv * var_exp**0.5],
             "noise_ktc": [uv * var_ktc**0.5], "ratio_tran_ktc": [var_meas / var_ktc],
-            "ratio_tran_ac": [var_meas / var_exp], "nsamp": [float(m)]}
+            "ratio_tran_ac": [ratio], "nsamp": [float(m)]}

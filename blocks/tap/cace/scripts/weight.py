@@ -6,7 +6,8 @@ import numpy as np
 def postprocess(results, conditions):
     it = np.asarray(results["iter"], dtype=float)
     x = np.asarray(results["x"], dtype=float)
-    y = np.asarray(results["y"], dtype=float)
+    # each sample is printed as yh = floor(1e4 y) and yl = (1e4 y - yh) 1e6 (echo keeps 6 digits)
+    y = 1e-4 * np.asarray(results["yh"], dtype=float) + 1e-10 * np.asarray(results["yl"], dtype=float)
     units = float(conditions["units"])
     out = {"gain_error": [], "offset": [], "weight": [], "inl": []}
     for run in dict.fromkeys(it.tolist()):          # run order kept

@@ -31,57 +31,37 @@ C {devices/lab_pin.sym} 480 230 0 0 {name=l16 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 600 200 0 0 {name=Vp2b value="PULSE(1.2 0 6.18n 80p 80p 5.76n 12.5n)" savecurrent=false}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l17 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l18 sig_type=std_logic lab=GND}
-C {devices/vcvs.sym} 900 0 0 0 {name=Eop value=1e5}
+C {devices/vcvs.sym} 900 0 0 0 {name=Eop value=1e7}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l19 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 860 -20 0 0 {name=l21 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 860 20 0 0 {name=l22 sig_type=std_logic lab=sp}
-C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=Cfp model=cap_cmim w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=Cfp model="cap_cmim mm_ok=0" w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l24 sig_type=std_logic lab=op}
 C {devices/isource_arith.sym} 1140 0 0 0 {name=Grp CUR="0.1/1.2*V(sp,op)*V(p1)"}
 C {devices/lab_pin.sym} 1140 -30 0 0 {name=l25 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1140 30 0 0 {name=l26 sig_type=std_logic lab=op}
-C {devices/vcvs.sym} 1320 0 0 0 {name=Eon value=1e5}
+C {devices/vcvs.sym} 1320 0 0 0 {name=Eon value=1e7}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l27 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l28 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1280 -20 0 0 {name=l29 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1280 20 0 0 {name=l30 sig_type=std_logic lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=Cfn model=cap_cmim w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=Cfn model="cap_cmim mm_ok=0" w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l31 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l32 sig_type=std_logic lab=on}
 C {devices/isource_arith.sym} 1560 0 0 0 {name=Grn CUR="0.1/1.2*V(sn,on)*V(p1)"}
 C {devices/lab_pin.sym} 1560 -30 0 0 {name=l33 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1560 30 0 0 {name=l34 sig_type=std_logic lab=on}
 C {devices/gnd.sym} -200 400 0 0 {name=l0 lab=GND}
-C {devices/vsource.sym} 0 400 0 0 {name=Vsp value="SIN(0.6 0.15 \{fin\})" savecurrent=false}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l35 sig_type=std_logic lab=srcp}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l36 sig_type=std_logic lab=GND}
-C {devices/isource_arith.sym} 120 400 0 0 {name=Gthp CUR="1.0/1.2*V(p2)*V(srcp,holdp)"}
-C {devices/lab_pin.sym} 120 370 0 0 {name=l37 sig_type=std_logic lab=srcp}
-C {devices/lab_pin.sym} 120 430 0 0 {name=l38 sig_type=std_logic lab=holdp}
-C {devices/capa.sym} 240 400 0 0 {name=Chp value=1p}
-C {devices/lab_pin.sym} 240 370 0 0 {name=l39 sig_type=std_logic lab=holdp}
-C {devices/lab_pin.sym} 240 430 0 0 {name=l40 sig_type=std_logic lab=GND}
-C {devices/vcvs.sym} 360 400 0 0 {name=Ebp value=1}
-C {devices/lab_pin.sym} 360 370 0 0 {name=l41 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 360 430 0 0 {name=l42 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 320 380 0 0 {name=l43 sig_type=std_logic lab=holdp}
-C {devices/lab_pin.sym} 320 420 0 0 {name=l44 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 480 400 0 0 {name=Vsn value="SIN(0.6 -0.15 \{fin\})" savecurrent=false}
-C {devices/lab_pin.sym} 480 370 0 0 {name=l45 sig_type=std_logic lab=srcn}
-C {devices/lab_pin.sym} 480 430 0 0 {name=l46 sig_type=std_logic lab=GND}
-C {devices/isource_arith.sym} 600 400 0 0 {name=Gthn CUR="1.0/1.2*V(p2)*V(srcn,holdn)"}
-C {devices/lab_pin.sym} 600 370 0 0 {name=l47 sig_type=std_logic lab=srcn}
-C {devices/lab_pin.sym} 600 430 0 0 {name=l48 sig_type=std_logic lab=holdn}
-C {devices/capa.sym} 720 400 0 0 {name=Chn value=1p}
-C {devices/lab_pin.sym} 720 370 0 0 {name=l49 sig_type=std_logic lab=holdn}
-C {devices/lab_pin.sym} 720 430 0 0 {name=l50 sig_type=std_logic lab=GND}
-C {devices/vcvs.sym} 840 400 0 0 {name=Ebn value=1}
-C {devices/lab_pin.sym} 840 370 0 0 {name=l51 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 840 430 0 0 {name=l52 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 800 380 0 0 {name=l53 sig_type=std_logic lab=holdn}
-C {devices/lab_pin.sym} 800 420 0 0 {name=l54 sig_type=std_logic lab=GND}
+C {devices/vsource.sym} 0 400 0 0 {name=Vstp value="PWL(0 0 1n 0)" savecurrent=false}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l35 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l36 sig_type=std_logic lab=vcm}
+C {devices/vcvs.sym} 240 400 0 0 {name=Einn value=1}
+C {devices/lab_pin.sym} 240 370 0 0 {name=l37 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 240 430 0 0 {name=l38 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 200 380 0 0 {name=l39 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 200 420 0 0 {name=l40 sig_type=std_logic lab=inp}
 C {devices/code_shown.sym} -200 -700 0 0 {name=bench only_toplevel=false value="** models and corner (tt/ss/ff or mc), then the DUT netlist picked by the dut condition
 .include CACE\{templates\}/corner_CACE\{corner\}.spice
 .param units=CACE\{units\} wu=CACE\{wu\} wn=CACE\{wn\} ngn=CACE\{ngn\} wp=CACE\{wp\} ngp=CACE\{ngp\} lsw=CACE\{lsw\}
@@ -92,17 +72,29 @@ x1 inp inn vcm p1 p1b p1e p1eb p2 p2b sp sn vdd vss tap
 .control
 setseed CACE\{iterations\}
 reset
+** the staircase: pair p = 2k + r (r = 0, 1) at k T + 9.0 ns + r 0.2 ns, value
+** 0.15 sin(2 pi cycles/nfft (k - 1 + r)): the value s(k) holds from k T + 9.2 ns to
+** (k+1) T + 9.0 ns, through the next p1; y[n] carries s(n-1)
+let i = vector(CACE[4*(CACE\{nskip\}+CACE\{nfft\}+2)])
+let p = floor(i/2)
+let isv = i-2*p
+let k = floor(p/2)
+let r = p-2*k
+let pv = (1-isv)*(k*12.5e-9+9.0e-9+r*0.2e-9) + isv*0.15*sin(2*pi*CACE\{cycles\}/CACE\{nfft\}*(k-1+r))
+alter @vstp[pwl] = pv
 save v(op) v(on) v(sp) v(sn)
 tran 50p CACE[(CACE\{nskip\}+CACE\{nfft\})*12.5e-9]
 let n = CACE\{nskip\}
 dowhile n < CACE\{nskip\}+CACE\{nfft\}
   let is = n*250+246
   let yv = (v(op)[is]-v(sp)[is])-(v(on)[is]-v(sn)[is])
-  echo \\"$&yv\\" >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  let yh = floor(yv*1e4)
+  let yl = (yv*1e4-yh)*1e6
+  echo \\"$&yh $&yl\\" >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   let n = n + 1
 end
 .endc
 "}
 T {tap coherent FFT bench: 0.6 Vpp differential sine, fin = cycles/nfft * 80 MHz,
-held by an ideal bench T/H (tracks in p2, holds through p1);
-rows: y[n] (differential Cf voltage at end of p2), nskip settling cycles dropped.} -200 -900 0 0 0.3 0.3 {}
+held: an exact staircase of the sine's sample values, stepped inside p2;
+rows: y[n] = 1e-4 yh + 1e-10 yl (differential Cf voltage at end of p2), nskip settling cycles dropped.} -200 -900 0 0 0.3 0.3 {}

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 120 230 0 0 {name=l14 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 240 200 0 0 {name=Vcref value="0 ac 1" savecurrent=false}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l15 sig_type=std_logic lab=cref}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l16 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 360 200 0 0 {name=Cref model=cap_cmim w=\{wu\} l=\{wu\} m=\{units\} spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 200 0 0 {name=Cref model="cap_cmim" w=\{wu\} l=\{wu\} m=\{units\} spiceprefix=X}
 C {devices/lab_pin.sym} 360 170 0 0 {name=l17 sig_type=std_logic lab=cref}
 C {devices/lab_pin.sym} 360 230 0 0 {name=l18 sig_type=std_logic lab=GND}
 C {devices/gnd.sym} -200 400 0 0 {name=l0 lab=GND}

@@ -31,23 +31,23 @@ C {devices/lab_pin.sym} 480 230 0 0 {name=l16 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 600 200 0 0 {name=Vp2b value="PULSE(1.2 0 6.18n 80p 80p 5.76n 12.5n)" savecurrent=false}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l17 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l18 sig_type=std_logic lab=GND}
-C {devices/vcvs.sym} 900 0 0 0 {name=Eop value=1e5}
+C {devices/vcvs.sym} 900 0 0 0 {name=Eop value=1e7}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l19 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 860 -20 0 0 {name=l21 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 860 20 0 0 {name=l22 sig_type=std_logic lab=sp}
-C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=Cfp model=cap_cmim w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=Cfp model="cap_cmim mm_ok=0" w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l24 sig_type=std_logic lab=op}
 C {devices/isource_arith.sym} 1140 0 0 0 {name=Grp CUR="0.1/1.2*V(sp,op)*V(p1)"}
 C {devices/lab_pin.sym} 1140 -30 0 0 {name=l25 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1140 30 0 0 {name=l26 sig_type=std_logic lab=op}
-C {devices/vcvs.sym} 1320 0 0 0 {name=Eon value=1e5}
+C {devices/vcvs.sym} 1320 0 0 0 {name=Eon value=1e7}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l27 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l28 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1280 -20 0 0 {name=l29 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1280 20 0 0 {name=l30 sig_type=std_logic lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=Cfn model=cap_cmim w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=Cfn model="cap_cmim mm_ok=0" w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l31 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l32 sig_type=std_logic lab=on}
 C {devices/isource_arith.sym} 1560 0 0 0 {name=Grn CUR="0.1/1.2*V(sn,on)*V(p1)"}
@@ -75,9 +75,11 @@ let n = 1
 dowhile n < 19
   let is = n*250+246
   let yv = (v(op)[is]-v(sp)[is])-(v(on)[is]-v(sn)[is])
+  let yh = floor(yv*1e4)
+  let yl = (yv*1e4-yh)*1e6
   let ix = n*250+110
   let xv = v(inp)[ix]-v(inn)[ix]
-  echo \\"CACE\{iterations\} $&xv $&yv\\" >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  echo \\"CACE\{iterations\} $&xv $&yh $&yl\\" >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   let n = n + 1
 end
 .endc
