@@ -28,9 +28,9 @@ SRC_NAME = {"schematic": "schematic", "pex": "extracted", FLOOR: "floor"}
 # per-corner figures shown beside the rows: (param, label, format)
 CORNER_TABLE = [
     ("weight", "weight (ideal = units)", "{:.5f}"),
-    ("gain_error", "gain error (%)", "{:+.4f}"),
-    ("offset", "offset, input-referred diff. (mV)", "{:+.5f}"),
-    ("inl", "INL over +-0.3 V (mV)", "{:.5f}"),
+    ("gain_error", "gain error (%)", "{:+.3g}"),
+    ("offset", "offset, input-referred diff. (mV)", "{:+.3g}"),
+    ("inl", "INL over +-0.3 V (mV)", "{:.3g}"),
     ("sndr", "SNDR, held input (dB)", "{:.2f}"),
     ("spur", "largest spur, held input (dBc)", "{:.2f}"),
     ("thd", "THD, held input (dB)", "{:.2f}"),
