@@ -16,6 +16,10 @@ Both install what they need first (`make setup`: a venv in `.venv` with CACE fro
 Where things are: `blocks/<block>/README.md` is each block's datasheet (rows, limit, worst value,
 margin and corner on the schematic and the extracted layout, sign-off, planted faults), written by
 `make` from the full benches; `make test` writes the same from its short benches to
-`build/<block>/datasheet_short.md`. `specs/specs.yaml` holds the specification table,
+`build/<block>/datasheet_short.md`. Every bench also runs with the cell replaced by its ideal
+equivalent (`blocks/<block>/cace/ideal/`), at the same corners and seeds: that is the bench's own
+floor, printed beside each figure; a figure within 10 dB (a factor of 3) of it is printed as a
+bound, and a row whose floor is not 20 dB (a factor of 10) beyond its limit fails.
+`specs/specs.yaml` holds the specification table, `specs/corners.yaml` the corner table,
 `docs/port-report.md` every change from the paper, `docs/hand-analysis.md` where each limit comes from.
 One step of one block: `make BLOCK=tap sim|drc|lvs|pex|postsim|lef|faults` (fails on a miss).

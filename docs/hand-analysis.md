@@ -42,8 +42,9 @@ the filter with the same weighting as the signal, so the tap's figure is the fil
 
 The figure is taken with the input held, as every tap of the filter sees it: the DAC's output is
 held at 80 MS/s (the paper's Sec. II; its test chip puts a T/H in front for that reason, Sec. IV-E)
-and the ADB outputs a tap samples are held. The bench's ideal T/H tracks in p2 and holds through
-p1. With the sine driving the tap directly the input switch tracks a moving signal, and the
+and the ADB outputs a tap samples are held. The bench holds it exactly: a staircase of the sine's
+sample values, stepped inside p2 while the input switch is open (the former bench T/H set a floor of
+73 dB: see Bench floors below). With the sine driving the tap directly the input switch tracks a moving signal, and the
 signal-dependent Ron of the transmission gate gives HD3 of about -50 dBc at 23 MHz (-69 dBc at
 2.8 MHz): that stress case is measured (fft_track) and printed in the datasheet, and it is the
 reason a tap must never sample an unheld signal in this filter.
@@ -94,3 +95,41 @@ The kit's transistor noise model is not an equilibrium resistor: a held-on trans
 PSD is about 1.4-1.46 x 4kT Ron (kit-notes; measured here in the noise_ac bench), so `.noise`
 integrates to that factor times 4kT/Cs, not to 4kT/Cs itself. T8 therefore holds `.noise`
 against F x 4kT/Cs, F measured from the same gate's PSD and its Ron, within 10 %.
+
+## Bench floors: what each tap bench can resolve
+
+A figure says something about the cell only when the bench that measured it reads much less with a
+perfect cell in its place. Every tap bench therefore also runs, at the same corners and seeds, with
+the ideal equivalent (`blocks/tap/cace/ideal/tap_ideal.spice`: each transmission gate an ideal,
+noiseless conductance that follows its nMOS clock, each Cs a cap_cmim without its mismatch draw);
+whatever it reports there is the fixture's own: stimulus, integrator, clocks, simulator, sample
+printing, FFT. The rule (knitphase/specs.py): a figure within 10 dB (a factor of 3) of its floor is
+printed as the bound it proves, not as the cell's value; a gated row fails when its floor is not
+20 dB (a factor of 10) beyond its limit. For the transient noise row T7, whose figure is a ratio of
+two noise measurements, the floor is the fixture's own noise power as a share of the cell's (the
+ideal equivalent is noiseless but for the cap model's 55 mOhm series resistor).
+
+What the bench changes were, and why (each measured with the ideal equivalent, short form, tt):
+
+| bench element | before | floor before | now | floor now | limit the floor must clear |
+|---|---|---|---|---|---|
+| held input (T3, T4) | bench T/H: 1 S x V(p2)/1.2 into 1 pF | 73.0 dB SNDR, -83.5 dBc | exact staircase (PWL, stepped inside p2) | 142.5 dB, -150.3 dBc | >= 76 dB, <= -80 dBc |
+| integrator gain (T1) | VCVS 1e5 | -0.0050 % (the static error (1 + Cs/Cf)/A) | VCVS 1e7 | -0.000044 % | \|x\| <= 0.05 % |
+| fixture Cf in Monte Carlo (T5) | drew its own unit mismatch | 0.061 % sigma, worst 0.137 % (16 seeds, ideal tap), added to the cell's | `mm_ok=0` | -0.000044 % at every seed | \|x\| <= 0.05 % |
+| sample printing (all) | `echo`, 6 digits: 1e-5 V steps | about 110 dB SNDR, 1e-5 on the weight | two-part samples, 1e-10 V | below the floors above | |
+| offset (T2, T6) | | | | 0.0001 mV | \|x\| <= 0.0106 mV, 0.032 mV |
+| transient kT/C (T7) | | | | 1.5 uV: 0.004 % of the cell's noise power | <= 2.65 % (M = 256), 1.33 % (M = 1024) |
+| .noise against F kT/Cs (T8) | | | | -0.16 % on the ideal loop | \|x\| <= 1 % |
+
+The T/H's floor was not distortion of the cell: its held value depends on where the solver's time
+points fall on the 80 ps p2 edge, where the T/H is a linear RC whose time constant runs from 1 ps to
+infinity; that acts as a sampling jitter (73 dB at 22.8 MHz is 1.6 ps rms). With the exact staircase
+the cell's own figures appear: held-input SNDR 108-113 dB on the schematic and 98-109 dB on the
+extracted netlist (short form), against 70-75 dB printed before. These are lower bounds of the
+cell's SNDR, not its value: the transistor netlist's own simulation error (ngspice reltol 1e-3) is
+in them, and it grows with the integrator gain (schematic, tt: 118.0 dB at A = 1e5, 112.7 dB at 1e7,
+107.8 dB at 1e9; at 1e7 and reltol 1e-4, 113.8 dB against 110.3 dB at 1e-3, both with 6-digit
+printing). Every one of them is over 40 dB beyond T3's 56 dB. Likewise the gain error the datasheet
+printed before (-0.004 to -0.008 %) was the integrator's -0.005 %: the cell's own is now measured,
++0.0003 to -0.0005 % on the schematic and -0.002 to -0.003 % extracted (short form), and the offset
+of the schematic (0.0001 mV) sits at the bench floor, so it is printed as a bound (|x| < 0.0002 mV).
