@@ -75,7 +75,9 @@ not scaled by area or by ng) dominates. Its per-instance draw is what separates 
 layout: the schematic's switch is one `sg13_lv_nmos ng=6` instance, one length error for all six
 fingers, while the extracted netlist has six finger devices with six independent errors, as six
 gates are in silicon; the length term then averages down by sqrt(6). Measured: schematic weight-bench
-Monte Carlo (32 seeds) sigma 0.129 mV, worst 0.38 mV; extracted 0.095 mV, worst 0.25 mV. T6 is
+Monte Carlo (32 seeds) sigma 0.195 mV, worst 0.43 mV, as the attribution above (0.195 mV) says;
+extracted 0.105 mV, worst 0.244 mV. (Before the fixture's Cf lost its own mismatch draw, the same
+seeds drew other samples: 0.129 mV schematic, 0.095 mV extracted.) T6 is
 therefore held on the extracted netlist, which is also where the brief binds its rows; the
 schematic figure is printed in the datasheet.
 
@@ -124,12 +126,15 @@ What the bench changes were, and why (each measured with the ideal equivalent, s
 The T/H's floor was not distortion of the cell: its held value depends on where the solver's time
 points fall on the 80 ps p2 edge, where the T/H is a linear RC whose time constant runs from 1 ps to
 infinity; that acts as a sampling jitter (73 dB at 22.8 MHz is 1.6 ps rms). With the exact staircase
-the cell's own figures appear: held-input SNDR 108-113 dB on the schematic and 98-109 dB on the
-extracted netlist (short form), against 70-75 dB printed before. These are lower bounds of the
+the cell's own figures appear: held-input SNDR 108.6-112.4 dB on the schematic and 96.6-107.4 dB
+on the extracted netlist (full form, 1024 samples), against 70-75 dB printed before. These are lower bounds of the
 cell's SNDR, not its value: the transistor netlist's own simulation error (ngspice reltol 1e-3) is
 in them, and it grows with the integrator gain (schematic, tt: 118.0 dB at A = 1e5, 112.7 dB at 1e7,
 107.8 dB at 1e9; at 1e7 and reltol 1e-4, 113.8 dB against 110.3 dB at 1e-3, both with 6-digit
-printing). Every one of them is over 40 dB beyond T3's 56 dB. Likewise the gain error the datasheet
+printing). Every one of them is over 40 dB beyond T3's 56 dB.
+Without the fixture's Cf mismatch the Monte Carlo gain error (T5, 32 seeds) is the cell's own: sigma
+0.073 % on the schematic (one Cs draw per side: 0.125 %/sqrt(2) = 0.088 % expected) and 0.044 %
+extracted (four unit draws per side: 0.044 % expected), against 0.108 % and 0.083 % printed before. Likewise the gain error the datasheet
 printed before (-0.004 to -0.008 %) was the integrator's -0.005 %: the cell's own is now measured,
-+0.0003 to -0.0005 % on the schematic and -0.002 to -0.003 % extracted (short form), and the offset
++0.0003 to -0.0005 % on the schematic and -0.002 to -0.003 % extracted, and the offset
 of the schematic (0.0001 mV) sits at the bench floor, so it is printed as a bound (|x| < 0.0002 mV).
