@@ -75,10 +75,17 @@ def run_step(block, step, form):
     return ok, time.time() - t0
 
 
+def view_equal(path, root=ROOT):
+    """True when the view at `path` equals its committed version (a view not committed is not equal)."""
+    tracked = subprocess.run(["git", "ls-files", "--error-unmatch", "--", str(path)], cwd=root,
+                             stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL).returncode == 0
+    same = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", str(path)], cwd=root).returncode == 0
+    return tracked and same
+
+
 def viewcheck(path):
     """A committed view must equal the one the flow just wrote."""
-    p = subprocess.run(["git", "diff", "--quiet", "--", path], cwd=ROOT)
-    if p.returncode:
+    if not view_equal(path):
         print(f"VIEW {path}: differs from the committed view (commit the regenerated one)")
         sys.exit(1)
     print(f"VIEW {path}: equals the committed view")
