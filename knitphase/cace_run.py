@@ -90,6 +90,7 @@ def noise_dut(block, source="schematic"):
     """
     from .netlist import xschem_netlist
     out = BUILD / block / "noise"
+    out.mkdir(parents=True, exist_ok=True)
     if source == "ideal":
         raw = ideal_netlist(block)
     else:
