@@ -74,8 +74,7 @@ def row_cell(row, res, ideal):
     w = j["worst"]
     note = f" (M = {w['samples']})" if w.get("samples") else ""
     f = j["floor"]
-    rel = " %" if (row.get("floor") or {}).get("relative") else ""
-    fv = f"{f['at_worst']:.4g}{rel}" if math.isfinite(f["at_worst"]) else "MISSING"
+    fv = specs.floor_text(row, j)
     val = (specs.bound_text(row, w["value"], f["at_worst"]) if j["bound"] else f"{w['value']:.4g}") + note
     fverdict = "ok" if j["floor_ok"] else f"**{f['value']:.4g} at {f['corner']}: too close**"
     return val, f"{w['_m']:.3g}", w["corner"], fv, fverdict, j["ok"] and j["floor_ok"]

@@ -60,12 +60,16 @@ FLOOR_DB, FLOOR_X = 20.0, 10.0          # a floor must lie this far beyond the r
 NEAR_DB, NEAR_X = 10.0, 3.0             # a figure this close to its floor is only a bound
 
 
+def relative(row):
+    """True for a row whose floor is a power ratio in % (`floor: {relative: power}`)."""
+    return (row.get("floor") or {}).get("relative") == "power"
+
+
 def floors(row, cell, ideal):
     """{corner: floor value} of a row, from the cell's and the ideal run's results."""
-    f = row.get("floor") or {}
-    p = f.get("param", row["param"])
+    p = (row.get("floor") or {}).get("param", row["param"])
     iv = {x["corner"]: x["value"] for x in ideal or [] if x["param"] == p}
-    if f.get("relative") == "power":
+    if relative(row):
         cv = {x["corner"]: x["value"] for x in cell or [] if x["param"] == p}
         return {c: (100.0 * (iv[c] / cv[c]) ** 2 if cv[c] else math.inf) for c in cv if c in iv}
     return iv
@@ -75,13 +79,12 @@ def floor_margin(row, fv, samples=None):
     """Signed margin of a floor against its row's limit: positive when the floor lies at least
     20 dB (dB figures) or a factor of 10 (linear figures) beyond the limit."""
     lim = row["limit"]
-    rel = (row.get("floor") or {}).get("relative")
     if not math.isfinite(fv):
         return -math.inf
     if lim.get("from_samples"):
         return 30.0 * math.sqrt(2.0 / samples) - abs(fv)
-    if rel or "absmax" in lim:
-        if not (rel or lim["unit"] not in LOG_UNITS):
+    if "absmax" in lim:
+        if lim["unit"] in LOG_UNITS and not relative(row):
             raise ValueError(f"{row['id']}: an |x| limit in {lim['unit']} has no floor rule")
         return lim["absmax"] / FLOOR_X - abs(fv)
     log = lim["unit"] in LOG_UNITS
@@ -101,7 +104,7 @@ def floor_margin(row, fv, samples=None):
 def near_floor(row, value, fv):
     """True when a figure lies within 10 dB (a factor of 3) of its floor: it is then a bound,
     not the cell's own value."""
-    if (row.get("floor") or {}).get("relative") == "power":
+    if relative(row):
         return fv >= 100.0 / 10 ** (NEAR_DB / 10)        # the fixture's noise within 10 dB of the cell's
     if row["limit"]["unit"] in LOG_UNITS:
         return abs(value - fv) < NEAR_DB
@@ -111,7 +114,7 @@ def near_floor(row, value, fv):
 def bound_text(row, value, fv):
     """How a figure at its floor is printed: the bound it still proves."""
     lim, u = row["limit"], row["limit"]["unit"]
-    if (row.get("floor") or {}).get("relative") == "power" or lim.get("from_samples"):
+    if relative(row) or lim.get("from_samples"):
         return f"{value:.4g} (bound: fixture noise {fv:.3g} % of the cell's)"
     if u in LOG_UNITS:
         return (f"> {value:.4g}" if "min" in lim else f"< {value:.4g}") + f" {u}, at the bench floor {fv:.4g}"
@@ -143,12 +146,17 @@ def judge(row, res, ideal, with_floor=True):
         fv = fl[x["corner"]]
         fm.append((floor_margin(row, fv, x.get("samples")), x["corner"], fv))
     fworst = min(fm)
-    out["floor"] = dict(margin=fworst[0], corner=fworst[1], value=fworst[2],
-                        at_worst=fl.get(w["corner"], math.nan))
+    fw = fl.get(w["corner"], math.nan)
+    out["floor"] = dict(margin=fworst[0], corner=fworst[1], value=fworst[2], at_worst=fw)
     out["floor_ok"] = fworst[0] >= 0
-    fw = fl.get(w["corner"])
-    out["bound"] = fw is not None and math.isfinite(fw) and near_floor(row, w["value"], fw)
+    out["bound"] = math.isfinite(fw) and near_floor(row, w["value"], fw)
     return out
+
+
+def floor_text(row, j):
+    """The floor at the worst corner, as printed beside the figure."""
+    fw = j["floor"]["at_worst"]
+    return f"{fw:.4g}" + (" %" if relative(row) else "") if math.isfinite(fw) else "MISSING"
 
 
 def check(block, sources, form, out=sys.stdout, ids=None, floors_held=True):
@@ -186,12 +194,10 @@ def check(block, sources, form, out=sys.stdout, ids=None, floors_held=True):
                     f"{w['_m']:>9.3g}  {w['corner']}  ({r['brief']})  {verdict}")
             if floors_held:
                 f = j["floor"]
-                rel = (r.get("floor") or {}).get("relative")
-                fl = (f"{f['at_worst']:.4g}" + (" %" if rel else "")) if math.isfinite(f["at_worst"]) else "MISSING"
-                line += (f"  | floor {fl}" + (" (bound: at the floor)" if j["bound"] else "")
+                line += (f"  | floor {floor_text(r, j)}" + (" (bound: at the floor)" if j["bound"] else "")
                          + (f"; floor vs limit ok (margin {f['margin']:.3g})" if j["floor_ok"] else
                             f"; FLOOR FAIL: {f['value']:.4g} at {f['corner']} is not "
-                            f"{'20 dB' if lim['unit'] in LOG_UNITS and not rel else 'a factor of 10'} beyond the limit"))
+                            f"{'20 dB' if lim['unit'] in LOG_UNITS and not relative(r) else 'a factor of 10'} beyond the limit"))
             print(line, file=out)
             misses += (not j["ok"]) or (not j["floor_ok"])
     return misses
