@@ -28,6 +28,8 @@ def steps(block, form):
     return {
         # the floor first: every bench with the ideal equivalent in place of the cell
         "sim": [[PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "ideal"],
+                *([[PY, f"blocks/{block}/cace/crosscheck.py", "--form", form]]
+                  if (ROOT / "blocks" / block / "cace" / "crosscheck.py").exists() else []),
                 [PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "schematic"],
                 [PY, "-m", "knitphase.specs", "check", "--block", block, "--form", form, "--source", "schematic"]],
         "drc": [lay, [PY, "-m", "knitphase.signoff", "drc", "--gds", str(gds), "--top", block,
@@ -64,7 +66,7 @@ def run_step(block, step, form):
             f.write(p.stdout)
             # the figures each tool prints are the step's report
             for line in p.stdout.splitlines():
-                if line.startswith(("DRC", "LVS", "FAULT", "SPEC", "RESULT", "VIEW", "pex ", "lef ", "  ")) or \
+                if line.startswith(("DRC", "LVS", "FAULT", "SPEC", "CROSS", "RESULT", "VIEW", "pex ", "lef ", "  ")) or \
                         line.startswith(block):
                     print(f"  {line}")
             if p.returncode != 0:

@@ -123,6 +123,16 @@ What the bench changes were, and why (each measured with the ideal equivalent, s
 | transient kT/C (T7) | | | | 1.5 uV: 0.004 % of the cell's noise power | <= 2.65 % (M = 256), 1.33 % (M = 1024) |
 | .noise against F kT/Cs (T8) | | | | -0.16 % on the ideal loop | \|x\| <= 1 % |
 
+The floors are themselves held against hand formulas that know the answer
+(`blocks/tap/cace/crosscheck.py`, run by the `sim` step after the floor run, fails on a
+disagreement): the gain-error floor against -(Cs/Cf)/A = -units/A = -4e-5 % (y is read across Cf
+while the summing node sits y/A below vcm, so Cs keeps Cs y/A), measured -4.43e-5 % at every corner
+and seed (ratio 1.11, allowed 1 +- 0.25; the rest, 4e-8 of the weight, is the solver's tolerance);
+the ideal loop's resistance read from its AC pole against 2/gsw = 200 Ohm, measured 200.3 Ohm
+(allowed 5 %); and the ideal cell's transient noise against its `.noise`, 1.51 against 1.71 uV
+(allowed 30 %; the 20 ps noise step against the ideal loop's 78 ps time constant takes about a
+fifth of the variance). Each tolerance catches a factor of 2 and a swapped sign.
+
 The T/H's floor was not distortion of the cell: its held value depends on where the solver's time
 points fall on the 80 ps p2 edge, where the T/H is a linear RC whose time constant runs from 1 ps to
 infinity; that acts as a sampling jitter (73 dB at 22.8 MHz is 1.6 ps rms). With the exact staircase
