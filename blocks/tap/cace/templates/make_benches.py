@@ -20,8 +20,9 @@ reset by a conductance 0.1 S x V(p1)/1.2 during p1; the sample y[n] is taken at
 n*T + 12.3 ns (p2 open, before the next p1) as the differential Cf voltage
 (v(op)-v(sp)) - (v(on)-v(sn)), i.e. the transferred charge over Cf.
 Sign convention: y = +w * (vinp - vinn), ideal w = +units.
-Its static error (1 + (Cs + Cpar)/Cf)/A is 5e-7 (0.00005 %): at A = 1e5 it was 5e-5, which was
-86-100 % of the gain error the datasheet printed for the cell.
+y is read across Cf while the summing node sits y/A below vcm, so Cs keeps a charge Cs y/A: the
+static error is -(Cs/Cf)/A = -4e-7 (-0.00004 %); at A = 1e5 it was -4e-5, 86-100 % of the gain
+error the datasheet printed for the cell (blocks/tap/cace/crosscheck.py holds the floor to it).
 Samples leave ngspice through `echo`, whose 6 significant digits (1e-5 on a 1.2 V sample) set a
 quantisation floor near 110 dB: each sample is printed as two numbers, yh = floor(1e4 y) and
 yl = (1e4 y - yh) 1e6, and read back as y = 1e-4 yh + 1e-10 yl (0.1 nV).

@@ -116,7 +116,7 @@ What the bench changes were, and why (each measured with the ideal equivalent, s
 | bench element | before | floor before | now | floor now | limit the floor must clear |
 |---|---|---|---|---|---|
 | held input (T3, T4) | bench T/H: 1 S x V(p2)/1.2 into 1 pF | 73.0 dB SNDR, -83.5 dBc | exact staircase (PWL, stepped inside p2) | 142.5 dB, -150.3 dBc | >= 76 dB, <= -80 dBc |
-| integrator gain (T1) | VCVS 1e5 | -0.0050 % (the static error (1 + Cs/Cf)/A) | VCVS 1e7 | -0.000044 % | \|x\| <= 0.05 % |
+| integrator gain (T1) | VCVS 1e5 | -0.0040 % (the static error -(Cs/Cf)/A) | VCVS 1e7 | -0.000044 % | \|x\| <= 0.05 % |
 | fixture Cf in Monte Carlo (T5) | drew its own unit mismatch | 0.061 % sigma, worst 0.137 % (16 seeds, ideal tap), added to the cell's | `mm_ok=0` | -0.000044 % at every seed | \|x\| <= 0.05 % |
 | sample printing (all) | `echo`, 6 digits: 1e-5 V steps | about 110 dB SNDR, 1e-5 on the weight | two-part samples, 1e-10 V | below the floors above | |
 | offset (T2, T6) | | | | 0.0001 mV | \|x\| <= 0.0106 mV, 0.032 mV |
@@ -145,6 +145,6 @@ printing). Every one of them is over 40 dB beyond T3's 56 dB.
 Without the fixture's Cf mismatch the Monte Carlo gain error (T5, 32 seeds) is the cell's own: sigma
 0.073 % on the schematic (one Cs draw per side: 0.125 %/sqrt(2) = 0.088 % expected) and 0.044 %
 extracted (four unit draws per side: 0.044 % expected), against 0.108 % and 0.083 % printed before. Likewise the gain error the datasheet
-printed before (-0.004 to -0.008 %) was the integrator's -0.005 %: the cell's own is now measured,
+printed before (-0.004 to -0.008 %) was mostly the integrator's -0.004 %: the cell's own is now measured,
 +0.0003 to -0.0005 % on the schematic and -0.002 to -0.003 % extracted, and the offset
 of the schematic (0.0001 mV) sits at the bench floor, so it is printed as a bound (|x| < 0.0002 mV).
