@@ -21,6 +21,7 @@ import numpy as np
 import yaml
 
 from . import BUILD, ROOT, specs
+from .measure import two_part
 
 SOURCES = ("schematic", "pex")
 FLOOR = "ideal"                  # every bench again, with the cell's ideal equivalent: the floor
@@ -103,7 +104,7 @@ def fft_records(block, source, form, param="fft"):
                 continue
             d = np.loadtxt(data[0], ndmin=2)
             # yh, yl: the benches' two-part samples (a one-column record is y itself)
-            y = 1e-4 * d[:, 0] + 1e-10 * d[:, 1] if d.shape[1] > 1 else d[:, 0]
+            y = two_part(d[:, 0], d[:, 1]) if d.shape[1] > 1 else d[:, 0]
             n = int(float(c["nfft"]))
             out[str(c["corner"])] = (y[-n:], n, int(float(c["cycles"])))
     return out

@@ -6,6 +6,12 @@ coherent_fft(samples, cycles): the record holds exactly `cycles` periods of the 
 import numpy as np
 
 
+def two_part(yh, yl):
+    """Samples printed by the benches as yh = floor(1e4 y), yl = (1e4 y - yh) 1e6 (ngspice `echo`
+    keeps 6 significant digits), read back as y = 1e-4 yh + 1e-10 yl."""
+    return 1e-4 * np.asarray(yh, dtype=float) + 1e-10 * np.asarray(yl, dtype=float)
+
+
 def _fold(k, n):
     k %= n
     return n - k if k > n // 2 else k

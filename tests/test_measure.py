@@ -31,3 +31,13 @@ def test_harmonic_spur_and_thd():
 def test_rejects_noncoherent():
     with pytest.raises(ValueError):
         coherent_fft(np.zeros(256), 64)
+
+
+def test_two_part_samples_round_trip():
+    """The benches print y as yh = floor(1e4 y), yl = (1e4 y - yh) 1e6, each with 6 digits."""
+    from knitphase.measure import two_part
+    y = np.array([1.1708123456, -0.5130461234, -1.19999, 0.0, 3.2e-7])
+    yh = np.floor(y * 1e4)
+    yl = (y * 1e4 - yh) * 1e6
+    yl6 = np.array([float(f"{v:.6g}") for v in yl])          # what echo prints
+    assert np.max(np.abs(two_part(yh, yl6) - y)) < 1e-10

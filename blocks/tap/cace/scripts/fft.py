@@ -3,14 +3,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[4]))
-from knitphase.measure import coherent_fft  # noqa: E402
+from knitphase.measure import coherent_fft, two_part  # noqa: E402
 
 
 def postprocess(results, conditions):
     nfft = int(float(conditions["nfft"]))
     cycles = int(float(conditions["cycles"]))
-    # each sample is printed as yh = floor(1e4 y) and yl = (1e4 y - yh) 1e6 (echo keeps 6 digits)
-    y = [1e-4 * h + 1e-10 * l for h, l in zip(results["yh"], results["yl"])][-nfft:]
+    y = two_part(results["yh"], results["yl"])[-nfft:]
     r = coherent_fft(y, cycles)
     return {"sndr": [r["sndr_db"]], "max_spur": [r["max_spur_dbc"]], "thd": [r["thd_db"]],
             "amplitude": [r["signal_amp"]]}

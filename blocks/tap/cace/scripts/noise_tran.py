@@ -6,14 +6,20 @@ Expected from .noise: each side samples the p1 loop (var_p1, frozen when p1e ope
 = 4 var_p1 differential. Ideal (noise factor 1): 4 kT/Cs. The relative std of a variance estimate from
 M independent samples is sqrt(2/M); noise_z is the deviation in those units.
 """
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[4]))
+from knitphase.measure import two_part  # noqa: E402
 
 K = 1.380649e-23
 TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0, "mc": 27.0}
 
 
 def postprocess(results, conditions):
-    y = 1e-4 * np.asarray(results["yh"], dtype=float) + 1e-10 * np.asarray(results["yl"], dtype=float)
+    y = two_part(results["yh"], results["yl"])
     m = len(y)
     units = float(conditions["units"])
     kt = K * (TEMP[conditions["corner"]] + 273.15)

@@ -1,13 +1,18 @@
 """CACE postprocess of tap_weight: least-squares weight, gain error (%), offset and INL (mV) per run
 (values in the datasheet's display units; no print())."""
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[4]))
+from knitphase.measure import two_part  # noqa: E402
 
 
 def postprocess(results, conditions):
     it = np.asarray(results["iter"], dtype=float)
     x = np.asarray(results["x"], dtype=float)
-    # each sample is printed as yh = floor(1e4 y) and yl = (1e4 y - yh) 1e6 (echo keeps 6 digits)
-    y = 1e-4 * np.asarray(results["yh"], dtype=float) + 1e-10 * np.asarray(results["yl"], dtype=float)
+    y = two_part(results["yh"], results["yl"])
     units = float(conditions["units"])
     out = {"gain_error": [], "offset": [], "weight": [], "inl": []}
     for run in dict.fromkeys(it.tolist()):          # run order kept
