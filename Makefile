@@ -1,6 +1,7 @@
 # knitphase: `make` characterises and signs off every block on its full benches;
 # `make test` is the CI check (short benches at tt/ss/ff + MC, sign-off, planted faults, unmet list).
-# One step of one block: make BLOCK=tap sim|drc|lvs|pex|postsim|lef|faults
+# One step of one block: make BLOCK=tap sim|drc|lvs|pex|postsim|lef|faults; the whole filter's sample
+# model on the committed taps: make BLOCK=filter model
 SHELL  := /bin/bash
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -11,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 export KIT ?= ihp-sg13g2
 export PDK := $(KIT)
 
-.PHONY: all test setup sim drc lvs pex postsim lef faults unmet clean
+.PHONY: all test setup sim drc lvs pex postsim lef faults model unmet clean
 all: setup
 	$(PY) -m knitphase.flow all --form full $(addprefix --block ,$(BLOCKS))
 
@@ -24,7 +25,7 @@ $(VENV)/.stamp: requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sim drc lvs pex postsim lef faults: setup
+sim drc lvs pex postsim lef faults model: setup
 	$(PY) -m knitphase.flow $@ --block $(BLOCK) --form $(FORM)
 
 unmet: setup

@@ -45,6 +45,10 @@ def steps(block, form):
                 [PY, "-m", "knitphase.flow", "viewcheck", f"blocks/{block}/{block}.lef"]],
         "faults": [[PY, "-m", "knitphase.signoff", "faults", "--block", block],
                    [PY, "-m", "knitphase.faults", "--block", block]],
+        # the whole filter's sample model on the committed taps (specs/taps.yaml): figures per band
+        "model": [[PY, "-m", "knitphase.model", "--form", form],
+                  [PY, "-m", "knitphase.specs", "check", "--block", "filter", "--form", form, "--source", "model",
+                   "--no-floor"]],
     }
 
 
@@ -66,7 +70,8 @@ def run_step(block, step, form):
             f.write(p.stdout)
             # the figures each tool prints are the step's report
             for line in p.stdout.splitlines():
-                if line.startswith(("DRC", "LVS", "FAULT", "SPEC", "CROSS", "RESULT", "VIEW", "pex ", "lef ", "  ")) or \
+                if line.startswith(("DRC", "LVS", "FAULT", "SPEC", "CROSS", "RESULT", "VIEW", "MODEL", "pex ", "lef ",
+                                    "  ")) or \
                         line.startswith(block):
                     print(f"  {line}")
             if p.returncode != 0:
@@ -99,7 +104,7 @@ def main():
         viewcheck(sys.argv[2])
     import argparse
     ap = argparse.ArgumentParser()
-    ap.add_argument("step", choices=["all", "unit"] + ORDER)
+    ap.add_argument("step", choices=["all", "unit", "model"] + ORDER)
     ap.add_argument("--block", action="append", default=None)
     ap.add_argument("--form", default="full", choices=["short", "full"])
     a = ap.parse_args()
@@ -116,6 +121,10 @@ def main():
     print("== unit tests (knitphase)")
     p = subprocess.run([PY, "-m", "pytest", "-q", "tests"], cwd=ROOT)
     tally.append(("knitphase unit tests", p.returncode == 0, 0))
+    print(f"== filter: model ({a.form})", flush=True)
+    r, dt = run_step("filter", "model", a.form)
+    print(f"== filter: model: {'PASS' if r else 'FAIL'} ({dt:.0f} s)", flush=True)
+    tally.append(("filter model", r, dt))
     for blk in blocks:
         for st in ORDER:
             print(f"== {blk}: {st} ({a.form})", flush=True)

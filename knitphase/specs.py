@@ -199,6 +199,9 @@ def check(block, sources, form, out=sys.stdout, ids=None, floors_held=True):
                             f"; FLOOR FAIL: {f['value']:.4g} at {f['corner']} is not "
                             f"{'20 dB' if lim['unit'] in LOG_UNITS and not relative(r) else 'a factor of 10'} beyond the limit"))
             print(line, file=out)
+            if r.get("kind") == "stretch":
+                print(f"  {r['id']:4} stretch row: printed, gates nothing", file=out)
+                continue
             misses += (not j["ok"]) or (not j["floor_ok"])
     return misses
 
@@ -221,11 +224,12 @@ if __name__ == "__main__":
     c.add_argument("--block", required=True)
     c.add_argument("--source", action="append", default=None)
     c.add_argument("--form", default="short")
+    c.add_argument("--no-floor", action="store_true", help="rows of a source with no fixture (the model)")
     sub.add_parser("unmet")
     a = ap.parse_args()
     if a.cmd == "unmet":
         unmet()
         sys.exit(0)
-    n = check(a.block, a.source or ["schematic"], a.form)
+    n = check(a.block, a.source or ["schematic"], a.form, floors_held=not a.no_floor)
     print(f"SPEC {a.block}: {n} miss(es)")
     sys.exit(1 if n else 0)

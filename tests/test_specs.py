@@ -224,3 +224,52 @@ def test_fault_check_judges_values_only(tmp_path, monkeypatch):
     row, res, _ = one_row("absmax_pos", 0.4, 0.0)
     fake(tmp_path, monkeypatch, res, None, rows_table=[row])
     assert specs.check("tap", ["schematic"], "short", out=io.StringIO(), ids=["G1"], floors_held=False) == 0
+
+
+# ------------------------------------------------------------------ the model's rows (no fixture) and stretch rows
+def model_fake(tmp_path, monkeypatch, rows_table, res):
+    monkeypatch.setattr(specs, "BUILD", tmp_path)
+    monkeypatch.setattr(specs, "load", lambda path=None: rows_table)
+    (tmp_path / "filter").mkdir(exist_ok=True)
+    (tmp_path / "filter" / "results_model_short.json").write_text(json.dumps(res))
+
+
+MODEL_KINDS = {"rej_min": ({"min": 47.0, "unit": "dB"}, 47.0), "image_max": ({"max": -40.0, "unit": "dB"}, -40.0),
+               "dtft_abs_pos": ({"absmax": 0.01, "unit": "dB"}, 0.01),
+               "dtft_abs_neg": ({"absmax": 0.01, "unit": "dB"}, -0.01)}
+
+
+@pytest.mark.parametrize("kind", MODEL_KINDS)
+@pytest.mark.parametrize("rel,misses", [(REL, 1), (-REL, 0)])
+def test_model_row_gate_just_past_and_just_inside(tmp_path, monkeypatch, kind, rel, misses):
+    """The model's rows are held with no floor (the model has no fixture): the value alone decides."""
+    lim, at = MODEL_KINDS[kind]
+    outward = -1.0 if "min" in lim else 1.0 if "max" in lim else math.copysign(1.0, at)
+    row = dict(id="M9", block="filter", what="model gate", brief="-", limit=lim, kind="binding", param="fig",
+               sources=["model"])
+    model_fake(tmp_path, monkeypatch, [row],
+               [dict(param="fig", corner="tt", value=at + outward * rel * abs(at), unit=lim["unit"])])
+    assert specs.check("filter", ["model"], "short", out=io.StringIO(), floors_held=False) == misses
+
+
+def test_stretch_row_is_printed_and_gates_nothing(tmp_path, monkeypatch):
+    row = dict(id="S9", block="filter", what="stretch", brief="-", limit={"max": 350, "unit": "uVrms"},
+               kind="stretch", param="fig", sources=["model"])
+    model_fake(tmp_path, monkeypatch, [row], [dict(param="fig", corner="tt", value=400.0, unit="uVrms")])
+    out = io.StringIO()
+    assert specs.check("filter", ["model"], "short", out=out, floors_held=False) == 0
+    assert "FAIL" in out.getvalue() and "gates nothing" in out.getvalue()
+
+
+def test_model_rows_name_what_the_model_writes():
+    """Every gated model row's param is one the model writes, and the committed taps meet them."""
+    from knitphase import model
+    res = model.results(model.load_taps())
+    names = {x["param"] for x in res}
+    rows = [r for r in specs.load() if "model" in r.get("sources", [])]
+    assert rows and all(r["param"] in names for r in rows), [r["param"] for r in rows]
+    for r in rows:
+        if r.get("unmet") or r.get("kind") == "stretch":
+            continue
+        v = next(x["value"] for x in res if x["param"] == r["param"])
+        assert specs.margin(r["limit"], v) >= 0, (r["id"], v)
