@@ -184,7 +184,7 @@ def write(block, form):
     ct = yaml.safe_load((ROOT / "specs" / "corners.yaml").read_text())
     L.append("Corners (`specs/corners.yaml`): " + "; ".join(
         f"{c + ('<k>' if c == 'mc' else '')} = {v['mos']}, {v['cap']}, {v['temp']} C, {v['vdd']} V"
-        + (", seed k" if c == "mc" else "") for c, v in ct.items()) + ". Common mode 0.6 V, 80 MS/s.\n")
+        + (", seed k" if c == "mc" else "") for c, v in ct.items()) + ". Common mode vdd/2 (0.6 V at 1.2 V), 80 MS/s.\n")
     L.append("Floors: every bench also runs, at the same corners and seeds, with the cell replaced by its "
              f"ideal equivalent (`blocks/{block}/cace/ideal/`: ideal switches, mismatch-free capacitors), so "
              "what it reports there is the bench's own floor (stimulus, integrator, clocks, simulator, FFT). "
@@ -218,7 +218,8 @@ def write(block, form):
     for title, table in (("Figures per corner (floor: the same bench, ideal equivalent)", CORNER_TABLE),
                          ("kT/C noise (schematic, tt; floor: the ideal equivalent)", NOISE_TABLE)):
         L.append(f"## {title}\n")
-        cols = [(s, c) for s in SOURCES + (FLOOR,) for c in ("tt", "ss", "ff")
+        # every corner of specs/corners.yaml but the Monte Carlo one (tt ss ff, then the supply corners)
+        cols = [(s, c) for s in SOURCES + (FLOOR,) for c in ct if c != "mc"
                 if any(by_corner(res[s], p).get(c) is not None for p, _, _ in table)]
         L.append("| figure | " + " | ".join(f"{SRC_NAME[s]} {c}" for s, c in cols) + " |")
         L.append("|---|" + "---|" * len(cols))
@@ -252,7 +253,7 @@ def write(block, form):
     if plot_fft(block, form, png):
         rel = png.name if form == "full" else png
         L.append("## Spectrum of the transferred samples (held input)\n")
-        L.append(f"![coherent FFT, schematic, extracted and the bench floor, tt ss ff]({rel})\n")
+        L.append(f"![coherent FFT, schematic, extracted and the bench floor, every corner]({rel})\n")
     L.append("## Sign-off (extracted layout of the default cell)\n")
     L.append("```")
     for step, lines in step_lines(block).items():

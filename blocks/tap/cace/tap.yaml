@@ -25,7 +25,7 @@ paths:
 pins:
   - {name: inp, description: positive input, type: signal, direction: input}
   - {name: inn, description: negative input, type: signal, direction: input}
-  - {name: vcm, description: common mode 0.6 V, type: signal, direction: inout}
+  - {name: vcm, description: common mode at mid-rail (vdd/2; 0.6 V at 1.2 V), type: signal, direction: inout}
   - {name: p1, description: phase 1, type: digital, direction: input}
   - {name: p1b, description: phase 1 complement, type: digital, direction: input}
   - {name: p1e, description: early phase 1 (top-plate switch), type: digital, direction: input}
@@ -34,13 +34,15 @@ pins:
   - {name: p2b, description: phase 2 complement, type: digital, direction: input}
   - {name: outp, description: charge output to the summing node (positive), type: signal, direction: inout}
   - {name: outn, description: charge output to the summing node (negative), type: signal, direction: inout}
-  - {name: vdd, description: 1.2 V supply, type: power, direction: inout}
+  - {name: vdd, description: 1.2 V supply (1.14 V at ss_lv, 1.26 V at ff_hv), type: power, direction: inout}
   - {name: vss, description: ground, type: ground, direction: inout}
 
 default_conditions:
   corner:
-    description: tt 27 C cap_typ, ss 125 C cap_wcs, ff -40 C cap_bcs (mc = tt mismatch)
-    enumerate: [tt, ss, ff]
+    description: >-
+      tt 27 C cap_typ, ss 125 C cap_wcs, ff -40 C cap_bcs, all at 1.2 V; ss_lv = ss at 1.14 V, ff_hv = ff at
+      1.26 V (supply -5/+5 %) (mc = tt mismatch); specs/corners.yaml, the corner file sets .param vdd
+    enumerate: [tt, ss, ff, ss_lv, ff_hv]
   dut:
     description: DUT netlist relative to blocks/tap (CACE schematic netlist, or an extracted tap.spice)
     typical: netlist/schematic/tap.spice

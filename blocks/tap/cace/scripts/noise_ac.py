@@ -1,6 +1,6 @@
 """CACE postprocess of tap_noise_ac: static .noise variances against kT/Cs (no print())."""
 K = 1.380649e-23
-TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0, "mc": 27.0}
+TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0, "mc": 27.0, "ss_lv": 125.0, "ff_hv": -40.0}
 
 
 def postprocess(results, conditions):

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[4]))
 from knitphase.measure import two_part  # noqa: E402
 
 K = 1.380649e-23
-TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0, "mc": 27.0}
+TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0, "mc": 27.0, "ss_lv": 125.0, "ff_hv": -40.0}
 
 
 def postprocess(results, conditions):

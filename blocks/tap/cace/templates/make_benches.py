@@ -12,11 +12,15 @@ The DUT is not placed as a symbol: a code block includes the DUT netlist chosen 
 condition (CACE's schematic netlist, or an extracted one) and instantiates `tap` without
 parameters, with the cell parameters as global .param (an extracted .subckt has none).
 
+Supply: every corner file (corner_<c>.spice, written from specs/corners.yaml by corners()) sets
+`.param vdd`; the benches drive Vdd, the clock highs and the held-on switch level from {vdd}, and the
+common mode from {vdd/2} (mid-rail, as the design puts it); the input levels and amplitudes are
+fixed, applied about vcm (sources between inp/inn and vcm).
 Clocks (80 MS/s, T = 12.5 ns, edges 80 ps, phase 1 HIGH at t = 0):
   p1  high 0 .. 5.70 ns, p1e falls 0.25 ns earlier (5.45 ns, bottom-plate sampling instant),
   p2  high 6.18 .. 12.02 ns (0.40 ns gaps after p1 and before the next p1).
 Integrator per side: VCVS gain AINT = 1e7 (out = vcm + A (vcm - sum)), Cf between sum and out,
-reset by a conductance 0.1 S x V(p1)/1.2 during p1; the sample y[n] is taken at
+reset by a conductance 0.1 S x V(p1)/vdd during p1; the sample y[n] is taken at
 n*T + 12.3 ns (p2 open, before the next p1) as the differential Cf voltage
 (v(op)-v(sp)) - (v(on)-v(sn)), i.e. the transferred charge over Cf.
 Sign convention: y = +w * (vinp - vinn), ideal w = +units.
@@ -40,13 +44,15 @@ AINT = "1e7"         # integrator (VCVS) gain
 T_STEP = 9.0         # held input: the staircase steps 9.0 ns into each period (inside p2, input switch open)
 T_RAMP = 0.2         # ... over a 0.2 ns ramp
 
+VDD = "{vdd}"          # the supply: .param vdd of the corner file (specs/corners.yaml)
+VCM = "{vdd/2}"        # common mode: mid-rail
 CLOCKS = [
-    ("Vp1", "p1", "PULSE(1.2 0 5.70n 80p 80p 6.72n 12.5n)"),
-    ("Vp1b", "p1b", "PULSE(0 1.2 5.70n 80p 80p 6.72n 12.5n)"),
-    ("Vp1e", "p1e", "PULSE(1.2 0 5.45n 80p 80p 6.97n 12.5n)"),
-    ("Vp1eb", "p1eb", "PULSE(0 1.2 5.45n 80p 80p 6.97n 12.5n)"),
-    ("Vp2", "p2", "PULSE(0 1.2 6.18n 80p 80p 5.76n 12.5n)"),
-    ("Vp2b", "p2b", "PULSE(1.2 0 6.18n 80p 80p 5.76n 12.5n)"),
+    ("Vp1", "p1", "PULSE({vdd} 0 5.70n 80p 80p 6.72n 12.5n)"),
+    ("Vp1b", "p1b", "PULSE(0 {vdd} 5.70n 80p 80p 6.72n 12.5n)"),
+    ("Vp1e", "p1e", "PULSE({vdd} 0 5.45n 80p 80p 6.97n 12.5n)"),
+    ("Vp1eb", "p1eb", "PULSE(0 {vdd} 5.45n 80p 80p 6.97n 12.5n)"),
+    ("Vp2", "p2", "PULSE(0 {vdd} 6.18n 80p 80p 5.76n 12.5n)"),
+    ("Vp2b", "p2b", "PULSE({vdd} 0 6.18n 80p 80p 5.76n 12.5n)"),
 ]
 
 LEVELS = [-0.3 + 0.075 * k for k in range(9)]   # weight bench: differential DC levels
@@ -98,9 +104,9 @@ class Sch:
 
 
 def common(s):
-    s.vsrc(0, 0, "Vdd", "vdd", "GND", "1.2")
+    s.vsrc(0, 0, "Vdd", "vdd", "GND", VDD)
     s.vsrc(120, 0, "Vss", "vss", "GND", "0")
-    s.vsrc(240, 0, "Vcm", "vcm", "GND", "0.6")
+    s.vsrc(240, 0, "Vcm", "vcm", "GND", VCM)
     for i, (name, net, val) in enumerate(CLOCKS):
         s.vsrc(i * 120, 200, name, net, "GND", val)
     # integrators
@@ -109,12 +115,12 @@ def common(s):
         s.vcvs(x0, 0, f"Eo{side}", f"o{side}", "vcm", "vcm", f"s{side}", AINT)
         # the fixture's Cf: one unit, no mismatch draw (mm_ok=0)
         s.cmim(x0 + 120, 0, f"Cf{side}", f"s{side}", f"o{side}", "{wu}", 1, model="cap_cmim mm_ok=0")
-        s.garith(x0 + 240, 0, f"Gr{side}", f"s{side}", f"o{side}", "0.1/1.2*V(s%s,o%s)*V(p1)" % (side, side))
+        s.garith(x0 + 240, 0, f"Gr{side}", f"s{side}", f"o{side}", "0.1/vdd*V(s%s,o%s)*V(p1)" % (side, side))
     gnd = "C {devices/gnd.sym} -200 400 0 0 {name=l0 lab=GND}"
     s.lines.append(gnd)
 
 
-DUT = """** models and corner (tt/ss/ff or mc), then the DUT netlist picked by the dut condition
+DUT = """** models, corner and supply (.param vdd), then the DUT netlist picked by the dut condition
 .include CACE{templates}/corner_CACE{corner}.spice
 .param units=CACE{units} wu=CACE{wu} wn=CACE{wn} ngn=CACE{ngn} wp=CACE{wp} ngp=CACE{ngp} lsw=CACE{lsw}
 .include CACE{root}/CACE{dut}
@@ -132,18 +138,19 @@ DATA = "CACE{simpath}/CACE{filename}_CACE{N}.data"
 
 
 def pwl(sign):
+    """One input's level about vcm (the source sits between the input and vcm)."""
     pts = [(0.0, LEVELS[0])]
     for k in range(1, len(LEVELS)):
         t = 8.0 + 25.0 * k
         pts += [(t, LEVELS[k - 1]), (t + 0.1, LEVELS[k])]
-    return "PWL(" + " ".join(f"{t:g}n {0.6 + sign * v / 2:.6g}" for t, v in pts) + ")"
+    return "PWL(" + " ".join(f"{t:g}n {sign * v / 2 + 0.0:.6g}" for t, v in pts) + ")"
 
 
 def weight():
     s = Sch()
     common(s)
-    s.vsrc(0, 400, "Vinp", "inp", "GND", pwl(+1))
-    s.vsrc(120, 400, "Vinn", "inn", "GND", pwl(-1))
+    s.vsrc(0, 400, "Vinp", "inp", "vcm", pwl(+1))
+    s.vsrc(120, 400, "Vinn", "inn", "vcm", pwl(-1))
     n = 2 * len(LEVELS)
     ctl = DUT + f""".control
 setseed CACE{{iterations}}
@@ -182,8 +189,8 @@ def fft(held=True):
         s.vsrc(0, 400, "Vstp", "inp", "vcm", "PWL(0 0 1n 0)")
         s.vcvs(240, 400, "Einn", "inn", "vcm", "vcm", "inp", "1")
     else:
-        s.vsrc(0, 400, "Vinp", "inp", "GND", "SIN(0.6 0.15 {fin})")
-        s.vsrc(120, 400, "Vinn", "inn", "GND", "SIN(0.6 -0.15 {fin})")
+        s.vsrc(0, 400, "Vinp", "inp", "vcm", "SIN(0 0.15 {fin})")
+        s.vsrc(120, 400, "Vinn", "inn", "vcm", "SIN(0 -0.15 {fin})")
     stair = ""
     if held:
         stair = f"""** the staircase: pair p = 2k + r (r = 0, 1) at k T + {T_STEP} ns + r {T_RAMP} ns, value
@@ -225,8 +232,8 @@ NOISE_OUT = "v(x1.xcsp.1,x1.xp)"   # across the capacitor core (the cap_cmim 55 
 def noise_tran():
     s = Sch()
     common(s)
-    s.vsrc(0, 400, "Vinp", "inp", "GND", "0.6 ac 1")
-    s.vsrc(120, 400, "Vinn", "inn", "GND", "0.6")
+    s.vsrc(0, 400, "Vinp", "inp", "vcm", "0 ac 1")
+    s.vsrc(120, 400, "Vinn", "inn", "vcm", "0")
     s.vsrc(240, 400, "Vcref", "cref", "GND", "0 ac 1")
     s.cmim(360, 400, "Cref", "cref", "GND", "{wu}", "{units}")
     nt = NT_S
@@ -283,17 +290,18 @@ end
 
 def noise_ac():
     s = Sch()
-    s.vsrc(0, 0, "Vdd", "vdd", "GND", "1.2")
+    s.vsrc(0, 0, "Vdd", "vdd", "GND", VDD)
     s.vsrc(120, 0, "Vss", "vss", "GND", "0")
-    s.vsrc(240, 0, "Vcm", "vcm", "GND", "0.6")
-    s.vsrc(360, 0, "Von", "hi", "GND", "1.2")
+    s.vsrc(240, 0, "Vcm", "vcm", "GND", VCM)
+    s.vsrc(360, 0, "Von", "hi", "GND", VDD)
     s.vsrc(480, 0, "Voff", "lo", "GND", "0")
-    s.vsrc(0, 200, "Vinp", "inp", "GND", "0.6 ac 1")
-    s.vsrc(120, 200, "Vinn", "inn", "GND", "0.6")
+    s.vsrc(0, 200, "Vinp", "inp", "vcm", "0 ac 1")
+    s.vsrc(120, 200, "Vinn", "inn", "vcm", "0")
     s.vsrc(240, 200, "Vcref", "cref", "GND", "0 ac 1")
     s.cmim(360, 200, "Cref", "cref", "GND", "{wu}", "{units}")
     s.lines.append("C {devices/gnd.sym} -200 400 0 0 {name=l0 lab=GND}")
     ctl = """** static cases: x1 = phase 1 held on (p1, p1e), x2 = phase 2 held on (p2, outputs at vcm)
+** models, corner and supply (.param vdd)
 .include CACE{templates}/corner_CACE{corner}.spice
 .param units=CACE{units} wu=CACE{wu} wn=CACE{wn} ngn=CACE{ngn} wp=CACE{wp} ngp=CACE{ngp} lsw=CACE{lsw}
 .include CACE{root}/CACE{dut}
@@ -332,20 +340,27 @@ echo "$s1v $v1v $s2v $v2v $csv $rlv" > CACE{simpath}/CACE{filename}_CACE{N}.data
 
 
 def corner_table():
-    """specs/corners.yaml: {corner: (mos section, cap section, temperature)}."""
+    """specs/corners.yaml: {corner: (mos section, cap section, temperature, supply)}."""
     import yaml
     table = yaml.safe_load((HERE.parents[3] / "specs" / "corners.yaml").read_text())
-    return {c: (v["mos"], v["cap"], v["temp"]) for c, v in table.items()}
+    return {c: (v["mos"], v["cap"], v["temp"], v["vdd"]) for c, v in table.items()}
 
 
 CORNERS = corner_table()
 
 
+def corner_text(c, mos, cap, temp, vdd):
+    """One corner file: kit sections, temperature and the supply every bench drives from {vdd}."""
+    return (f"* corner {c}: MOS {mos}, cap {cap}, {temp} C, {vdd} V\n"
+            f".lib cornerMOSlv.lib {mos}\n.lib cornerCAP.lib {cap}\n.temp {temp}\n.param vdd={vdd}\n")
+
+
 def corners():
-    for c, (mos, cap, temp) in CORNERS.items():
-        (HERE / f"corner_{c}.spice").write_text(
-            f"* corner {c}: MOS {mos}, cap {cap}, {temp} C\n"
-            f".lib cornerMOSlv.lib {mos}\n.lib cornerCAP.lib {cap}\n.temp {temp}\n")
+    for old in HERE.glob("corner_*.spice"):         # a corner dropped from the table leaves no file
+        if old.stem[len("corner_"):] not in CORNERS:
+            old.unlink()
+    for c, v in CORNERS.items():
+        (HERE / f"corner_{c}.spice").write_text(corner_text(c, *v))
 
 
 if __name__ == "__main__":

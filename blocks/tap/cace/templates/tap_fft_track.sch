@@ -4,31 +4,31 @@ K {}
 V {}
 S {}
 E {}
-C {devices/vsource.sym} 0 0 0 0 {name=Vdd value="1.2" savecurrent=false}
+C {devices/vsource.sym} 0 0 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 120 0 0 0 {name=Vss value="0" savecurrent=false}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l4 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 240 0 0 0 {name=Vcm value="0.6" savecurrent=false}
+C {devices/vsource.sym} 240 0 0 0 {name=Vcm value="\{vdd/2\}" savecurrent=false}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l5 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l6 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 0 200 0 0 {name=Vp1 value="PULSE(1.2 0 5.70n 80p 80p 6.72n 12.5n)" savecurrent=false}
+C {devices/vsource.sym} 0 200 0 0 {name=Vp1 value="PULSE(\{vdd\} 0 5.70n 80p 80p 6.72n 12.5n)" savecurrent=false}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l7 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l8 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 120 200 0 0 {name=Vp1b value="PULSE(0 1.2 5.70n 80p 80p 6.72n 12.5n)" savecurrent=false}
+C {devices/vsource.sym} 120 200 0 0 {name=Vp1b value="PULSE(0 \{vdd\} 5.70n 80p 80p 6.72n 12.5n)" savecurrent=false}
 C {devices/lab_pin.sym} 120 170 0 0 {name=l9 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 120 230 0 0 {name=l10 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 240 200 0 0 {name=Vp1e value="PULSE(1.2 0 5.45n 80p 80p 6.97n 12.5n)" savecurrent=false}
+C {devices/vsource.sym} 240 200 0 0 {name=Vp1e value="PULSE(\{vdd\} 0 5.45n 80p 80p 6.97n 12.5n)" savecurrent=false}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l11 sig_type=std_logic lab=p1e}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l12 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 360 200 0 0 {name=Vp1eb value="PULSE(0 1.2 5.45n 80p 80p 6.97n 12.5n)" savecurrent=false}
+C {devices/vsource.sym} 360 200 0 0 {name=Vp1eb value="PULSE(0 \{vdd\} 5.45n 80p 80p 6.97n 12.5n)" savecurrent=false}
 C {devices/lab_pin.sym} 360 170 0 0 {name=l13 sig_type=std_logic lab=p1eb}
 C {devices/lab_pin.sym} 360 230 0 0 {name=l14 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 480 200 0 0 {name=Vp2 value="PULSE(0 1.2 6.18n 80p 80p 5.76n 12.5n)" savecurrent=false}
+C {devices/vsource.sym} 480 200 0 0 {name=Vp2 value="PULSE(0 \{vdd\} 6.18n 80p 80p 5.76n 12.5n)" savecurrent=false}
 C {devices/lab_pin.sym} 480 170 0 0 {name=l15 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l16 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 600 200 0 0 {name=Vp2b value="PULSE(1.2 0 6.18n 80p 80p 5.76n 12.5n)" savecurrent=false}
+C {devices/vsource.sym} 600 200 0 0 {name=Vp2b value="PULSE(\{vdd\} 0 6.18n 80p 80p 5.76n 12.5n)" savecurrent=false}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l17 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l18 sig_type=std_logic lab=GND}
 C {devices/vcvs.sym} 900 0 0 0 {name=Eop value=1e7}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 860 20 0 0 {name=l22 sig_type=std_logic lab=sp}
 C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=Cfp model="cap_cmim mm_ok=0" w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l24 sig_type=std_logic lab=op}
-C {devices/isource_arith.sym} 1140 0 0 0 {name=Grp CUR="0.1/1.2*V(sp,op)*V(p1)"}
+C {devices/isource_arith.sym} 1140 0 0 0 {name=Grp CUR="0.1/vdd*V(sp,op)*V(p1)"}
 C {devices/lab_pin.sym} 1140 -30 0 0 {name=l25 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1140 30 0 0 {name=l26 sig_type=std_logic lab=op}
 C {devices/vcvs.sym} 1320 0 0 0 {name=Eon value=1e7}
@@ -50,17 +50,17 @@ C {devices/lab_pin.sym} 1280 20 0 0 {name=l30 sig_type=std_logic lab=sn}
 C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=Cfn model="cap_cmim mm_ok=0" w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l31 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l32 sig_type=std_logic lab=on}
-C {devices/isource_arith.sym} 1560 0 0 0 {name=Grn CUR="0.1/1.2*V(sn,on)*V(p1)"}
+C {devices/isource_arith.sym} 1560 0 0 0 {name=Grn CUR="0.1/vdd*V(sn,on)*V(p1)"}
 C {devices/lab_pin.sym} 1560 -30 0 0 {name=l33 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1560 30 0 0 {name=l34 sig_type=std_logic lab=on}
 C {devices/gnd.sym} -200 400 0 0 {name=l0 lab=GND}
-C {devices/vsource.sym} 0 400 0 0 {name=Vinp value="SIN(0.6 0.15 \{fin\})" savecurrent=false}
+C {devices/vsource.sym} 0 400 0 0 {name=Vinp value="SIN(0 0.15 \{fin\})" savecurrent=false}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l35 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l36 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 120 400 0 0 {name=Vinn value="SIN(0.6 -0.15 \{fin\})" savecurrent=false}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l36 sig_type=std_logic lab=vcm}
+C {devices/vsource.sym} 120 400 0 0 {name=Vinn value="SIN(0 -0.15 \{fin\})" savecurrent=false}
 C {devices/lab_pin.sym} 120 370 0 0 {name=l37 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 120 430 0 0 {name=l38 sig_type=std_logic lab=GND}
-C {devices/code_shown.sym} -200 -700 0 0 {name=bench only_toplevel=false value="** models and corner (tt/ss/ff or mc), then the DUT netlist picked by the dut condition
+C {devices/lab_pin.sym} 120 430 0 0 {name=l38 sig_type=std_logic lab=vcm}
+C {devices/code_shown.sym} -200 -700 0 0 {name=bench only_toplevel=false value="** models, corner and supply (.param vdd), then the DUT netlist picked by the dut condition
 .include CACE\{templates\}/corner_CACE\{corner\}.spice
 .param units=CACE\{units\} wu=CACE\{wu\} wn=CACE\{wn\} ngn=CACE\{ngn\} wp=CACE\{wp\} ngp=CACE\{ngp\} lsw=CACE\{lsw\}
 .include CACE\{root\}/CACE\{dut\}

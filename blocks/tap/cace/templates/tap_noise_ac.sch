@@ -4,27 +4,27 @@ K {}
 V {}
 S {}
 E {}
-C {devices/vsource.sym} 0 0 0 0 {name=Vdd value="1.2" savecurrent=false}
+C {devices/vsource.sym} 0 0 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 120 0 0 0 {name=Vss value="0" savecurrent=false}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l4 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 240 0 0 0 {name=Vcm value="0.6" savecurrent=false}
+C {devices/vsource.sym} 240 0 0 0 {name=Vcm value="\{vdd/2\}" savecurrent=false}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l5 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l6 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 360 0 0 0 {name=Von value="1.2" savecurrent=false}
+C {devices/vsource.sym} 360 0 0 0 {name=Von value="\{vdd\}" savecurrent=false}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l7 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l8 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 480 0 0 0 {name=Voff value="0" savecurrent=false}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l9 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l10 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 0 200 0 0 {name=Vinp value="0.6 ac 1" savecurrent=false}
+C {devices/vsource.sym} 0 200 0 0 {name=Vinp value="0 ac 1" savecurrent=false}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l11 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l12 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 120 200 0 0 {name=Vinn value="0.6" savecurrent=false}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l12 sig_type=std_logic lab=vcm}
+C {devices/vsource.sym} 120 200 0 0 {name=Vinn value="0" savecurrent=false}
 C {devices/lab_pin.sym} 120 170 0 0 {name=l13 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 120 230 0 0 {name=l14 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 120 230 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {devices/vsource.sym} 240 200 0 0 {name=Vcref value="0 ac 1" savecurrent=false}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l15 sig_type=std_logic lab=cref}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l16 sig_type=std_logic lab=GND}
@@ -33,6 +33,7 @@ C {devices/lab_pin.sym} 360 170 0 0 {name=l17 sig_type=std_logic lab=cref}
 C {devices/lab_pin.sym} 360 230 0 0 {name=l18 sig_type=std_logic lab=GND}
 C {devices/gnd.sym} -200 400 0 0 {name=l0 lab=GND}
 C {devices/code_shown.sym} -200 -700 0 0 {name=bench only_toplevel=false value="** static cases: x1 = phase 1 held on (p1, p1e), x2 = phase 2 held on (p2, outputs at vcm)
+** models, corner and supply (.param vdd)
 .include CACE\{templates\}/corner_CACE\{corner\}.spice
 .param units=CACE\{units\} wu=CACE\{wu\} wn=CACE\{wn\} ngn=CACE\{ngn\} wp=CACE\{wp\} ngp=CACE\{ngp\} lsw=CACE\{lsw\}
 .include CACE\{root\}/CACE\{dut\}

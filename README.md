@@ -8,7 +8,7 @@ Two commands, on a fresh machine with the tools of this workplace (xschem, ngspi
 0.30, Magic, Netgen) and the IHP SG13G2 kit under `PDK_ROOT`:
 
     make          # characterise and sign off every block on its full benches (default kit ihp-sg13g2)
-    make test     # the CI check: short benches at tt/ss/ff + Monte Carlo, DRC, LVS, extraction,
+    make test     # the CI check: short benches at tt/ss/ff, ss/ff at 1.2 V -/+5 % + Monte Carlo, DRC, LVS, extraction,
                   # post-layout benches, LEF, planted faults, then the list of rows not yet met
 
 Both install what they need first (`make setup`: a venv in `.venv` with CACE from PyPI).
