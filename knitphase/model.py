@@ -35,6 +35,7 @@ class Taps:
     unit_ff: float        # one unit, fF
     unit_um: float        # side of the square unit, um
     adb_per_line: int = 2
+    circuit: dict = field(default_factory=dict)   # sizes shared with the budgets (taps.yaml circuit)
 
     @property
     def h(self):
@@ -46,7 +47,17 @@ def load_taps(path=TAPS):
     d = yaml.safe_load(Path(path).read_text())
     return Taps(taps=[int(v) for v in d["taps"]], feedback=[int(v) for v in d["feedback"]],
                 group={int(k): v for k, v in d["group"].items()}, unit_ff=float(d["unit"]["c_ff"]),
-                unit_um=float(d["unit"]["side_um"]), adb_per_line=int(d["adb"]["per_line"]))
+                unit_um=float(d["unit"]["side_um"]), adb_per_line=int(d["adb"]["per_line"]),
+                circuit=dict(d.get("circuit") or {}))
+
+
+def design(t: Taps, **kw):
+    """Params with the circuit sizes of specs/taps.yaml (capacitors, parasitic, timing gaps)."""
+    c = t.circuit
+    base = dict(c_adb=c["c_adb_ff"], c_mux=c["c_mux_ff"], cpi_core=c["cpi_ff"], cpi_mux=c["cpi_ff"],
+                gap_core=c["gap_core_ns"] * 1e-9, gap_mux=c["gap_mux_ns"] * 1e-9, mux_paths=int(c["mux_paths"]))
+    base.update(kw)
+    return Params(**base)
 
 
 # ---- ideal response ----------------------------------------------------------------------------
