@@ -7,7 +7,8 @@ import yaml
 from knitphase import ROOT, specs
 from knitphase.cace_run import REPORT
 
-ROWS = [r for r in specs.load() if r.get("param") and not r.get("unmet")]
+ROWS = [r for r in specs.load() if r.get("param") and not r.get("unmet")
+        and set(r.get("sources", [])) & {"schematic", "pex"}]     # rows held by CACE benches
 
 
 def cace_spec(block, param):

@@ -90,7 +90,8 @@ def test_missing_figure_missing_file_missing_floor(tmp_path, monkeypatch):
 def test_unmet_list_holds_every_filter_row():
     out = io.StringIO()
     n = specs.unmet(out)
-    ids = {r["id"] for r in specs.load() if r["block"] == "filter"}
+    # the brief's own rows (F: binding, S: stretch) stand in the list until the filter is measured
+    ids = {r["id"] for r in specs.load() if r["block"] == "filter" and r["id"][0] in "FS"}
     assert n >= len(ids) and all(f"  {i} " in out.getvalue() for i in ids)
 
 

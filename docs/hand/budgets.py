@@ -116,14 +116,19 @@ def taps_table(t, cap):
     print(f"Table I (continuous weights) at 320 MS/s: rejection {fI['rejection_db']:.1f} dB, droop "
           f"{fI['droop_db']:.2f} dB, gain {fI['gain']:.3f}")
     # Monte Carlo of the unit mismatch on the ideal response
-    rej = []
+    rej, tone = [], []
+    (p0, p1), stops = M.bands(320e6)
+    fst = np.concatenate([np.linspace(a, b, 41) for a, b in stops])
+    hpass = np.abs(M.dtft(t.h, np.linspace(p0, p1, 41), 320e6)).min()
     for seed in range(1, 201):
         c, fb = M.capacitors(t, M.Params(sigma_unit=sig_unit / 100, seed=seed))
         hh = np.array([c[n] / fb[n % 4] for n in range(15)])
         rej.append(M.ideal_figures(hh, n=101)["rejection_db"])
-    rej = np.array(rej)
+        tone.append(20 * np.log10(np.abs(M.dtft(hh, fst, 320e6) - M.dtft(t.h, fst, 320e6)).max() / hpass))
+    rej, tone = np.array(rej), np.array(tone)
     print(f"Unit mismatch alone (200 seeds): rejection median {np.median(rej):.1f} dB, worst {rej.min():.1f} dB, "
-          f"1st percentile {np.percentile(rej, 1):.1f} dB")
+          f"1st percentile {np.percentile(rej, 1):.1f} dB; the images it moves (F4's mismatch tones, dBc of the "
+          f"passband): median {np.median(tone):.1f}, 99th percentile {np.percentile(tone, 99):.1f}, worst {tone.max():.1f} dBc")
     return sig_unit
 
 

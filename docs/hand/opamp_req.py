@@ -86,7 +86,7 @@ def main(argv=None):
               f"MUX {base.t_mux * 1e9:.3f} ns)\n")
         rows, need = [], {}
         for which in ("core", "mux"):
-            for a0 in (30, 35, 40, 45, 50, 55, 60, 70, 80):
+            for a0 in (30, 40, 50, 55, 58, 60, 62, 64, 66, 70, 80):
                 kw = dict(a0_core=a0 if which == "core" else 200.0, a0_mux=a0 if which == "mux" else 200.0)
                 f = worst(t, ideal, base, a.runs, **kw)
                 rows.append((which, a0, f"{f['rej']:.2f}", f"{f['droop']:.3f}", f"{f['tone']:.1f}",
@@ -99,8 +99,8 @@ def main(argv=None):
         md(rows, ["opamps", "A0 (dB)", "rejection (dB)", "droop (dB)", "path tones (dBc)", "offset images (dBc)",
                   "gain change (%)", "rows kept"])
         rows, needu = [], {}
-        for which, ugbs in (("core", (100e6, 150e6, 200e6, 300e6, 400e6, 600e6, 800e6)),
-                            ("mux", (300e6, 500e6, 700e6, 1e9, 1.5e9, 2e9, 3e9))):
+        for which, ugbs in (("core", (200e6, 300e6, 400e6, 450e6, 500e6, 550e6, 600e6, 700e6, 800e6)),
+                            ("mux", (300e6, 400e6, 500e6, 600e6, 700e6, 1e9, 1.5e9, 2e9))):
             for u in ugbs:
                 kw = dict(a0_core=200.0, a0_mux=200.0, ugb_core=u if which == "core" else np.inf,
                           ugb_mux=u if which == "mux" else np.inf)
@@ -154,6 +154,19 @@ def main(argv=None):
                   f"{uc / 1e6:.0f} MHz; MUX A0 {a0m:.0f} dB, UGB {um / 1e6:.0f} MHz: rejection {f['rej']:.2f} dB "
                   f"(ideal {ideal['rejection_db']:.2f}), droop {f['droop']:.3f} dB, path tones {f['tone']:.1f} dBc, "
                   f"offset images {f['offset']:.1f} dBc -> rows {'kept' if ok(f, ideal) else 'NOT kept'}.")
+            # what each block then shows, for its rows (the ss figures, nominal: no spread)
+            g = 10 ** (a0c / 20)
+            adb = M.transfer_gain(g, 0.0, base.c_adb, base.cpi_core) * M.settled(uc, 0.0, base.c_adb, base.cpi_core, base.t_core) - 1
+            subs = []
+            for m in range(4):
+                csum = sum(abs(t.taps[n]) for n in range(m, 15, 4)) * t.unit_ff
+                cf = t.feedback[m] * t.unit_ff
+                subs.append(M.transfer_gain(g, csum, cf, base.cpi_core) * M.settled(uc, csum, cf, base.cpi_core, base.t_core) - 1)
+            mux_g = M.transfer_gain(10 ** (a0m / 20), 0.0, base.c_mux, base.cpi_mux) - 1
+            mux_s = 1 - M.settled(um, 0.0, base.c_mux, base.cpi_mux, base.t_mux)
+            print(f"BLOCKS {fs / 1e6:.0f} MS/s at the ss requirement point: ADB delay gain error {adb * 100:+.4f} %; "
+                  f"subfilter transfer gain errors {', '.join(f'{v * 100:+.3f}' for v in subs)} %; MUX gain error "
+                  f"{mux_g * 100:+.2f} % (common to the paths), MUX settling error {mux_s:.1e} of each step")
             print(f"REQUIREMENT {fs / 1e6:.0f} MS/s at tt (ss 125 C keeps {SS_DB:.0f} dB less gain and "
                   f"{SS_UGB:.0%} of the bandwidth): core opamp A0 >= {a0c + SS_DB:.0f} dB, UGB >= "
                   f"{uc / SS_UGB / 1e6:.0f} MHz; MUX opamp A0 >= {a0m + SS_DB:.0f} dB, UGB >= {um / SS_UGB / 1e6:.0f} MHz")

@@ -70,8 +70,8 @@ parameters:
       gain_error:
         display: Gain error
         unit: '%'
-        minimum: {value: -0.5}
-        maximum: {value: 0.5}
+        minimum: {value: -0.25}
+        maximum: {value: 0.25}
       offset:
         display: Offset (input-referred, differential)
         unit: mV
@@ -97,8 +97,8 @@ parameters:
       gain_error:
         display: Gain error
         unit: '%'
-        minimum: {value: -0.5}
-        maximum: {value: 0.5}
+        minimum: {value: -0.25}
+        maximum: {value: 0.25}
       offset:
         display: Offset (input-referred, differential)
         unit: mV
