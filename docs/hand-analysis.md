@@ -1,6 +1,347 @@
 # Hand analysis
 
-The numbers quoted here are printed by `python3 docs/hand/tap_limits.py` (fixed seed, counted
+The numbers quoted here are printed by the scripts in `docs/hand/` (fixed seeds, counted draws); each
+section names its command. Run them from the repository root with the project's venv
+(`.venv/bin/python docs/hand/<script>.py`); `budgets.py` reads the kit numbers that `cap_kit.py` and the
+tap's `make BLOCK=tap sim` measured.
+
+## First milestone: taps, model, budgets, opamps, the table fixed
+
+### Taps (`docs/hand/tap_search.py`, `specs/taps.yaml`)
+
+Table I's weights rounded to whole units of one capacitor lose the notches (about 25 dB at 97 fF units,
+36 dB at 48 fF), and Table I's four subfilters have equal DC gains, which put exact zeros at 80 and
+160 MHz where an input offset lands. The taps are therefore designed as integers with that equality kept.
+
+**Method.** The taps are symmetric, so H(w) = e^{-j7w} A(w) with A(w) = h7 + 2 sum_{k<7} h_k cos((7-k) w),
+linear in the taps. Tap n is c_n units in subfilter m = n mod 4 over that subfilter's feedback
+capacitor C_F,m: h_n = c_n / C_F,m. Equal DC gains ask S_m / C_F,m = g for every m, S_m the subfilter's
+tap sum. Fixing the three sums (S0 = S2, S1, S3) fixes every C_F,m = S_m / g up to the common gain g, and
+A(w)/g = sum_n (c_n / S_m(n)) cos(...) is then linear in the integer taps, with the sums as linear
+equalities. For every triple of sums an integer linear program (scipy's `milp`, HiGHS) maximises the
+rejection ratio P/delta: P <= A/g <= P 10^(0.5/20) over 56-58 MHz (droop <= 0.5 dB), |A/g| <= delta over
+22-24, 102-104 and 136-138 MHz (21 points a band; every result is re-measured on 401), |c| <= 64; the
+ratio is reached by a Dinkelbach sequence of MILPs min(lambda delta - P). g is then the largest p/q that
+makes every C_F an integer (<= 96 units) at a passband gain near 1. The search is exhaustive over the
+26011 triples with sums 8..44 (`tap_search.py --smin 8 --smax 44 --jobs 7`: 41 min on 7 cores). The
+continuous optimum with the same constraints (a linear program) is 51.5 dB.
+
+The ten best (many are the same weights with a subfilter's units and C_F scaled together):
+
+| rejection (dB) | droop (dB) | gain | sums S0, S1, S3 | taps c0..c7 | C_F |
+|---|---|---|---|---|---|
+| 50.49 | 0.488 | 0.941 | 37, 28, 14 | 14, 23, 21, -5, -37, -9, 39, 24 | 74, 56, 74, 28 |
+| 50.49 | 0.488 | 0.941 | 37, 28, 28 | 14, 23, 21, -10, -37, -9, 39, 48 | 74, 56, 74, 56 |
+| 50.28 | 0.486 | 1.051 | 33, 18, 33 | 12, 14, 18, -10, -30, -5, 33, 53 | 55, 30, 55, 55 |
+| 50.28 | 0.486 | 1.051 | 33, 36, 33 | 12, 28, 18, -10, -30, -10, 33, 53 | 55, 60, 55, 55 |
+| 50.28 | 0.486 | 0.876 | 11, 18, 33 | 4, 14, 6, -10, -10, -5, 11, 53 | 22, 36, 22, 66 |
+| 50.28 | 0.486 | 0.876 | 11, 36, 33 | 4, 28, 6, -10, -10, -10, 11, 53 | 22, 72, 22, 66 |
+| 50.28 | 0.486 | 0.876 | 22, 18, 33 | 8, 14, 12, -10, -20, -5, 22, 53 | 44, 36, 44, 66 |
+| 50.28 | 0.486 | 0.876 | 22, 36, 33 | 8, 28, 12, -10, -20, -10, 22, 53 | 44, 72, 44, 66 |
+| 50.28 | 0.486 | 0.876 | 44, 18, 33 | 16, 14, 24, -10, -40, -5, 44, 53 | 88, 36, 88, 66 |
+| 50.28 | 0.486 | 0.876 | 44, 36, 33 | 16, 28, 24, -10, -40, -10, 44, 53 | 88, 72, 88, 66 |
+
+The best rejection is 50.49 dB. The committed taps (50.28 dB) are chosen among the top ten for nearly
+equal feedback capacitors (55, 60, 55, 55 units: equal loop factors, hence equal settling and equal
+finite-gain errors), a passband gain of 1.05 and a spread of 5.3 (the best one has a 5-unit tap and
+C_F from 28 to 74 units).
+
+| n | subfilter | phase | units | fF | weight | Table I fF | Table I weight |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | A | 12 | 296 | 0.2182 | 192.2 | 0.2504 |
+| 1 | 1 | A | 28 | 690 | 0.4667 | 440.2 | 0.4830 |
+| 2 | 2 | B | 18 | 444 | 0.3273 | 242.0 | 0.3152 |
+| 3 | 3 | B | -10 | -246 | -0.1818 | -171.1 | -0.1878 |
+| 4 | 0 | A | -30 | -739 | -0.5455 | -442.0 | -0.5757 |
+| 5 | 1 | A | -10 | -246 | -0.1667 | -155.7 | -0.1709 |
+| 6 | 2 | B | 33 | 813 | 0.6000 | 487.2 | 0.6346 |
+| 7 | 3 | B | 53 | 1306 | 0.9636 | 911.3 | 1.0000 |
+| 8 | 0 | A | 33 | 813 | 0.6000 | 487.2 | 0.6346 |
+| 9 | 1 | A | -10 | -246 | -0.1667 | -155.7 | -0.1709 |
+| 10 | 2 | B | -30 | -739 | -0.5455 | -442.0 | -0.5757 |
+| 11 | 3 | B | -10 | -246 | -0.1818 | -171.1 | -0.1878 |
+| 12 | 0 | A | 18 | 444 | 0.3273 | 242.0 | 0.3152 |
+| 13 | 1 | A | 28 | 690 | 0.4667 | 440.2 | 0.4830 |
+| 14 | 2 | B | 12 | 296 | 0.2182 | 192.2 | 0.2504 |
+
+| subfilter | phase | tap sum (units) | C_F (units) | C_F (fF) | DC gain | Table I C_sum fF | Table I DC gain |
+|---|---|---|---|---|---|---|---|
+| 0 | A | 33 | 55 | 1355 | 0.6000 | 767.7 | 0.6245 |
+| 1 | A | 36 | 60 | 1478 | 0.6000 | 911.3 | 0.6244 |
+| 2 | B | 33 | 55 | 1355 | 0.6000 | 767.7 | 0.6245 |
+| 3 | B | 33 | 55 | 1355 | 0.6000 | 911.3 | 0.6245 |
+
+Unit: cap_cmim 4.0 x 4.0 um = 24.64 fF (measured, cap_typ; 1.500 fF/um2 + 40 aF/um of perimeter), unit mismatch sigma 0.256 % (A_C = 1.02 %um / side, mean of the measured sides; measured 0.269 %).
+Spread (largest / smallest tap): 53 / 10 = 5.3; with C_F: 60 / 10 = 6.0 (Table I: 5.9 over taps, 8 with C_sum).
+Total per side: taps 335 units + C_F 225 units = 560 units = 13.80 pF (Table I: 5.17 + 3.36 pF).
+Ideal at 320 MS/s: rejection 22-24 MHz 51.1 dB, 102-104 MHz 50.3 dB, 136-138 MHz 50.4 dB; droop 0.49 dB; gain 1.051; images of an input offset at fs_in, 2 fs_in: -315, -305 dB
+Ideal at 400 MS/s: rejection 28-30 MHz 51.1 dB, 128-130 MHz 50.3 dB, 170-172 MHz 50.4 dB; droop 0.49 dB; gain 1.051; images of an input offset at fs_in, 2 fs_in: -315, -305 dB
+Table I (continuous weights) at 320 MS/s: rejection 46.2 dB, droop 0.53 dB, gain 1.087
+Unit mismatch alone (200 seeds): rejection median 50.0 dB, worst 48.6 dB, 1st percentile 48.9 dB; the images it moves (F4's mismatch tones, dBc of the passband): median -69.5, 99th percentile -63.5, worst -62.9 dBc
+
+The unit is a 4 x 4 um cap_cmim: its size is set by the noise budget below (at 3 um the output noise
+was 332 uVrms with the same circuit and 475 uVrms with the paper's 0.48/0.7 pF ADB/MUX capacitors and
+the tap's gates in every loop). At 400 MS/s the same taps give the same response, with every band scaled
+by 400/320 (passband 70-72.5 MHz, as the paper's Table III).
+
+**The tap rows re-derived.** T1: the worst sign pattern of +-e on all 15 integer taps (2000 draws)
+leaves 45.9 dB at e = 0.2 %, 44.4 dB at 0.3 % and 41.8 dB at 0.5 %; T1 and T5 are halved to 0.25 %
+(about 45 dB), so that the taps' deterministic errors take at most 5 of F1's 10 dB. T2: eq. (2) below
+gives 0.212 mV a path; the subfilter's third of that variance, 80 % of it for the taps, each weighted by
+its h_n (sum h_n^2 <= 0.995 in any subfilter), allows 0.109 mV a tap: T2 stays 0.106 mV and T6 0.32 mV.
+The tap cell as characterised (4 units of 8 x 8 um, 389 fF) carries the charge, switch load and
+settling of a 16-unit tap of the new unit (394 fF); the filter's taps scale their gates with their
+capacitor (same RC), so the cell's figures stand for them.
+
+### The model (`knitphase/model.py`; `make BLOCK=filter model`)
+
+A sample-accurate numpy model of the four-ADB time-interleaved polyphase interpolator and its
+counterclockwise MUX: held input x[k] at 80 MS/s (plus an offset); two serial ADB lines, one per phase
+group, each of two one-period delays with autozero (a tap of delay 3 takes the second ADB through a
+passive one-period branch delay); subfilter m sums c_n/C_F,m times its taps' inputs, reset each cycle;
+the MUX reads subfilter m into slot 4k + m through one of four holding capacitors flipped around one
+opamp. Every transfer carries its finite-gain factor 1/(1 + (1 + (sum C + C_pi)/C_F)/A0) and its
+single-pole settling 1 - e^{-t beta 2 pi UGB} (ADBs and subfilters start from their autozero reset: a
+gain error; the MUX moves from the previous sample: a first-order filter), every path its offset, every
+capacitor unit its own mismatch draw, every MUX path its hold skew (the output is the held waveform's
+spectrum over the nominal hold's: exact for any skew). Output at 320 and 400 MS/s; the figures come from
+coherent multitone records (`measure_response`, `measure_tones`, knitphase.measure).
+
+It is held against independent references (tests/test_model.py, tests/test_model_transfer.py): the
+time-domain response against a direct DTFT of the taps (within 0.01 dB at every image of every tone;
+measured 1e-11 dB; one unit more on the centre tap must and does break it); the finite-gain factor
+against an ngspice charge-transfer stage with a VCVS opamp at A0 = 40 and 60 dB (measured errors
+-3.1008e-2 and -3.1898e-3 against the formula's -3.1008e-2 and -3.1898e-3; 2x, half and the opposite
+sign fail the 10 % tolerance); white noise at each node against the sum of squared weights it passes
+(5 %); one path's offset against its o/2 and o/4 tones at 80 and 160 MHz (exact); the MUX settling
+against |a / (1 - (1 - a) e^{-jwT})|; the skew error bin by bin against the moved-edge area
+-skew_n (y_n - y_(n-1)) over the nominal hold (2 %, with the swapped edge and the swapped sign failing),
+and its total against eq. (7). `make test` prints the model's ideal figures per band (rows M1-M8).
+
+### Offset, eq. (2) (`docs/hand/budgets.py`)
+
+| SNR_os (dB) | sigma_os per path, output (mV) |
+|---|---|
+| 45 | 1.193 |
+| 60 | 0.212 |
+| 66 | 0.106 |
+
+Path budget at SNR_os = 60 dB (F3 <= -60 dBc): sigma 0.212 mV at the output, split in thirds of its variance: ADBs, subfilter, MUX path 0.122 mV each.
+| subfilter | weight of ADB 1 offset | weight of ADB 2 offset |
+|---|---|---|
+| 0 | +0.382 | +0.927 |
+| 1 | +0.133 | +0.300 |
+| 2 | +0.273 | -0.327 |
+| 3 | +0.782 | -0.182 |
+
+Per block, input-referred sigma allowed (with autozero, the residue): ADB 0.176 mV (rms weight 0.696), subfilter 0.122 mV, MUX path 0.122 mV.
+
+Without autozero the path sigma is 3.15 mV: SNR_os 37 dB. Largest fixed-pattern tone (80 or 160 MHz), model Monte Carlo, 200 draws, dBc of a 0.3 V output tone:
+| offsets | median | 99th percentile | worst |
+|---|---|---|---|
+| autozero (budget) | -62.9 | -54.3 | -52.7 |
+| no autozero (opamp 2 mV) | -39.0 | -31.0 | -30.3 |
+
+Eq. (2) sizes the path sigma so that the rms tone is SNR_os below the signal: with autozero the median
+die has its largest fixed-pattern tone at -63 dBc, the worst 1 % at -54 dBc. F3 is held on the extracted
+layout without mismatch (systematic offsets: symmetry), F4 is the Monte Carlo row. Without autozero the
+opamps' own offset (2 mV sigma, kit-notes) puts the tones near -39 dBc: the autozero is kept. An offset at
+the filter input (DAC, T/H) lands on the taps' exact zeros at 80 and 160 MHz and makes no tone
+(the model: below -200 dBc at 10 mV); one unit off on one tap breaks the zero (above -80 dBc).
+
+### Noise, eqs. (3)-(6) (`docs/hand/budgets.py`)
+
+Switch loops: two gates of R_on = 571 Ohm (tap noise_ac bench, tt) with the kit's noise factor F = 1.37, widened 4x in the ADBs and 4x in the MUX; in the subfilters each branch's gates scale with its capacitor (R C = 0.44 ns, the tap cell's); opamp gamma 1.5, unity-gain frequency core 950 MHz, MUX 1100 MHz; C_pi 100 fF; C_s(ADB) 1000 fF, C_H(MUX) 1000 fF.
+
+| block | kT/C (nV2) | switch R (nV2) | opamp (nV2) | sum (nV2) |
+|---|---|---|---|---|
+| ADB (one) | 8.29 | 15.97 | 3.96 | 28.22 |
+| subfilter 0 | 16.46 | 7.81 | 4.44 | 28.71 |
+| subfilter 1 | 12.71 | 8.46 | 4.49 | 25.66 |
+| subfilter 2 | 16.46 | 7.81 | 4.44 | 28.71 |
+| subfilter 3 | 14.23 | 8.96 | 4.63 | 27.82 |
+| MUX | 8.29 | 18.49 | 7.60 | 34.38 |
+
+At the output (320 MS/s, whole Nyquist band; ADB and input noise weighted by the taps they pass):
+| corner | T/H (nV2) | ADBs (nV2) | subfilters (nV2) | MUX (nV2) | total (nV2) | total (uVrms) | SNR at 0.6 Vpp (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 6.4 | 26.8 | 27.7 | 34.4 | 95.3 | 309 | 56.7 |
+| ss | 8.5 | 35.5 | 36.8 | 45.6 | 126.4 | 356 | 55.5 |
+
+Model check (tt): the same sources injected into the time-domain model, 65536 output samples: 309 uVrms against 309 uVrms by hand.
+Table II of the paper (2.5 V, 1 Vpp): ADB 53.8, PF 10.3, MUX 9.1, total 73 nV2 (271 uVrms).
+
+Each block's noise is eq. (3) (ADB, MUX) or eq. (4) (subfilters) in nV2 differential, with the kit's
+measured switch noise factor. Instead of eq. (5)-(6)'s input-referred form with an ENBW, each block's
+sampled noise is carried to the output by the weights it passes (knitphase.model.noise_gains: an ADB's
+noise reaches a subfilter through its taps of that delay and beyond; the input's through all taps), and
+the time-domain model with the same sources injected gives the same total (309 uVrms). The total, 309
+uVrms at tt and 356 uVrms at ss 125 C, gives SNR 56.7 / 55.5 dB at 0.6 Vpp: F5's 50 dB has 5.5 dB left
+for distortion, skew and jitter; the stretch row S1 (350 uVrms) holds at tt and misses by 6 uVrms at ss.
+
+### Skew, eq. (7) (`docs/hand/budgets.py`)
+
+| f_out (MS/s) | f0 (MHz) | SNR (dB) | period M | sigma / T (1e-3) | sigma (ps) |
+|---|---|---|---|---|---|
+| 320 | 57.00 | 60 | 4 | 1.032 | 3.22 |
+| 320 | 57.00 | 60 | 8 | 0.955 | 2.98 |
+| 320 | 57.00 | 66 | 4 | 0.517 | 1.62 |
+| 320 | 57.00 | 66 | 8 | 0.479 | 1.50 |
+| 320 | 57.00 | 66 | inf (jitter) | 0.448 | 1.40 |
+| 400 | 71.25 | 60 | 4 | 1.032 | 2.58 |
+| 400 | 71.25 | 60 | 8 | 0.955 | 2.39 |
+| 400 | 71.25 | 66 | 4 | 0.517 | 1.29 |
+| 400 | 71.25 | 66 | 8 | 0.479 | 1.20 |
+| 400 | 71.25 | 66 | inf (jitter) | 0.448 | 1.12 |
+
+Model Monte Carlo (320 MS/s, M = 4, sigma 1.62 ps, 100 draws, held output): skew-tone SNR mean-power 66.0 dB (eq. 7: 66.0 dB), worst 60.4 dB.
+
+With four MUX paths (M = 4) the skew tones of a 57 MHz output fall at 23, 103 and 137 MHz: on the
+stop-band images. Held at -66 dBc (6 dB under F4, room for unit mismatch and opamp spread), the MUX
+phases may have 1.62 ps of skew sigma at 320 MS/s and 1.29 ps at 400 MS/s; random jitter 1.40 / 1.12 ps.
+The model's Monte Carlo of the same skew (held output) agrees with eq. (7): 66.0 dB in mean power. In
+the model's record (the held spectrum over the nominal hold) skew tones read up to 2.3 dB higher than in
+the held output (the hold's sinc is divided out): a bench that reads the record is conservative.
+
+### Swing (`docs/hand/budgets.py`, from the model)
+
+| input tone | ADBs (V) | sub 0 | sub 1 | sub 2 | sub 3 | MUX |
+|---|---|---|---|---|---|---|
+| 22-24 MHz (the input band) | 0.300 | 0.323 | 0.325 | 0.323 | 0.323 | 0.325 |
+| 0-40 MHz (any input) | 0.300 | 0.339 | 0.331 | 0.339 | 0.398 | 0.398 |
+
+For a 0.3 V peak input (0.6 Vpp differential); per side half of it about 0.6 V common mode.
+
+### Power and area (`docs/hand/budgets.py`)
+
+| block | gm1 (mS) | power (mW) |
+|---|---|---|
+| ADBs + subfilters (8 opamps) | 12.5 | 32.0 |
+| MUX (1 opamp) | 7.5 | 2.4 |
+| T/H (1 opamp, test) | 12.5 | 4.0 |
+| clock generator (CV2f, 21 phases) |  | 2.6 |
+| total analog (F6 <= 60 mW) |  | 40.9 |
+| test buffer (apart): two followers, 1.5 x peak into 50 Ohm |  | 10.8 |
+
+| block | area (mm2) |
+|---|---|
+| tap and feedback capacitors | 0.0358 |
+| ADB capacitors | 0.0107 |
+| MUX capacitors | 0.0107 |
+| opamps (9) | 0.0432 |
+| switches | 0.0080 |
+| clock generator | 0.0300 |
+| core (S3 <= 0.5 mm2) | 0.138 |
+
+The opamps' gm is the one their unity-gain frequency needs into their load, at gm/Id = 12 with 1.6x for
+bias, CMFB and gain-boost amplifiers; the clock generator is CV^2f of 21 phases at 0.5 pF each. 41 mW
+against F6's 60 mW; the test buffer is reported apart. 0.14 mm2 against the 0.5 mm2 stretch row.
+
+### The opamp requirement (`docs/hand/opamp_req.py --runs 50`)
+
+By the method of the 1988 decimator paper: the response's deviation against each opamp's DC gain and
+bandwidth, in the model, for the core opamps (four ADBs, four subfilters) and the MUX opamp separately,
+with a spread between opamps (A0: sigma 1.3 dB, UGB: 5 %, the paper's Monte Carlo) and 50 draws a point.
+A point keeps the rows when the rejection stays within 2 dB of the taps', the droop within 0.1 dB, the
+tones that differences between paths make (the image change against the same circuit without spread)
+and the offset images (10 mV at the input) at or below -66 dBc. At 320 MS/s:
+
+| opamps | A0 (dB) | rejection (dB) | droop (dB) | path tones (dBc) | offset images (dBc) | gain change (%) | rows kept |
+|---|---|---|---|---|---|---|---|
+| core | 30 | 32.44 | 0.463 | -37.3 | -58.7 | -11.220 | no |
+| core | 40 | 41.08 | 0.460 | -46.6 | -68.5 | -3.784 | no |
+| core | 50 | 46.68 | 0.459 | -55.0 | -78.4 | -1.222 | no |
+| core | 55 | 48.38 | 0.459 | -60.0 | -83.4 | -0.690 | no |
+| core | 58 | 49.11 | 0.459 | -62.9 | -86.4 | -0.489 | no |
+| core | 60 | 49.51 | 0.459 | -64.9 | -88.4 | -0.389 | no |
+| core | 62 | 49.83 | 0.459 | -66.9 | -90.3 | -0.309 | yes |
+| core | 64 | 50.10 | 0.459 | -68.9 | -92.3 | -0.246 | yes |
+| core | 66 | 50.30 | 0.459 | -70.9 | -94.3 | -0.195 | yes |
+| core | 70 | 50.40 | 0.459 | -74.9 | -98.3 | -0.123 | yes |
+| core | 80 | 50.52 | 0.459 | -84.9 | -108.3 | -0.039 | yes |
+| mux | 30 | 50.58 | 0.459 | -204.9 | -228.3 | -3.362 | yes |
+| mux | 40 | 50.58 | 0.459 | -204.9 | -228.3 | -1.088 | yes |
+| mux | 50 | 50.58 | 0.459 | -204.9 | -228.3 | -0.347 | yes |
+| mux | 55 | 50.58 | 0.459 | -204.9 | -228.3 | -0.195 | yes |
+| mux | 58 | 50.58 | 0.459 | -204.9 | -228.3 | -0.138 | yes |
+| mux | 60 | 50.58 | 0.459 | -204.9 | -228.3 | -0.110 | yes |
+| mux | 62 | 50.58 | 0.459 | -204.9 | -228.3 | -0.087 | yes |
+| mux | 64 | 50.58 | 0.459 | -204.9 | -228.3 | -0.069 | yes |
+| mux | 66 | 50.58 | 0.459 | -204.9 | -228.3 | -0.055 | yes |
+| mux | 70 | 50.58 | 0.459 | -204.9 | -228.3 | -0.035 | yes |
+| mux | 80 | 50.58 | 0.459 | -204.9 | -228.3 | -0.011 | yes |
+
+| opamps | UGB (MHz) | settling error | rejection (dB) | droop (dB) | path tones (dBc) | gain change (%) | rows kept |
+|---|---|---|---|---|---|---|---|
+| core | 200 | 8.2e-02 | 30.52 | 0.460 | -38.0 | -7.129 | no |
+| core | 300 | 2.4e-02 | 38.07 | 0.459 | -46.3 | -1.866 | no |
+| core | 400 | 6.7e-03 | 45.15 | 0.459 | -54.0 | -0.506 | no |
+| core | 450 | 3.6e-03 | 48.24 | 0.459 | -58.1 | -0.265 | no |
+| core | 500 | 1.9e-03 | 50.30 | 0.459 | -62.2 | -0.140 | no |
+| core | 550 | 1.0e-03 | 50.71 | 0.459 | -66.4 | -0.074 | yes |
+| core | 600 | 5.5e-04 | 50.66 | 0.459 | -70.7 | -0.039 | yes |
+| core | 700 | 1.6e-04 | 50.60 | 0.459 | -79.5 | -0.011 | yes |
+| core | 800 | 4.5e-05 | 50.58 | 0.459 | -88.5 | -0.003 | yes |
+| mux | 300 | 2.3e-02 | 41.20 | 0.468 | -43.8 | -1.383 | no |
+| mux | 400 | 6.6e-03 | 45.83 | 0.462 | -52.2 | -0.394 | no |
+| mux | 500 | 1.9e-03 | 48.78 | 0.460 | -60.9 | -0.114 | no |
+| mux | 600 | 5.3e-04 | 50.20 | 0.459 | -69.7 | -0.033 | yes |
+| mux | 700 | 1.5e-04 | 50.45 | 0.459 | -78.7 | -0.010 | yes |
+| mux | 1000 | 3.5e-06 | 50.57 | 0.459 | -106.3 | -0.000 | yes |
+| mux | 1500 | 6.5e-09 | 50.58 | 0.459 | -152.7 | -0.000 | yes |
+| mux | 2000 | 1.2e-11 | 50.58 | 0.459 | -198.9 | -0.000 | yes |
+
+How accurate the MUX's settling must be: an error common to the four paths only filters (the MUX
+output follows out[n] = out[n-1] + a (v[n] - out[n-1]): at 1e-2 it moves no image by more than
+-86 dBc); a difference between paths makes images, and the loop bandwidths of four paths differ:
+
+| settling error e | bandwidth spread | rejection (dB) | droop (dB) | image change (dBc) |
+|---|---|---|---|---|
+| 1e-02 | 0% | 50.65 | 0.462 | -85.7 |
+| 1e-02 | 5% | 46.11 | 0.463 | -50.4 |
+| 1e-02 | 20% | 30.74 | 0.472 | -31.9 |
+| 3e-03 | 0% | 50.60 | 0.460 | -96.1 |
+| 3e-03 | 5% | 48.84 | 0.460 | -59.0 |
+| 3e-03 | 20% | 35.21 | 0.465 | -36.9 |
+| 1e-03 | 0% | 50.58 | 0.459 | -105.6 |
+| 1e-03 | 5% | 50.01 | 0.459 | -67.5 |
+| 1e-03 | 20% | 39.01 | 0.462 | -41.6 |
+| 3e-04 | 0% | 50.58 | 0.459 | -116.1 |
+| 3e-04 | 5% | 50.38 | 0.459 | -77.5 |
+| 3e-04 | 20% | 42.68 | 0.461 | -46.7 |
+| 1e-04 | 0% | 50.58 | 0.459 | -125.6 |
+| 1e-04 | 5% | 50.50 | 0.459 | -85.3 |
+| 1e-04 | 20% | 45.41 | 0.460 | -51.4 |
+
+With 5 % bandwidth spread the settling error must be at most 1e-3 (-67.5 dBc); 20 % spread would need
+far less than 1e-4. All opamps together, raised until the rows hold:
+
+All opamps at once, at the ss 125 C figures (worst of 50 draws): core A0 66 dB, UGB 666 MHz; MUX A0 30 dB, UGB 726 MHz: rejection 50.32 dB (ideal 50.58), droop 0.459 dB, path tones -69.5 dBc, offset images -93.7 dBc -> rows kept.
+BLOCKS 320 MS/s at the ss requirement point: ADB delay gain error -0.0551 %; subfilter transfer gain errors -0.163, -0.122, -0.163, -0.127 %; MUX gain error -3.36 % (common to the paths), MUX settling error 1.1e-04 of each step
+REQUIREMENT 320 MS/s at tt (ss 125 C keeps 6 dB less gain and 70% of the bandwidth): core opamp A0 >= 72 dB, UGB >= 951 MHz; MUX opamp A0 >= 36 dB, UGB >= 1037 MHz
+All opamps at once, at the ss 125 C figures (worst of 50 draws): core A0 64 dB, UGB 880 MHz; MUX A0 30 dB, UGB 1100 MHz: rejection 50.10 dB (ideal 50.58), droop 0.459 dB, path tones -68.5 dBc, offset images -92.1 dBc -> rows kept.
+BLOCKS 400 MS/s at the ss requirement point: ADB delay gain error -0.0694 %; subfilter transfer gain errors -0.194, -0.151, -0.194, -0.157 %; MUX gain error -3.36 % (common to the paths), MUX settling error 5.0e-05 of each step
+REQUIREMENT 400 MS/s at tt (ss 125 C keeps 6 dB less gain and 70% of the bandwidth): core opamp A0 >= 70 dB, UGB >= 1257 MHz; MUX opamp A0 >= 36 dB, UGB >= 1571 MHz
+
+So the core opamps need 66 dB and 670 MHz at ss 125 C, about 72 dB and 950 MHz at tt: the gain-boosted
+telescopic of kit-notes (65-72 dB, 1.56 mW) is at its edge, and a two-stage (62-71 dB, 3.8 mW) below it
+at ss. The gain is set by the spread between the eight core opamps, not by the mean: 1.3 dB of sigma
+turns the 0.16 % finite-gain error into path differences of about 0.03 %. The MUX opamp needs only 30 dB
+(its error is common) but 730 MHz-1.1 GHz of bandwidth, matched between the paths.
+
+### The table fixed (`specs/specs.yaml`)
+
+The brief's rows are confirmed, none revised: the taps give 50.3 dB ideal against F1's 40 dB, the droop
+is 0.49 dB against F2's 1 dB, the noise budget leaves F5 5.5 dB, the power budget is 41 mW against F6's
+60 mW. Every block's rows are derived from them with the reason written beside each limit (M: the
+model's rows, gating now; OA core opamp, MA MUX opamp, AD ADB, SF subfilter, MX MUX, CK clock generator,
+TH test T/H, BF test buffer: in the unmet list until the block is built; T: the tap, re-derived above).
+The corner table (specs/corners.yaml) holds tt 27 C, ss 125 C and ff -40 C at 1.2 V, and ss 125 C at
+1.14 V and ff -40 C at 1.26 V (the supply's +-5 %); every bench's corner files follow it.
+
+## Before the milestone
+
+The numbers of this part are printed by `python3 docs/hand/tap_limits.py` (fixed seed, counted
 draws), except where a bench result is named.
 
 ## The filter from Table I (first look; the first milestone fixes the table)
@@ -17,7 +358,7 @@ taps are 1.6 to 9.5 units (spread 5.9).
 The tap branch carries one weight: its charge Cs (vin - vcm) = units x Cunit x vin goes into a
 subfilter's accumulator each input cycle. Its rows (specs/specs.yaml T1-T8) follow.
 
-**T1, weight gain error <= 0.5 %.** The stop-band sits on the multi-notch zeros, so it is the
+**T1, weight gain error <= 0.5 %** (the Table I derivation; re-derived to 0.25 % for the integer taps at the first milestone, above). The stop-band sits on the multi-notch zeros, so it is the
 figure most sensitive to weight errors. Independent errors of sigma 0.5 % leave a median of 45.0 dB
 and a 1st percentile of 40.5 dB; 1 % gives 42.3 / 37.0 dB. The worst sign pattern of +-0.5 % errors
 on all 15 taps (2000 random sign draws) leaves 40.1 dB, F1's limit. A deterministic tap error

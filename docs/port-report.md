@@ -19,12 +19,14 @@ Filter With 320-MS/s Output for DDFS System in 0.35-um CMOS", JSSC 2004
 |---|---|---|---|
 | tap weights | Table I: continuous capacitances, 96 fF and 152 fF units (1.6-9.5 units a tap), rejection 46.2 dB ideal | integer units of one cap_cmim (specs/taps.yaml), found by an integer linear program over all subfilter tap sums (docs/hand/tap_search.py) | Table I rounded to whole units of the port's capacitor loses the notches (about 25 dB at 97 fF units, 36 dB at 48 fF). Weights that are counts of one unit keep their ratios over every cap corner; the search designs them as integers instead of rounding them |
 | subfilter DC gains | equal (each C_sum is 1.6 times its tap sum) | equal by construction: each C_F,m = S_m / g in units, S_m the subfilter's tap sum | the response then has exact zeros at 80 and 160 MHz, where an offset at the filter input (the DAC's, the T/H's) lands as fixed-pattern tones; the search keeps them as equality constraints |
-| unit capacitor | 96 / 152 fF (two families) | one unit for every tap and every C_F: cap_cmim 2.6 x 2.6 um, 10.56 fF (measured: 1.5 fF/um2 + 40 aF/um) | the taps need about 60 units for the largest to resolve the notches; at 10.56 fF the largest tap is about 0.65 pF and C_F about 0.8 pF, the paper's sizes, so the subfilters' kT/C and load stay where Table II put them. Per-unit mismatch 0.39 % (the kit's 1 %um / side); a tap of n units averages it to 0.39/sqrt(n) % |
+| unit capacitor | 96 / 152 fF (two families) | one unit for every tap and every C_F: cap_cmim 4 x 4 um, 24.64 fF (measured: 1.5 fF/um2 + 40 aF/um of perimeter) | the taps need tens of units for the largest to resolve the notches (10 to 53 units; C_F 55-60). At 24.64 fF C_F is 1.36-1.48 pF and the largest tap 1.31 pF, about 1.6 times the paper's, which the 0.6 Vpp swing at 1.2 V asks for: the noise budget then gives 309 uVrms (tt), inside the 350 uVrms stretch row; at 3 um (14 fF) it was 332-475 uVrms. Per-unit mismatch 0.25 % (the kit's 1 %um / side, measured); a tap of n units averages it to 0.25/sqrt(n) % |
+| tap cell as characterised | - | blocks/tap keeps 4 units of 8 x 8 um (389 fF) | 16 units of the 4 um unit are 394 fF: the cell's charge, switch load and settling are those of a 16-unit tap; the filter's taps (10-53 units) scale their gates with their capacitor. The cell is drawn in the 4 um unit when the subfilter array is laid out |
 | time-interleaved ADB line | four ADBs (Fig. 3; its wiring is not in the text) | four ADBs as two serial lines of two, one line per phase group (A: subfilters 0, 1; B: 2, 3), each ADB a one-input-period charge-transfer-free delay with autozero; a tap of delay 3 takes the line's second ADB through a passive one-period branch delay (two rotating capacitors, no opamp) | each line's ADBs serve only the subfilters that sample in their phase, so an ADB autozeroes in the other half period; the deepest tap passes two opamps, not three, which halves the accumulated delay gain error of the longest path |
+| ADB and MUX holding capacitors | 0.48 pF (ADB), 0.7 pF (MUX) | 1 pF each (specs/taps.yaml circuit) | kT/C at 0.6 Vpp on 1.2 V: with the paper's capacitors, a 3 um unit and the tap's gates in every loop the budget gave 475 uVrms (SNR 53 dB); with 1 pF, the 4 um unit and gates 4x the tap's in the ADBs and the MUX it gives 309 uVrms (56.7 dB) |
 | subfilter phase groups | A: m = 0, 1; B: m = 2, 3 | the same | the MUX reads slots 0, 1 in the first half and 2, 3 in the second half of the input period: each subfilter output need only be valid for half a period |
 | output MUX | counterclockwise over the four subfilters, 320 MHz, 2.2 ns settling, rotating charge-transfer-free, 0.7 pF holding capacitors | the same: four holding capacitors of 0.7 pF, one opamp, slot n = 4k + m reads subfilter m | the paper's reasons hold; its 8 clock phases at 320 MHz are modelled as four paths (one per subfilter); a path count of 8 is a parameter of the model (mux_paths) |
 | settling windows | core 9.5 ns, MUX 2.2 ns | core: half an input period less 0.75 ns (5.5 ns at 80 MS/s, 4.25 ns at 100 MS/s); MUX: an output period less 0.925 ns (2.2 ns at 320 MS/s, 1.575 ns at 400 MS/s) | the core transfers in its group's half period (autozero in the other half); the gaps (non-overlap, bottom-plate delay, edges) do not scale with the rate |
-| opamp gain | 1000-1500 (60-63.5 dB), telescopic | from the model (docs/hand/opamp_req.py): the gain and bandwidth that keep the rows at ss 125 C | at 1.2 V a plain telescopic gives 36-44 dB (kit-notes); the filter's need is computed first, as the 1988 decimator paper does, before the opamp is designed |
+| opamp gain | 1000-1500 (60-63.5 dB), telescopic | from the model (docs/hand/opamp_req.py): core A0 >= 66 dB and UGB >= 670 MHz at every corner (about 72 dB and 950 MHz at tt), MUX A0 >= 30 dB and UGB >= 730 MHz | at 1.2 V a plain telescopic gives 36-44 dB (kit-notes); the filter's need is computed first, as the 1988 decimator paper does, before the opamp is designed |
 | supply corners | - | tt 27 C, ss 125 C, ff -40 C at 1.2 V, and ss 125 C at 1.14 V, ff -40 C at 1.26 V (specs/corners.yaml) | the supply's +-5 % at the extreme corners; every bench's corner files follow the table |
 
 ## Tap branch (blocks/tap)
