@@ -136,6 +136,13 @@ def main():
         # `make` (full form) rewrites the committed datasheet; `make test` writes its own under build/
         out = ROOT / "blocks" / blk / "README.md" if a.form == "full" else None
         datasheet.main(["--block", blk, "--form", a.form] + (["--out", str(out)] if out else []))
+    # the whole filter's model figures per band, beside the unmet list
+    import json
+    from . import model
+    mres = BUILD / "filter" / f"results_model_{a.form}.json"
+    if mres.exists():
+        print()
+        model.summary(json.loads(mres.read_text()))
     specs.unmet()
     npass = sum(1 for _, r, _ in tally if r)
     nfail = len(tally) - npass

@@ -382,6 +382,19 @@ def results(t: Taps, form="short"):
     return out
 
 
+def summary(res, out=None):
+    """The model's ideal figures per band, one line per output rate (printed by the flow and by main)."""
+    import sys
+    v = {x["param"]: x["value"] for x in res}
+    for tag, fs in (("", 320), ("_400", 400)):
+        k = fs / 320
+        print(f"MODEL {fs} MS/s ideal: rejection " + ", ".join(
+            f"{a * k:g}-{b * k:g} MHz {v[f'rej_{a}_{b}{tag}']:.2f} dB" for a, b in ((22, 24), (102, 104), (136, 138)))
+            + f"; droop over {56 * k:g}-{58 * k:g} MHz {v[f'droop{tag}']:.3f} dB; input-offset images at "
+            f"{fs // 4}/{fs // 2} MHz {v[f'dc_image_80{tag}']:.0f}/{v[f'dc_image_160{tag}']:.0f} dB; gain "
+            f"{v[f'gain{tag}']:.4f}; time-domain model vs DTFT {v[f'model_vs_dtft{tag}']:.1e} dB", file=out or sys.stdout)
+
+
 def main(argv=None):
     import argparse
     import json
@@ -395,15 +408,8 @@ def main(argv=None):
     out = BUILD / "filter" / f"results_model_{a.form}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res, indent=1))
-    v = {x["param"]: x["value"] for x in res}
     print(f"MODEL taps {t.taps} / C_F {t.feedback} units of {t.unit_ff:g} fF")
-    for tag, fs in (("", 320), ("_400", 400)):
-        k = fs / 320
-        print(f"MODEL {fs} MS/s ideal: rejection " + ", ".join(
-            f"{a * k:g}-{b * k:g} MHz {v[f'rej_{a}_{b}{tag}']:.2f} dB" for a, b in ((22, 24), (102, 104), (136, 138)))
-            + f"; droop over {56 * k:g}-{58 * k:g} MHz {v[f'droop{tag}']:.3f} dB; input-offset images at "
-            f"{fs // 4}/{fs // 2} MHz {v[f'dc_image_80{tag}']:.0f}/{v[f'dc_image_160{tag}']:.0f} dB; gain "
-            f"{v[f'gain{tag}']:.4f}; time-domain model vs DTFT {v[f'model_vs_dtft{tag}']:.1e} dB")
+    summary(res)
     print(f"MODEL figures written to {out.relative_to(ROOT)}")
     return 0
 
