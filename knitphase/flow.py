@@ -48,7 +48,8 @@ def steps(block, form):
         # the whole filter's sample model on the committed taps (specs/taps.yaml): figures per band
         "model": [[PY, "-m", "knitphase.model", "--form", form],
                   [PY, "-m", "knitphase.specs", "check", "--block", "filter", "--form", form, "--source", "model",
-                   "--no-floor"]],
+                   "--no-floor"],
+                  [PY, "-m", "knitphase.model", "--form", form, "--faults"]],
     }
 
 

@@ -395,6 +395,32 @@ def summary(res, out=None):
             f"{v[f'gain{tag}']:.4f}; time-domain model vs DTFT {v[f'model_vs_dtft{tag}']:.1e} dB", file=out or sys.stdout)
 
 
+FAULTS = {
+    # the brief's planted fault: a notch-setting tap capacitor off by 20 % (tap 4 and its mirror 10,
+    # -30 units -> -36); and a subfilter's feedback capacitor one unit off, which breaks the equal DC gains
+    "tap20": lambda t: replace(t, taps=[round(v * 1.2) if n in (4, 10) else v for n, v in enumerate(t.taps)]),
+    "cf1": lambda t: replace(t, feedback=[v + (1 if m == 1 else 0) for m, v in enumerate(t.feedback)]),
+}
+
+
+def faults(t: Taps, form="short"):
+    """Each planted fault must make the model's gated rows miss; returns the number not caught."""
+    from . import specs
+    rows = [r for r in specs.load() if "model" in r.get("sources", []) and not r.get("unmet")
+            and r.get("kind") != "stretch"]
+    missed = 0
+    for name, f in FAULTS.items():
+        res = results(f(t), form)
+        caught = []
+        for r in rows:
+            j = specs.judge(r, [dict(x) for x in res], None, with_floor=False)
+            if not j["ok"]:
+                caught.append(f"{r['id']} {r['param']} {j['worst']['value']:.4g}")
+        print(f"FAULT model-{name}: " + (f"caught by {'; '.join(caught)}" if caught else "NOT CAUGHT"))
+        missed += not caught
+    return missed
+
+
 def main(argv=None):
     import argparse
     import json
@@ -402,8 +428,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="the model's figures of specs/taps.yaml")
     ap.add_argument("--form", default="short", choices=["short", "full"])
     ap.add_argument("--taps", default=str(TAPS))
+    ap.add_argument("--faults", action="store_true", help="plant the model faults; fail unless each is caught")
     a = ap.parse_args(argv)
     t = load_taps(a.taps)
+    if a.faults:
+        return 1 if faults(t, a.form) else 0
     res = results(t, a.form)
     out = BUILD / "filter" / f"results_model_{a.form}.json"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -153,3 +153,12 @@ def test_skew_tones_follow_eq7():
     pe[want] = 0.0
     f0 = want * 320e6 / n
     assert pe.sum() / ps[want] == pytest.approx((2 * np.pi * f0) ** 2 * np.var(skew), rel=0.05)
+
+
+def test_model_faults_are_caught(monkeypatch, capsys):
+    """The planted model faults (a notch-setting tap +20 %, one C_F a unit off) fail the model rows;
+    a fault that changes nothing is reported NOT CAUGHT (the check can say no)."""
+    assert M.faults(T) == 0
+    monkeypatch.setattr(M, "FAULTS", {"none": lambda t: t})
+    assert M.faults(T) == 1
+    assert "NOT CAUGHT" in capsys.readouterr().out
