@@ -23,3 +23,12 @@ bound, and a row whose floor is not 20 dB (a factor of 10) beyond its limit fail
 `specs/specs.yaml` holds the specification table, `specs/corners.yaml` the corner table,
 `docs/port-report.md` every change from the paper, `docs/hand-analysis.md` where each limit comes from.
 One step of one block: `make BLOCK=tap sim|drc|lvs|pex|postsim|lef|faults` (fails on a miss).
+
+The filter's taps are integer counts of one cap_cmim unit, in `specs/taps.yaml`; `knitphase/model.py`
+is a sample-accurate model of the whole interpolator (four ADBs, four subfilters, the counterclockwise
+MUX, with finite gain, settling, offsets, unit mismatch and MUX skew) and the reference every filter
+bench is held against: `make BLOCK=filter model` prints its figures per band, holds them against the
+table (rows M1-M8) and plants its faults; `make test` runs it first. The hand analysis behind the table
+is printed by `docs/hand/tap_search.py` (the integer search), `docs/hand/cap_kit.py` (the kit's cap_cmim
+density and mismatch, measured), `docs/hand/budgets.py` (taps beside Table I, offset, noise, skew, swing,
+power, area) and `docs/hand/opamp_req.py` (the opamps the filter needs).
