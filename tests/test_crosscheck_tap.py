@@ -12,7 +12,7 @@ spec.loader.exec_module(cc)
 REL = 1e-6
 
 
-@pytest.mark.parametrize("tol", [0.25, 0.05, 0.3])
+@pytest.mark.parametrize("tol", [0.4, 0.05, 0.3])
 @pytest.mark.parametrize("hand", [-4e-5, 200.0])
 def test_agree_just_past_and_just_inside(tol, hand):
     for side in (+1, -1):                                    # above and below the hand figure

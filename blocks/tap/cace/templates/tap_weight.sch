@@ -31,35 +31,45 @@ C {devices/lab_pin.sym} 480 230 0 0 {name=l16 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 600 200 0 0 {name=Vp2b value="PULSE(\{vdd\} 0 6.18n 80p 80p 5.76n 12.5n)" savecurrent=false}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l17 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l18 sig_type=std_logic lab=GND}
-C {devices/vcvs.sym} 900 0 0 0 {name=Eop value=1e7}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l19 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=vcm}
+C {devices/vccs.sym} 900 0 0 0 {name=Gop value=1e+07}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l19 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 860 -20 0 0 {name=l21 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 860 20 0 0 {name=l22 sig_type=std_logic lab=sp}
-C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=Cfp model="cap_cmim mm_ok=0" w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l24 sig_type=std_logic lab=op}
-C {devices/isource_arith.sym} 1140 0 0 0 {name=Grp CUR="0.1/vdd*V(sp,op)*V(p1)"}
-C {devices/lab_pin.sym} 1140 -30 0 0 {name=l25 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1140 30 0 0 {name=l26 sig_type=std_logic lab=op}
-C {devices/vcvs.sym} 1320 0 0 0 {name=Eon value=1e7}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l27 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 1320 30 0 0 {name=l28 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1280 -20 0 0 {name=l29 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1280 20 0 0 {name=l30 sig_type=std_logic lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=Cfn model="cap_cmim mm_ok=0" w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 -30 0 0 {name=l31 sig_type=std_logic lab=sn}
+C {devices/vccs.sym} 1020 0 0 0 {name=Glp value=1}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=op}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l24 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 980 -20 0 0 {name=l25 sig_type=std_logic lab=op}
+C {devices/lab_pin.sym} 980 20 0 0 {name=l26 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/cap_cmim.sym} 1140 0 0 0 {name=Cfp model="cap_cmim mm_ok=0" w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -30 0 0 {name=l27 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1140 30 0 0 {name=l28 sig_type=std_logic lab=op}
+C {devices/isource_arith.sym} 1260 0 0 0 {name=Grp CUR="0.1/vdd*V(sp,op)*V(p1)"}
+C {devices/lab_pin.sym} 1260 -30 0 0 {name=l29 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1260 30 0 0 {name=l30 sig_type=std_logic lab=op}
+C {devices/vccs.sym} 1440 0 0 0 {name=Gon value=1e+07}
+C {devices/lab_pin.sym} 1440 -30 0 0 {name=l31 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l32 sig_type=std_logic lab=on}
-C {devices/isource_arith.sym} 1560 0 0 0 {name=Grn CUR="0.1/vdd*V(sn,on)*V(p1)"}
-C {devices/lab_pin.sym} 1560 -30 0 0 {name=l33 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1560 30 0 0 {name=l34 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 1400 -20 0 0 {name=l33 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1400 20 0 0 {name=l34 sig_type=std_logic lab=sn}
+C {devices/vccs.sym} 1560 0 0 0 {name=Gln value=1}
+C {devices/lab_pin.sym} 1560 -30 0 0 {name=l35 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 1560 30 0 0 {name=l36 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1520 -20 0 0 {name=l37 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 1520 20 0 0 {name=l38 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=Cfn model="cap_cmim mm_ok=0" w=\{wu\} l=\{wu\} m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -30 0 0 {name=l39 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1680 30 0 0 {name=l40 sig_type=std_logic lab=on}
+C {devices/isource_arith.sym} 1800 0 0 0 {name=Grn CUR="0.1/vdd*V(sn,on)*V(p1)"}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l41 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l42 sig_type=std_logic lab=on}
 C {devices/gnd.sym} -200 400 0 0 {name=l0 lab=GND}
 C {devices/vsource.sym} 0 400 0 0 {name=Vinp value="PWL(0n -0.15 33n -0.15 33.1n -0.1125 58n -0.1125 58.1n -0.075 83n -0.075 83.1n -0.0375 108n -0.0375 108.1n 0 133n 0 133.1n 0.0375 158n 0.0375 158.1n 0.075 183n 0.075 183.1n 0.1125 208n 0.1125 208.1n 0.15)" savecurrent=false}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l35 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l36 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l43 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l44 sig_type=std_logic lab=vcm}
 C {devices/vsource.sym} 120 400 0 0 {name=Vinn value="PWL(0n 0.15 33n 0.15 33.1n 0.1125 58n 0.1125 58.1n 0.075 83n 0.075 83.1n 0.0375 108n 0.0375 108.1n 0 133n 0 133.1n -0.0375 158n -0.0375 158.1n -0.075 183n -0.075 183.1n -0.1125 208n -0.1125 208.1n -0.15)" savecurrent=false}
-C {devices/lab_pin.sym} 120 370 0 0 {name=l37 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 120 430 0 0 {name=l38 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 120 370 0 0 {name=l45 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 120 430 0 0 {name=l46 sig_type=std_logic lab=vcm}
 C {devices/code_shown.sym} -200 -700 0 0 {name=bench only_toplevel=false value="** models, corner and supply (.param vdd), then the DUT netlist picked by the dut condition
 .include CACE\{templates\}/corner_CACE\{corner\}.spice
 .param units=CACE\{units\} wu=CACE\{wu\} wn=CACE\{wn\} ngn=CACE\{ngn\} wp=CACE\{wp\} ngp=CACE\{ngp\} lsw=CACE\{lsw\}

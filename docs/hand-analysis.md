@@ -468,7 +468,7 @@ The floors are themselves held against hand formulas that know the answer
 (`blocks/tap/cace/crosscheck.py`, run by the `sim` step after the floor run, fails on a
 disagreement): the gain-error floor against -(Cs/Cf)/A = -units/A = -4e-5 % (y is read across Cf
 while the summing node sits y/A below vcm, so Cs keeps Cs y/A), measured -4.43e-5 % at every corner
-and seed (ratio 1.11, allowed 1 +- 0.25; the rest, 4e-8 of the weight, is the solver's tolerance);
+and seed (ratio 1.11, allowed 1 +- 0.4 since the supply corners: the solver's own scatter on this 4e-7 floor is about +-12 %, ss_lv 1.23; the rest, 4e-8 of the weight, is the solver's tolerance);
 the ideal loop's resistance read from its AC pole against 2/gsw = 200 Ohm, measured 200.3 Ohm
 (allowed 5 %); and the ideal cell's transient noise against its `.noise`, 1.51 against 1.71 uV
 (allowed 30 %; the 20 ps noise step against the ideal loop's 78 ps time constant takes about a

@@ -51,5 +51,6 @@ Filter With 320-MS/s Output for DDFS System in 0.35-um CMOS", JSSC 2004
 | (the benches' own accuracy) every bench measures its own floor | every bench runs a second time, same corners and seeds, with the tap replaced by its ideal equivalent (`blocks/tap/cace/ideal/tap_ideal.spice`: ideal noiseless switches that follow the nMOS clocks, mismatch-free cap_cmim); each figure is printed beside that floor, a figure within 10 dB (a factor of 3) of it is printed as a bound, and a row fails when its floor is not 20 dB (a factor of 10) beyond its limit | an independent rerun of the tap showed that the held-input SNDR and spur the datasheet printed (70-75 dB, -77 to -90 dBc) and most of its gain error were the bench's, not the cell's; a bench that does not measure its floor cannot tell |
 | a held input (the filter's taps sample held values) | an exact staircase: a PWL source whose corners the control block computes (`alter @vstp[pwl] = vector` after `reset`), each step the sine's value at one sample instant, stepped 9.0 ns into the period over 0.2 ns while the input switch is open | the former bench T/H, a 1 S conductance into 1 pF switched by V(p2), measured 73.0 dB SNDR and -83.5 dBc with the ideal tap behind it (short form, tt): its hold instant moves with the solver's time points on the 80 ps p2 edge, as a sampling jitter of about 1.6 ps rms would (73 dB at 22.8 MHz). The staircase's floor is 142 dB / -150 dBc |
 | integrator (bench opamp) | VCVS gain 1e7 (was 1e5) | its static error -(Cs/Cf)/A (y is read across Cf) was -4e-5 (the floor run at 1e5 measures -0.0040 %), 86-100 % of the gain error printed for the cell; at 1e7 the floor run measures -4.4e-7 (-4.4e-5 %). A higher gain costs resolution on the transistor netlist (held-input SNDR, schematic, tt: 118.0 dB at 1e5, 112.7 dB at 1e7, 107.8 dB at 1e9: the summing node's solution error times A); 1e7 keeps the gain floor 1000 times under T1 and the SNDR over 50 dB above T3 |
+| integrator drawn as a Norton source | a VCCS of A/RO from ground into the output plus 1/RO (RO = 1 Ohm, noiseless VCCS) instead of a VCVS, same gain 1e7 | ngspice checks a VCVS's branch current to about 1e-12 A, but in this loop (reset conductance 0.1 S across Cf) that current is only known to g A ulp(V) = 1e-10 A: at ss 125 C 1.14 V no time point converged ("trouble with node eon#branch"), the step fell to 1 ps and the weight bench took 24.5 min (5 s now); the ff 1.26 V operating point failed gmin and source stepping. The cell's figures moved only within the simulator's own error (checked at reltol 1e-5) |
 | the fixture's Cf | one cap_cmim unit with its mismatch draw off (`mm_ok=0`) | in the Monte Carlo runs the fixture's Cf drew its own 0.125 % unit mismatch, which entered the cell's Monte Carlo gain error (T5) as if it were the tap's |
 | sample values out of ngspice | each sample printed as two numbers, yh = floor(1e4 y) and yl = (1e4 y - yh) 1e6, read as y = 1e-4 yh + 1e-10 yl | `echo` keeps 6 significant digits: 1e-5 V on a 1.2 V sample, a quantisation floor near 110 dB and a 1e-5 resolution on the weight |
