@@ -292,10 +292,9 @@ def measure_response(t: Taps, p: Params, n_in=1024, ntones=9, amp=0.3):
     kk = np.arange(n_in)
     x = sum(amp * np.cos(2 * np.pi * b * kk / n_in + 0.7 * i) for i, b in enumerate(bins))
     y = run(x, t, p)
-    n_out = 4 * n_in
-    spec = np.fft.rfft(y) / n_out * 2
+    amp_bins = np.sqrt(2 * power_spectrum(y))        # coherent record: each tone in one bin (knitphase.measure)
     # image of input bin b at output bins b (stop 22-24), n_in - b (pass), n_in + b, 2 n_in - b
-    hmag = {name: np.abs(spec[[s(b) for b in bins]]) * 4 / amp for name, s in
+    hmag = {name: amp_bins[[s(b) for b in bins]] * 4 / amp for name, s in
             (("s1", lambda b: b), ("pass", lambda b: n_in - b), ("s2", lambda b: n_in + b),
              ("s3", lambda b: 2 * n_in - b))}
     f = {"bins": bins, "f_in": bins * p.fs_in / n_in, **hmag}
