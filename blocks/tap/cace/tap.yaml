@@ -52,8 +52,8 @@ default_conditions:
   iterations:
     description: seed (Monte Carlo run index)
     typical: 1
-  units: {description: unit caps per side (tap.sym), typical: 4}
-  wu: {description: unit cap side (tap.sym), typical: 8e-6}
+  units: {description: unit caps per side (tap.sym), typical: 16}
+  wu: {description: unit cap side (tap.sym), typical: 4e-6}
   wn: {description: switch NMOS width (tap.sym), typical: 12e-6}
   ngn: {description: switch NMOS fingers (tap.sym), typical: 6}
   wp: {description: switch PMOS width (tap.sym), typical: 24e-6}

@@ -2,7 +2,7 @@
 #
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #     klayout -zz -r blocks/tap/layout/tap_layout.py -rd out=build/tap/layout/tap.gds \
-#       [-rd units=4] [-rd wu=8u ...] [-rd fault=cap20|switch|open|short|spacing|nolabel|vsscut]
+#       [-rd units=16] [-rd wu=4u ...] [-rd fault=cap20|switch|open|short|spacing|nolabel|vsscut]
 #
 # Parameter defaults come from the template of blocks/tap/xschem/tap.sym (the single
 # source of truth); any of units wu wn wp ngn ngp lsw may be overridden with -rd.
@@ -410,15 +410,17 @@ def caps(s, fault):
             if fault == "cap20" and r == NR - 1 and c == 0:
                 w = sn(WU * math.sqrt(1.2))
                 x0 = x0 + WU - w       # grow outwards (left / up)
-            boxes.append(((r, c), pya.DBox(x0, y0, x0 + w, y0 + w)))
-            pcell("cmim", {"w": "%gu" % w, "l": "%gu" % w}, x0, y0, s)
+            cc = pcell("cmim", {"w": "%gu" % w, "l": "%gu" % w}, x0, y0, s)
+            # the PCell's own TopMetal1 inset from its MIM edge depends on the size (0.22 um at
+            # 8 um, 0.11 um at 4 um: it follows the Vmim array): read it, do not assume it
+            tm = cell_boxes(cc, "TopMetal1")[0]
+            boxes.append(((r, c), pya.DBox(x0, y0, x0 + w, y0 + w),
+                          pya.DBox(x0 + tm.left, y0 + tm.bottom, x0 + tm.right, y0 + tm.top)))
             k += 1
-    # Merged top plate: each unit's TopMetal1 core (0.22 inside its MIM), a bridge to
-    # every existing right / upper neighbour over their common span, and a corner fill
-    # only where a full 2x2 block exists (no holes, no TopMetal1 edge near a MIM).
-    pos = {rc: b for rc, b in boxes}
-    core = {rc: pya.DBox(b.left + 0.22, b.bottom + 0.22, b.right - 0.22, b.top - 0.22)
-            for rc, b in boxes}
+    # Merged top plate: each unit's TopMetal1 core (the PCell's own TopMetal1, inside its
+    # MIM), a bridge to every existing right / upper neighbour over their common span, and a
+    # corner fill only where a full 2x2 block exists (no holes, no TopMetal1 edge near a MIM).
+    core = {rc: t for rc, b, t in boxes}
     for (r, c), a in core.items():
         rect("TopMetal1", a.left, a.bottom, a.right, a.top, s)
         b = core.get((r, c + 1))
@@ -430,7 +432,7 @@ def caps(s, fault):
         d = core.get((r + 1, c + 1))
         if b and u and d:
             rect("TopMetal1", a.right, a.top, b.left, u.bottom, s)
-    for (r, c), b in boxes:
+    for (r, c), b, _ in boxes:
         rect("Metal5", b.left - 0.6, b.bottom - 0.6, b.right + 0.6, b.top + 0.6, s)
 
 

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname units=@units wu=@wu wn=@wn wp=@wp ngn=@ngn ngp=@ngp lsw=@lsw"
-template="name=x1 units=4 wu=8e-6 wn=12e-6 wp=24e-6 ngn=6 ngp=12 lsw=0.13e-6"
+template="name=x1 units=16 wu=4e-6 wn=12e-6 wp=24e-6 ngn=6 ngp=12 lsw=0.13e-6"
 }
 V {}
 S {}
