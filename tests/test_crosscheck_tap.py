@@ -23,10 +23,10 @@ def test_agree_just_past_and_just_inside(tol, hand):
 
 
 def test_checks_cover_every_floor_figure():
-    res = [dict(param="gain_error", corner=c, value=-4e-5) for c in ("tt", "ss", "ff")]
-    res += [dict(param="mc_gain_error", corner="mc1", value=-4e-5),
+    res = [dict(param="gain_error", corner=c, value=-1.6e-4) for c in ("tt", "ss", "ff")]
+    res += [dict(param="mc_gain_error", corner="mc1", value=-1.6e-4),
             dict(param="r_loop", corner="tt", value=200.0),
             dict(param="noise_ac", corner="tt", value=1.7), dict(param="noise_tran", corner="tt", value=1.5)]
-    cs = cc.checks(res, units=4, aint=1e7, gsw=10e-3)
+    cs = cc.checks(res, units=16, aint=1e7, gsw=10e-3)     # the cell's 16 units of 4 um
     assert len(cs) == 6 and all(cc.agree(*c[1:]) for c in cs)
-    assert cs[0][2] == pytest.approx(-4e-5)                  # -100 units / A, in %
+    assert cs[0][2] == pytest.approx(-1.6e-4)                # -100 units / A, in %

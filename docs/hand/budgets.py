@@ -32,7 +32,7 @@ TABLE_I_SUM = {0: 767.7, 1: 911.3, 2: 767.7, 3: 911.3}
 # Design choices the budgets rest on (each with its reason; docs/hand-analysis.md).
 DESIGN = {
     "w_adb": 4.0,           # switch width over the tap's transmission gate (R_on scales as 1/w)
-    "tap_cell_ff": 4 * 97.28,   # the tap cell as characterised (blocks/tap: 4 units of 8 x 8 um)
+    "tap_cell_ff": 16 * 24.64,  # the tap cell as characterised (blocks/tap: 16 units of 4 x 4 um)
     "w_mux": 4.0,
     "gamma": 1.5,           # opamp excess noise factor 1 + gm7/gm1 (telescopic), eq. (3)
     "gm_over_id": 12.0,     # input pair, moderate inversion at L = 0.13-0.2 um (kit-notes)

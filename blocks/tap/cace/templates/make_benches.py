@@ -36,7 +36,8 @@ before the next p1) as the differential Cf voltage (v(op)-v(sp)) - (v(on)-v(sn))
 transferred charge over Cf.
 Sign convention: y = +w * (vinp - vinn), ideal w = +units.
 y is read across Cf while the summing node sits y/A below vcm, so Cs keeps a charge Cs y/A: the
-static error is -(Cs/Cf)/A = -4e-7 (-0.00004 %); at A = 1e5 it was -4e-5, 86-100 % of the gain
+static error is -(Cs/Cf)/A = -units/A = -1.6e-6 (-0.00016 %) at 16 units; at A = 1e5 (and 4 units of
+8 x 8 um) it was -4e-5, 86-100 % of the gain
 error the datasheet printed for the cell (blocks/tap/cace/crosscheck.py holds the floor to it).
 Samples leave ngspice through `echo`, whose 6 significant digits (1e-5 on a 1.2 V sample) set a
 quantisation floor near 110 dB: each sample is printed as two numbers, yh = floor(1e4 y) and

@@ -89,8 +89,8 @@ leaves 45.9 dB at e = 0.2 %, 44.4 dB at 0.3 % and 41.8 dB at 0.5 %; T1 and T5 ar
 (about 45 dB), so that the taps' deterministic errors take at most 5 of F1's 10 dB. T2: eq. (2) below
 gives 0.212 mV a path; the subfilter's third of that variance, 80 % of it for the taps, each weighted by
 its h_n (sum h_n^2 <= 0.995 in any subfilter), allows 0.109 mV a tap: T2 stays 0.106 mV and T6 0.32 mV.
-The tap cell as characterised (4 units of 8 x 8 um, 389 fF) carries the charge, switch load and
-settling of a 16-unit tap of the new unit (394 fF); the filter's taps scale their gates with their
+The tap cell is characterised as a 16-unit tap of the 4 x 4 um unit (16 x 24.64 fF = 394 fF; it was
+4 units of 8 x 8 um, 389 fF, the same charge, switch load and settling); the filter's taps scale their gates with their
 capacitor (same RC), so the cell's figures stand for them.
 
 ### The model (`knitphase/model.py`; `make BLOCK=filter model`)
@@ -430,7 +430,7 @@ sigma s give a path sigma of 0.79 s, and eq. (2)'s 0.212 mV allows s = 0.27 mV.
 
 **T7, T8, kT/C.** Per side, phase 1 freezes kT/Cs of charge noise on Cs when p1e opens; phase 2's
 transfer through S3 and S4 adds an independent kT/Cs when p2 opens. Referred to the input that is
-2kT/Cs a side, **4kT/Cs differential**: with Cs = 4 x 97.3 fF = 389 fF, 206 uVrms at 300 K.
+2kT/Cs a side, **4kT/Cs differential**: with Cs = 16 x 24.64 fF = 394 fF, 205 uVrms at 300 K.
 The transient estimate of a variance from M independent samples has a relative standard deviation
 sqrt(2/M); the transient (trnoise sources sized from the held-on switch's `.noise` PSD) must agree
 with the `.noise` figure within 3 sqrt(2/M) (26.5 % at M = 256, 13.3 % at M = 1024).

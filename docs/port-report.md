@@ -20,7 +20,7 @@ Filter With 320-MS/s Output for DDFS System in 0.35-um CMOS", JSSC 2004
 | tap weights | Table I: continuous capacitances, 96 fF and 152 fF units (1.6-9.5 units a tap), rejection 46.2 dB ideal | integer units of one cap_cmim (specs/taps.yaml), found by an integer linear program over all subfilter tap sums (docs/hand/tap_search.py) | Table I rounded to whole units of the port's capacitor loses the notches (about 25 dB at 97 fF units, 36 dB at 48 fF). Weights that are counts of one unit keep their ratios over every cap corner; the search designs them as integers instead of rounding them |
 | subfilter DC gains | equal (each C_sum is 1.6 times its tap sum) | equal by construction: each C_F,m = S_m / g in units, S_m the subfilter's tap sum | the response then has exact zeros at 80 and 160 MHz, where an offset at the filter input (the DAC's, the T/H's) lands as fixed-pattern tones; the search keeps them as equality constraints |
 | unit capacitor | 96 / 152 fF (two families) | one unit for every tap and every C_F: cap_cmim 4 x 4 um, 24.64 fF (measured: 1.5 fF/um2 + 40 aF/um of perimeter) | the taps need tens of units for the largest to resolve the notches (10 to 53 units; C_F 55-60). At 24.64 fF C_F is 1.36-1.48 pF and the largest tap 1.31 pF, about 1.6 times the paper's, which the 0.6 Vpp swing at 1.2 V asks for: the noise budget then gives 309 uVrms (tt), inside the 350 uVrms stretch row; at 3 um (14 fF) it was 332-475 uVrms. Per-unit mismatch 0.25 % (the kit's 1 %um / side, measured); a tap of n units averages it to 0.25/sqrt(n) % |
-| tap cell as characterised | - | blocks/tap keeps 4 units of 8 x 8 um (389 fF) | 16 units of the 4 um unit are 394 fF: the cell's charge, switch load and settling are those of a 16-unit tap; the filter's taps (10-53 units) scale their gates with their capacitor. The cell is drawn in the 4 um unit when the subfilter array is laid out |
+| tap cell as characterised | - | blocks/tap: 16 units of 4 x 4 um (394 fF; it was 4 units of 8 x 8 um, 389 fF) | the same charge, switch load and settling as before, now in the filter's own unit: the cell is a 16-unit tap; the filter's taps (10-53 units) scale their gates with their capacitor |
 | time-interleaved ADB line | four ADBs (Fig. 3; its wiring is not in the text) | four ADBs as two serial lines of two, one line per phase group (A: subfilters 0, 1; B: 2, 3), each ADB a one-input-period charge-transfer-free delay with autozero; a tap of delay 3 takes the line's second ADB through a passive one-period branch delay (two rotating capacitors, no opamp) | each line's ADBs serve only the subfilters that sample in their phase, so an ADB autozeroes in the other half period; the deepest tap passes two opamps, not three, which halves the accumulated delay gain error of the longest path |
 | ADB and MUX holding capacitors | 0.48 pF (ADB), 0.7 pF (MUX) | 1 pF each (specs/taps.yaml circuit) | kT/C at 0.6 Vpp on 1.2 V: with the paper's capacitors, a 3 um unit and the tap's gates in every loop the budget gave 475 uVrms (SNR 53 dB); with 1 pF, the 4 um unit and gates 4x the tap's in the ADBs and the MUX it gives 309 uVrms (56.7 dB) |
 | subfilter phase groups | A: m = 0, 1; B: m = 2, 3 | the same | the MUX reads slots 0, 1 in the first half and 2, 3 in the second half of the input period: each subfilter output need only be valid for half a period |
@@ -34,8 +34,8 @@ Filter With 320-MS/s Output for DDFS System in 0.35-um CMOS", JSSC 2004
 | item | paper | port | reason |
 |---|---|---|---|
 | switches | nMOS only, 5/0.3 to 53/0.3 um | transmission gates, nMOS 12/0.13 um (6 fingers) + pMOS 24/0.13 um (12 fingers) | at 0.6 V common mode on 1.2 V a lone nMOS has Vgs = 0.6 V less its body effect: measured at tt, a 2/0.13 um sg13_lv nMOS is 5.6 kOhm at 0.6 V, a 2/4 um TG 2.55 kOhm at mid-rail and 0.71-0.86 kOhm at 0.3/0.9 V. A lone nMOS would need about 5x the width for the same Ron, with 5x the charge injection, and its Ron would vary with the signal (distortion). The TG's pMOS is twice the nMOS for a flat Ron around mid-rail. |
-| switch size | by load | one size for all four switches: Ron about 0.43 kOhm at mid-rail (tt) | two switches in series charge Cs: tau = 0.85 kOhm x 0.39 pF = 0.33 ns at 4 units, about 15 tau in the 5 ns a phase leaves after the non-overlap gaps (error e^-15); up to about 8 units keeps 7 tau. |
-| unit capacitor | 96 fF and 152 fF (two subfilter families) | one cap_cmim 8 x 8 um = 97 fF (1.5 fF/um2 area + 40 aF/um perimeter) | one unit for every tap so that every weight is a count of identical units (ratios hold over the cap corners); 97 fF keeps the paper's unit and its kT/C. The weight is the unit count `units` (a parameter of schematic and layout). |
+| switch size | by load | one size for all four switches: Ron about 0.43 kOhm at mid-rail (tt) | two switches in series charge Cs: tau = 0.85 kOhm x 0.39 pF = 0.33 ns at 16 units of 4 um (394 fF), about 15 tau in the 5 ns a phase leaves after the non-overlap gaps (error e^-15); up to about 8 units keeps 7 tau. |
+| unit capacitor | 96 fF and 152 fF (two subfilter families) | one cap_cmim 4 x 4 um = 24.64 fF (1.5 fF/um2 area + 40 aF/um perimeter), the filter's unit (specs/taps.yaml); the cell holds 16 (394 fF) | one unit for every tap so that every weight is a count of identical units (ratios hold over the cap corners). The weight is the unit count `units` (a parameter of schematic and layout; the cell was 4 units of 8 x 8 um = 97 fF until the taps moved to the 4 um unit). |
 | sampling | bottom-plate, clock-delayed | bottom-plate: the plate switch (p1e) opens before the input switch (p1) | the plate switch opens first at a fixed node (vcm), so its charge is signal-independent; the input switch then opens with the plate floating and injects no charge onto Cs |
 | plate orientation | - | Metal5 (bottom plate) on the input side, TopMetal1 (top plate) on the summing side | both plates are switched between low-impedance nodes, so the branch is parasitic-insensitive to first order; the top plate's smaller parasitic goes to the opamp's virtual ground, where parasitic C adds to the noise gain |
 | transfer | charge transfer to accumulator | p2: bottom plate to vcm, top plate to the summing node | delivers Cs (vin - vcm) to the accumulator each cycle; the sign is chosen by crossing the differential outputs at the filter level |

@@ -9,14 +9,15 @@ everything else hand-drawn, no kit standard cells).
 
 Parameters (`units wu wn wp ngn ngp lsw`) default to the template of `../xschem/tap.sym`;
 `-rd` overrides them. `rows` forces the number of capacitor rows per side (default: the
-smallest area with aspect ratio at most about 4:1, i.e. 1 row up to 7 units).
+smallest area with aspect ratio at most about 4:1: at the default 16 units of 4 um, 2 rows of 8).
 
 ## Floorplan
 
 - Mirror symmetry about y = 0: the p side is the upper half, the n side its exact mirror.
 - Left: sampling capacitor of each side, `units` identical `cmim` PCells (wu x wu) in an
   array with 1 um MIM gaps. Metal5 bottom plates merged (net x), TopMetal1 top plates merged
-  by bridges (net y); the LVS deck combines the units into one `cap_cmim m=units`.
+  by bridges (net y) between the PCells' own TopMetal1 squares (their inset from the MIM edge
+  follows the Vmim array: 0.11 um at 4 um, 0.22 um at 8 um; the generator reads it); the LVS deck combines the units into one `cap_cmim m=units`.
   y goes through TopVia1 / Metal5 / Via4 beside the array, x through a Metal5 tab; nothing
   is drawn under a MIM.
 - Right: four transmission-gate columns, left to right TG1 (in-x), TG3 (x-vcm),
