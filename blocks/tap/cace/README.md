@@ -40,9 +40,10 @@ the floating Cs makes ngspice iterate for minutes; it moves no charge). Its weig
 resistor), so what a bench reports for it is the bench's own floor: stimulus, integrator, clocks,
 simulator, sample printing, FFT. `knitphase.specs` prints each figure beside its floor, calls a
 figure within 10 dB (a factor of 3) of its floor a bound, and fails a row whose floor is not 20 dB
-(a factor of 10) beyond its limit. Short form, tt/ss/ff/ss_lv/ff_hv: gain error -4.4e-5..-4.9e-5 %,
-offset +0.6e-6..+2.1e-6 mV, SNDR 141-143 dB, spur -150.5 to -153 dBc, tracking-input SNDR 95 dB, transient
-noise 1.5 uV (0.004 % of the cell's noise power), .noise against F kT/Cs -0.16 %; 13 s on 2 cores.
+(a factor of 10) beyond its limit. Short form, tt/ss/ff/ss_lv/ff_hv, 16 units of 4 um: gain error
+-1.61e-4..-1.62e-4 %, offset +0.26e-6..+0.81e-6 mV, SNDR 146-149 dB, spur -157 to -162 dBc, tracking-input
+SNDR 94 dB, transient noise 0.75 uV (0.001 % of the cell's noise power), .noise against F kT/Cs -0.16 %;
+10 s on 4 cores.
 `crosscheck.py` (run by the `sim` step) holds these floors against hand formulas: gain error
 -units/A, the ideal loop's resistance 2/gsw, its transient noise against its `.noise`.
 
