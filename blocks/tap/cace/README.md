@@ -28,7 +28,10 @@ samples (73 cycles, 22.81 MHz), 8 MC runs, 256 noise samples; full = 1024 sample
 Monte Carlo: the cap mismatch model draws one factor per instance with sigma 1 %/sqrt(w l / um^2) and
 ignores m, so the schematic's Cs (one cap_cmim, m=units) varies like a single unit (0.25 % for the 4 x 4 um unit), while
 the extracted netlist has `units` separate caps (0.0625 % together at 16 units): the schematic MC of the weight
-is pessimistic. The finger-split transistors of the extracted netlist likewise get separate draws.
+is pessimistic. At 16 units of 4 um it is 4 times the physical spread (0.25 % against 0.0625 % a side),
+and T5 (held on schematic and extracted) sits at its edge on the schematic: short form worst +0.240 % (mc6),
+full form 4 of 32 seeds past 0.25 % (worst +0.330 %, mc17), while the extracted netlist gives -0.057 % (short)
+and -0.108 % (full, mc27). The finger-split transistors of the extracted netlist likewise get separate draws.
 
 ## Floors: every bench on the ideal equivalent
 `--source ideal` runs every bench, at the same corners and seeds, with `ideal/tap_ideal.spice` in
