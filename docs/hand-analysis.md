@@ -151,22 +151,22 @@ the filter input (DAC, T/H) lands on the taps' exact zeros at 80 and 160 MHz and
 
 ### Noise, eqs. (3)-(6) (`docs/hand/budgets.py`)
 
-Switch loops: two gates of R_on = 571 Ohm (tap noise_ac bench, tt) with the kit's noise factor F = 1.37, widened 4x in the ADBs and 4x in the MUX; in the subfilters each branch's gates scale with its capacitor (R C = 0.44 ns, the tap cell's); opamp gamma 1.5, unity-gain frequency core 950 MHz, MUX 1100 MHz; C_pi 100 fF; C_s(ADB) 1000 fF, C_H(MUX) 1000 fF.
+Switch loops: two gates of R_on = 571 Ohm (tap noise_ac bench, tt) with the kit's noise factor F = 1.37, widened 4x in the ADBs and 4x in the MUX; in the subfilters each branch's gates scale with its capacitor (R C = 0.45 ns, the tap cell's); opamp gamma 1.5, unity-gain frequency core 950 MHz, MUX 1100 MHz; C_pi 100 fF; C_s(ADB) 1000 fF, C_H(MUX) 1000 fF.
 
 | block | kT/C (nV2) | switch R (nV2) | opamp (nV2) | sum (nV2) |
 |---|---|---|---|---|
 | ADB (one) | 8.29 | 15.97 | 3.96 | 28.22 |
-| subfilter 0 | 16.46 | 7.81 | 4.44 | 28.71 |
-| subfilter 1 | 12.71 | 8.46 | 4.49 | 25.66 |
-| subfilter 2 | 16.46 | 7.81 | 4.44 | 28.71 |
-| subfilter 3 | 14.23 | 8.96 | 4.63 | 27.82 |
+| subfilter 0 | 16.46 | 7.92 | 4.44 | 28.82 |
+| subfilter 1 | 12.71 | 8.57 | 4.49 | 25.77 |
+| subfilter 2 | 16.46 | 7.92 | 4.44 | 28.82 |
+| subfilter 3 | 14.23 | 9.08 | 4.63 | 27.94 |
 | MUX | 8.29 | 18.49 | 7.60 | 34.38 |
 
 At the output (320 MS/s, whole Nyquist band; ADB and input noise weighted by the taps they pass):
 | corner | T/H (nV2) | ADBs (nV2) | subfilters (nV2) | MUX (nV2) | total (nV2) | total (uVrms) | SNR at 0.6 Vpp (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 6.4 | 26.8 | 27.7 | 34.4 | 95.3 | 309 | 56.7 |
-| ss | 8.5 | 35.5 | 36.8 | 45.6 | 126.4 | 356 | 55.5 |
+| tt | 6.4 | 26.8 | 27.8 | 34.4 | 95.4 | 309 | 56.7 |
+| ss | 8.5 | 35.5 | 36.9 | 45.6 | 126.6 | 356 | 55.5 |
 
 Model check (tt): the same sources injected into the time-domain model, 65536 output samples: 309 uVrms against 309 uVrms by hand.
 Table II of the paper (2.5 V, 1 Vpp): ADB 53.8, PF 10.3, MUX 9.1, total 73 nV2 (271 uVrms).
@@ -395,7 +395,7 @@ the output band passes with the signal's weight, so a single tap must meet them 
 
 **T5, T6, Monte Carlo.** Every mismatch sample must hold T1 (0.5 %); that implies sigma <= 0.17 %,
 where 99.9 % of filters keep 42-43 dB. The offset of every sample must be within 3 x 0.106 =
-0.32 mV (the 3 sigma point of T2's budget).
+0.32 mV (the 3 sigma point of T2's budget). Since the cell moved to 16 units of 4 um, T5 is held on the extracted netlist like T6: the kit draws one capacitance factor per cap_cmim instance whatever its m, so the schematic's single m = 16 instance varies like one 4 um unit (0.25 % a side) instead of sixteen (0.0625 %); in the full form 4 of 32 schematic seeds passed 0.25 % (worst +0.330 %), the extracted worst is -0.108 %.
 
 Where the offset comes from (`docs/hand/offset_attribution.py`, schematic, tt mismatch, 32 seeds,
 zero input; mismatch switched on one switch group at a time with the model's `mm_ok` flag):

@@ -34,7 +34,7 @@ Filter With 320-MS/s Output for DDFS System in 0.35-um CMOS", JSSC 2004
 | item | paper | port | reason |
 |---|---|---|---|
 | switches | nMOS only, 5/0.3 to 53/0.3 um | transmission gates, nMOS 12/0.13 um (6 fingers) + pMOS 24/0.13 um (12 fingers) | at 0.6 V common mode on 1.2 V a lone nMOS has Vgs = 0.6 V less its body effect: measured at tt, a 2/0.13 um sg13_lv nMOS is 5.6 kOhm at 0.6 V, a 2/4 um TG 2.55 kOhm at mid-rail and 0.71-0.86 kOhm at 0.3/0.9 V. A lone nMOS would need about 5x the width for the same Ron, with 5x the charge injection, and its Ron would vary with the signal (distortion). The TG's pMOS is twice the nMOS for a flat Ron around mid-rail. |
-| switch size | by load | one size for all four switches: Ron about 0.43 kOhm at mid-rail (tt) | two switches in series charge Cs: tau = 0.85 kOhm x 0.39 pF = 0.33 ns at 16 units of 4 um (394 fF), about 15 tau in the 5 ns a phase leaves after the non-overlap gaps (error e^-15); up to about 8 units keeps 7 tau. |
+| switch size | by load | one size for all four switches: Ron about 0.43 kOhm at mid-rail (tt) | two switches in series charge Cs: tau = 0.85 kOhm x 0.39 pF = 0.33 ns at 16 units of 4 um (394 fF), about 15 tau in the 5 ns a phase leaves after the non-overlap gaps (error e^-15); up to about 32 units of 4 um keeps 7 tau; larger taps widen their gates with their capacitor. |
 | unit capacitor | 96 fF and 152 fF (two subfilter families) | one cap_cmim 4 x 4 um = 24.64 fF (1.5 fF/um2 area + 40 aF/um perimeter), the filter's unit (specs/taps.yaml); the cell holds 16 (394 fF) | one unit for every tap so that every weight is a count of identical units (ratios hold over the cap corners). The weight is the unit count `units` (a parameter of schematic and layout; the cell was 4 units of 8 x 8 um = 97 fF until the taps moved to the 4 um unit). |
 | sampling | bottom-plate, clock-delayed | bottom-plate: the plate switch (p1e) opens before the input switch (p1) | the plate switch opens first at a fixed node (vcm), so its charge is signal-independent; the input switch then opens with the plate floating and injects no charge onto Cs |
 | plate orientation | - | Metal5 (bottom plate) on the input side, TopMetal1 (top plate) on the summing side | both plates are switched between low-impedance nodes, so the branch is parasitic-insensitive to first order; the top plate's smaller parasitic goes to the opamp's virtual ground, where parasitic C adds to the noise gain |
