@@ -417,7 +417,7 @@ layout: the schematic's switch is one `sg13_lv_nmos ng=6` instance, one length e
 fingers, while the extracted netlist has six finger devices with six independent errors, as six
 gates are in silicon; the length term then averages down by sqrt(6). Measured: schematic weight-bench
 Monte Carlo (32 seeds) sigma 0.195 mV, worst 0.43 mV, as the attribution above (0.195 mV) says;
-extracted 0.105 mV, worst 0.244 mV. (Before the fixture's Cf lost its own mismatch draw, the same
+extracted 0.105 mV, worst 0.244 mV (the 4 x 8 um cell; the 16 x 4 um cell, full form: extracted worst 0.216 mV at mc20). (Before the fixture's Cf lost its own mismatch draw, the same
 seeds drew other samples: 0.129 mV schematic, 0.095 mV extracted.) T6 is
 therefore held on the extracted netlist, which is also where the brief binds its rows; the
 schematic figure is printed in the datasheet.
