@@ -350,13 +350,21 @@ def swings(t: Taps, amp=0.3, band=(22e6, 24e6), fs_in=80e6, n=201):
 
 
 # ---- the model's figures for the spec table (make test / make) --------------------------------------
-def dtft_deviation(t: Taps, p: Params, n_in=256, ntones=5):
-    """Largest |dB| difference between the time-domain model's |H| (multitone run, ideal
-    parameters) and a direct DTFT of the taps, over the four images of every tone."""
+def dtft_deviation(t: Taps, p: Params, n_in=256, ntones=5, h=None):
+    """Largest |dB| difference between the time-domain model's |H| (multitone run) and a direct
+    DTFT of the weights h (default: the taps' own), over the four images of every tone."""
     r = measure_response(t, p, n_in=n_in, ntones=ntones)
     f, fi = r["f_in"], p.fs_in
     ref = {"s1": f, "pass": fi - f, "s2": fi + f, "s3": 2 * fi - f}
-    return max(np.max(np.abs(20 * np.log10(r[k] / np.abs(dtft(t.h, ref[k], p.fs_out))))) for k in ref)
+    h = t.h if h is None else h
+    return max(np.max(np.abs(20 * np.log10(r[k] / np.abs(dtft(h, ref[k], p.fs_out))))) for k in ref)
+
+
+def held_power(y):
+    """Power per bin of the held output (the record's spectrum times the nominal hold's |sinc|^2):
+    what the MUX's sample-and-hold puts out, first Nyquist zone."""
+    n = len(y)
+    return power_spectrum(y) * np.sinc(np.arange(n // 2 + 1) / n) ** 2
 
 
 def results(t: Taps, form="short"):

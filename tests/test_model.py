@@ -15,29 +15,34 @@ def _db(a, b):
     return 20 * np.log10(np.abs(a) / np.abs(b))
 
 
-def _images(t, p, n_in=1024, ntones=9):
-    r = M.measure_response(t, p, n_in=n_in, ntones=ntones)
-    f = r["f_in"]
-    fi = p.fs_in
-    ref = {"s1": f, "pass": fi - f, "s2": fi + f, "s3": 2 * fi - f}
-    return {k: (r[k], np.abs(M.dtft(t.h, ref[k], p.fs_out))) for k in ref}
-
-
 @pytest.mark.parametrize("fs", [320e6, 400e6])
 def test_ideal_time_domain_equals_dtft(fs):
     """The time-domain model with ideal parameters gives |H| of a direct DTFT within 0.01 dB at
     every image of every tone."""
-    for k, (model, dtft) in _images(T, M.Params(fs_out=fs)).items():
-        assert np.max(np.abs(_db(model, dtft))) < 0.01, k
+    assert M.dtft_deviation(T, M.Params(fs_out=fs), n_in=1024, ntones=9) < 0.01
 
 
 def test_dtft_check_can_fail():
     """One unit more on the centre tap moves some image of the model by more than 0.01 dB from the
     DTFT of the committed taps: the check above can fail."""
     bad = M.Taps(**{**T.__dict__, "taps": [v + (1 if n == 7 else 0) for n, v in enumerate(T.taps)]})
-    good = _images(T, M.Params())
-    worst = max(np.max(np.abs(_db(_images(bad, M.Params())[k][0], good[k][1]))) for k in good)
-    assert worst > 0.01
+    assert M.dtft_deviation(bad, M.Params(), n_in=1024, ntones=9, h=T.h) > 0.01
+
+
+def test_search_reproduces_the_committed_taps():
+    """The integer program of docs/hand/tap_search.py, run on the committed taps' subfilter sums,
+    returns the committed taps and feedback capacitors (the taps are the method's, not typed in)."""
+    import importlib.util
+    from knitphase import ROOT
+    spec = importlib.util.spec_from_file_location("tap_search", ROOT / "docs/hand/tap_search.py")
+    ts = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(ts)
+    c = T.taps
+    sums = (c[0] + c[4] + c[8] + c[12], c[1] + c[5] + c[9] + c[13], c[3] + c[7] + c[11])
+    ratio, c8 = ts.solve_sums(sums, 64)
+    f, gain = ts.feedback(sums, c8, 96)
+    assert ts.full_taps(c8) == c and f == T.feedback
+    assert M.ideal_figures(T.h)["rejection_db"] == pytest.approx(20 * np.log10(ratio), abs=0.3)
 
 
 def test_taps_symmetric_integer_equal_dc_gains():
@@ -147,8 +152,7 @@ def test_skew_tones_follow_eq7():
     skew = np.array([0, 5e-12, -3e-12, 2e-12])
     y0, e = _skew_error(skew)
     n = len(e)
-    w = np.sinc(np.arange(n // 2 + 1) / n) ** 2
-    pe, ps = power_spectrum(e) * w, power_spectrum(y0) * w
+    pe, ps = M.held_power(e), M.held_power(y0)
     want = int(np.argmax(ps))
     pe[want] = 0.0
     f0 = want * 320e6 / n

@@ -285,10 +285,7 @@ def skew_budget():
     for _ in range(100):
         y = M.run(x, t, M.Params(skew=s * rng.standard_normal(4)))
         e = y - y0
-        n = len(e)
-        w = np.sinc(np.arange(n // 2 + 1) / n) ** 2
-        pe = np.abs(np.fft.rfft(e)) ** 2 * w
-        ps = np.abs(np.fft.rfft(y0)) ** 2 * w
+        pe, ps = M.held_power(e), M.held_power(y0)
         k = int(np.argmax(ps))
         pe[k] = 0
         snr.append(10 * np.log10(ps[k] / pe.sum()))

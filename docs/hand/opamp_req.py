@@ -65,6 +65,22 @@ def ok(f, ideal):
             and f["tone"] <= TONE_DBC and f["offset"] <= TONE_DBC)
 
 
+COLS = ["rejection (dB)", "droop (dB)", "path tones (dBc)", "offset images (dBc)", "gain change (%)", "rows kept"]
+
+
+def sweep(t, ideal, base, runs, cases):
+    """cases: (opamps, value, leading columns, worst() arguments). Returns the first value of each
+    opamps group that keeps the rows, and the table rows."""
+    need, rows = {}, []
+    for which, value, lead, kw in cases:
+        f = worst(t, ideal, base, runs, **kw)
+        rows.append((which, *lead, f"{f['rej']:.2f}", f"{f['droop']:.3f}", f"{f['tone']:.1f}", f"{f['offset']:.1f}",
+                     f"{(f['gain'] / ideal['gain'] - 1) * 100:+.3f}", "yes" if ok(f, ideal) else "no"))
+        if ok(f, ideal) and which not in need:
+            need[which] = value
+    return need, rows
+
+
 def md(rows, head):
     print("| " + " | ".join(head) + " |")
     print("|" + "---|" * len(head))
@@ -84,42 +100,26 @@ def main(argv=None):
         print(f"\n### {fs / 1e6:.0f} MS/s output (ideal taps: rejection {ideal['rejection_db']:.2f} dB, "
               f"droop {ideal['droop_db']:.3f} dB; core settling window {base.t_core * 1e9:.2f} ns, "
               f"MUX {base.t_mux * 1e9:.3f} ns)\n")
-        rows, need = [], {}
-        for which in ("core", "mux"):
-            for a0 in (30, 40, 50, 55, 58, 60, 62, 64, 66, 70, 80):
-                kw = dict(a0_core=a0 if which == "core" else 200.0, a0_mux=a0 if which == "mux" else 200.0)
-                f = worst(t, ideal, base, a.runs, **kw)
-                rows.append((which, a0, f"{f['rej']:.2f}", f"{f['droop']:.3f}", f"{f['tone']:.1f}",
-                             f"{f['offset']:.1f}", f"{(f['gain'] / ideal['gain'] - 1) * 100:+.3f}",
-                             "yes" if ok(f, ideal) else "no"))
-                if ok(f, ideal) and which not in need:
-                    need[which] = a0
+        a0s = (30, 40, 50, 55, 58, 60, 62, 64, 66, 70, 80)
+        need, rows = sweep(t, ideal, base, a.runs,
+                           [(w, a0, [a0], dict(a0_core=a0 if w == "core" else 200.0,
+                                              a0_mux=a0 if w == "mux" else 200.0))
+                            for w in ("core", "mux") for a0 in a0s])
         print(f"DC gain A0 (bandwidth unlimited), worst of {a.runs} draws with sigma(A0) = {SIGMA_A0_DB} dB between "
               f"opamps; the other opamps ideal:\n")
-        md(rows, ["opamps", "A0 (dB)", "rejection (dB)", "droop (dB)", "path tones (dBc)", "offset images (dBc)",
-                  "gain change (%)", "rows kept"])
-        rows, needu = [], {}
-        for which, ugbs in (("core", (200e6, 300e6, 400e6, 450e6, 500e6, 550e6, 600e6, 700e6, 800e6)),
-                            ("mux", (300e6, 400e6, 500e6, 600e6, 700e6, 1e9, 1.5e9, 2e9))):
-            for u in ugbs:
-                kw = dict(a0_core=200.0, a0_mux=200.0, ugb_core=u if which == "core" else np.inf,
-                          ugb_mux=u if which == "mux" else np.inf)
-                f = worst(t, ideal, base, a.runs, **kw)
-                if which == "core":
-                    csum = max(sum(abs(t.taps[n]) for n in range(m, 15, 4)) * t.unit_ff for m in range(4))
-                    cf = min(t.feedback) * t.unit_ff
-                    settle = 1 - M.settled(u, csum, cf, base.cpi_core, base.t_core)
-                else:
-                    settle = 1 - M.settled(u, 0.0, base.c_mux, base.cpi_mux, base.t_mux)
-                rows.append((which, f"{u / 1e6:.0f}", f"{settle:.1e}", f"{f['rej']:.2f}", f"{f['droop']:.3f}",
-                             f"{f['tone']:.1f}", f"{(f['gain'] / ideal['gain'] - 1) * 100:+.3f}",
-                             "yes" if ok(f, ideal) else "no"))
-                if ok(f, ideal) and which not in needu:
-                    needu[which] = u
+        md(rows, ["opamps", "A0 (dB)"] + COLS)
+        csum = max(sum(abs(t.taps[n]) for n in range(m, 15, 4)) * t.unit_ff for m in range(4))
+        cf = min(t.feedback) * t.unit_ff
+        cases = [("core", u, [f"{u / 1e6:.0f}", f"{1 - M.settled(u, csum, cf, base.cpi_core, base.t_core):.1e}"],
+                  dict(a0_core=200.0, a0_mux=200.0, ugb_core=u))
+                 for u in (200e6, 300e6, 400e6, 450e6, 500e6, 550e6, 600e6, 700e6, 800e6)]
+        cases += [("mux", u, [f"{u / 1e6:.0f}", f"{1 - M.settled(u, 0.0, base.c_mux, base.cpi_mux, base.t_mux):.1e}"],
+                   dict(a0_core=200.0, a0_mux=200.0, ugb_mux=u))
+                  for u in (300e6, 400e6, 500e6, 600e6, 700e6, 1e9, 1.5e9, 2e9)]
+        needu, rows = sweep(t, ideal, base, a.runs, cases)
         print(f"\nUnity-gain frequency (A0 200 dB), worst of {a.runs} draws with sigma = {SIGMA_UGB * 100:.0f} % between "
               f"opamps; settling error of the slowest loop:\n")
-        md(rows, ["opamps", "UGB (MHz)", "settling error", "rejection (dB)", "droop (dB)", "path tones (dBc)",
-                  "gain change (%)", "rows kept"])
+        md(rows, ["opamps", "UGB (MHz)", "settling error"] + COLS)
         # how accurate the MUX's settling must be: a common error e filters (out[n] follows a first-order
         # recursion), a difference between the four paths' errors makes images
         rows = []

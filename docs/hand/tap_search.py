@@ -24,13 +24,16 @@ import multiprocessing as mp
 import sys
 import time
 
+from pathlib import Path
+
 import numpy as np
 from scipy.optimize import Bounds, LinearConstraint, milp
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from knitphase.model import PASS, STOPS, ideal_figures     # noqa: E402  (the bands and the dense-grid figures)
+
 FS = 320e6
 DROOP_DB = 0.5
-PASS = (56e6, 58e6)
-STOPS = ((22e6, 24e6), (102e6, 104e6), (136e6, 138e6))
 GRID = 21            # points per band in the program; the result is verified on 401
 
 
@@ -98,20 +101,6 @@ def solve_sums(s, cmax, iters=6):
     return best
 
 
-def response(h, f, fs=FS):
-    n = np.arange(len(h))
-    return np.abs(np.exp(-2j * np.pi * np.outer(np.asarray(f, float) / fs, n)) @ h)
-
-
-def figures(h, fs=FS, n=401):
-    """(rejection dB, droop dB, passband |H|) on a dense grid; bands scale with fs (fs/320 MS/s)."""
-    k = fs / FS
-    fp = np.linspace(PASS[0] * k, PASS[1] * k, n)
-    fst = np.concatenate([np.linspace(a * k, b * k, n) for a, b in STOPS])
-    hp, hs = response(h, fp, fs), response(h, fst, fs)
-    return 20 * np.log10(hp.min() / hs.max()), 20 * np.log10(hp.max() / hp.min()), hp.mean()
-
-
 def full_taps(c8):
     c8 = list(c8)
     return c8 + c8[6::-1]
@@ -128,7 +117,7 @@ def feedback(s, c, fmax):
         if max(f) > fmax:
             break
         h = np.array([taps[n] / f[n % 4] for n in range(15)])
-        gain = figures(h)[2] / 4
+        gain = ideal_figures(h)["gain"]
         if best is None or abs(math.log(gain)) < abs(math.log(best[1])):
             best = (f, gain)
     return best
@@ -164,8 +153,8 @@ def main(argv=None):
             continue
         taps = full_taps(c)
         h = np.array([taps[n] / f[n % 4] for n in range(15)])
-        rej, droop, _ = figures(h)
-        rows.append((rej, droop, gain, s, taps, f))
+        fig = ideal_figures(h)
+        rows.append((fig["rejection_db"], fig["droop_db"], gain, s, taps, f))
     rows.sort(key=lambda r: -r[0])
     print(f"# {len(sums)} tap-sum triples ({a.smin} <= S <= {a.smax}, |c| <= {a.cmax}, F <= {a.fmax}), "
           f"{len(rows)} feasible, {time.time() - t0:.0f} s", file=sys.stderr)

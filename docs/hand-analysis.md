@@ -155,17 +155,17 @@ Switch loops: two gates of R_on = 571 Ohm (tap noise_ac bench, tt) with the kit'
 
 | block | kT/C (nV2) | switch R (nV2) | opamp (nV2) | sum (nV2) |
 |---|---|---|---|---|
-| ADB (one) | 8.29 | 15.97 | 3.96 | 28.22 |
+| ADB (one) | 8.29 | 15.98 | 3.96 | 28.23 |
 | subfilter 0 | 16.46 | 7.92 | 4.44 | 28.82 |
-| subfilter 1 | 12.71 | 8.57 | 4.49 | 25.77 |
+| subfilter 1 | 12.71 | 8.58 | 4.49 | 25.78 |
 | subfilter 2 | 16.46 | 7.92 | 4.44 | 28.82 |
 | subfilter 3 | 14.23 | 9.08 | 4.63 | 27.94 |
-| MUX | 8.29 | 18.49 | 7.60 | 34.38 |
+| MUX | 8.29 | 18.50 | 7.60 | 34.39 |
 
 At the output (320 MS/s, whole Nyquist band; ADB and input noise weighted by the taps they pass):
 | corner | T/H (nV2) | ADBs (nV2) | subfilters (nV2) | MUX (nV2) | total (nV2) | total (uVrms) | SNR at 0.6 Vpp (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 6.4 | 26.8 | 27.8 | 34.4 | 95.4 | 309 | 56.7 |
+| tt | 6.4 | 26.8 | 27.8 | 34.4 | 95.5 | 309 | 56.7 |
 | ss | 8.5 | 35.5 | 36.9 | 45.6 | 126.6 | 356 | 55.5 |
 
 Model check (tt): the same sources injected into the time-domain model, 65536 output samples: 309 uVrms against 309 uVrms by hand.
@@ -271,25 +271,25 @@ and the offset images (10 mV at the input) at or below -66 dBc. At 320 MS/s:
 | mux | 70 | 50.58 | 0.459 | -204.9 | -228.3 | -0.035 | yes |
 | mux | 80 | 50.58 | 0.459 | -204.9 | -228.3 | -0.011 | yes |
 
-| opamps | UGB (MHz) | settling error | rejection (dB) | droop (dB) | path tones (dBc) | gain change (%) | rows kept |
-|---|---|---|---|---|---|---|---|
-| core | 200 | 8.2e-02 | 30.52 | 0.460 | -38.0 | -7.129 | no |
-| core | 300 | 2.4e-02 | 38.07 | 0.459 | -46.3 | -1.866 | no |
-| core | 400 | 6.7e-03 | 45.15 | 0.459 | -54.0 | -0.506 | no |
-| core | 450 | 3.6e-03 | 48.24 | 0.459 | -58.1 | -0.265 | no |
-| core | 500 | 1.9e-03 | 50.30 | 0.459 | -62.2 | -0.140 | no |
-| core | 550 | 1.0e-03 | 50.71 | 0.459 | -66.4 | -0.074 | yes |
-| core | 600 | 5.5e-04 | 50.66 | 0.459 | -70.7 | -0.039 | yes |
-| core | 700 | 1.6e-04 | 50.60 | 0.459 | -79.5 | -0.011 | yes |
-| core | 800 | 4.5e-05 | 50.58 | 0.459 | -88.5 | -0.003 | yes |
-| mux | 300 | 2.3e-02 | 41.20 | 0.468 | -43.8 | -1.383 | no |
-| mux | 400 | 6.6e-03 | 45.83 | 0.462 | -52.2 | -0.394 | no |
-| mux | 500 | 1.9e-03 | 48.78 | 0.460 | -60.9 | -0.114 | no |
-| mux | 600 | 5.3e-04 | 50.20 | 0.459 | -69.7 | -0.033 | yes |
-| mux | 700 | 1.5e-04 | 50.45 | 0.459 | -78.7 | -0.010 | yes |
-| mux | 1000 | 3.5e-06 | 50.57 | 0.459 | -106.3 | -0.000 | yes |
-| mux | 1500 | 6.5e-09 | 50.58 | 0.459 | -152.7 | -0.000 | yes |
-| mux | 2000 | 1.2e-11 | 50.58 | 0.459 | -198.9 | -0.000 | yes |
+| opamps | UGB (MHz) | settling error | rejection (dB) | droop (dB) | path tones (dBc) | offset images (dBc) | gain change (%) | rows kept |
+|---|---|---|---|---|---|---|---|---|
+| core | 200 | 8.2e-02 | 30.52 | 0.460 | -38.0 | -62.9 | -7.129 | no |
+| core | 300 | 2.4e-02 | 38.07 | 0.459 | -46.3 | -71.0 | -1.866 | no |
+| core | 400 | 6.7e-03 | 45.15 | 0.459 | -54.0 | -79.6 | -0.506 | no |
+| core | 450 | 3.6e-03 | 48.24 | 0.459 | -58.1 | -84.0 | -0.265 | no |
+| core | 500 | 1.9e-03 | 50.30 | 0.459 | -62.2 | -88.5 | -0.140 | no |
+| core | 550 | 1.0e-03 | 50.71 | 0.459 | -66.4 | -93.1 | -0.074 | yes |
+| core | 600 | 5.5e-04 | 50.66 | 0.459 | -70.7 | -97.7 | -0.039 | yes |
+| core | 700 | 1.6e-04 | 50.60 | 0.459 | -79.5 | -107.0 | -0.011 | yes |
+| core | 800 | 4.5e-05 | 50.58 | 0.459 | -88.5 | -116.5 | -0.003 | yes |
+| mux | 300 | 2.3e-02 | 41.20 | 0.468 | -43.8 | -228.4 | -1.383 | no |
+| mux | 400 | 6.6e-03 | 45.83 | 0.462 | -52.2 | -228.4 | -0.394 | no |
+| mux | 500 | 1.9e-03 | 48.78 | 0.460 | -60.9 | -228.3 | -0.114 | no |
+| mux | 600 | 5.3e-04 | 50.20 | 0.459 | -69.7 | -228.3 | -0.033 | yes |
+| mux | 700 | 1.5e-04 | 50.45 | 0.459 | -78.7 | -228.3 | -0.010 | yes |
+| mux | 1000 | 3.5e-06 | 50.57 | 0.459 | -106.3 | -228.3 | -0.000 | yes |
+| mux | 1500 | 6.5e-09 | 50.58 | 0.459 | -152.7 | -228.3 | -0.000 | yes |
+| mux | 2000 | 1.2e-11 | 50.58 | 0.459 | -198.9 | -228.3 | -0.000 | yes |
 
 How accurate the MUX's settling must be: an error common to the four paths only filters (the MUX
 output follows out[n] = out[n-1] + a (v[n] - out[n-1]): at 1e-2 it moves no image by more than
