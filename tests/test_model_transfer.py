@@ -31,10 +31,10 @@ def spice_number(text):
     return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
 
 
-def deck_params():
-    """name -> value of every `.param` line of the deck (plain numbers only)."""
+def deck_params(deck=DECK):
+    """name -> value of every `.param` line of a deck (plain numbers only)."""
     params = {}
-    for line in DECK.read_text().splitlines():
+    for line in deck.read_text().splitlines():
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
                 params[name.lower()] = spice_number(value)
@@ -100,3 +100,46 @@ def test_tolerance_catches_factor_2_and_sign(measured, name):
 def test_floor_is_100x_below_60dB(measured):
     floor = measured[FLOOR_A0][2]
     assert 100 * abs(floor) <= abs(measured[GAINS["60dB"]][2]), floor
+
+
+# ------------------------------------------------------------------ incomplete settling
+SDECK = ROOT / "tests/cases/charge_transfer_settling.cir"
+
+
+@pytest.fixture(scope="module")
+def settling(tmp_path_factory):
+    """(params, err at t0 + ts1, err at t0 + ts2) printed by the single-pole-opamp deck."""
+    run = tmp_path_factory.mktemp("charge_transfer_settling")
+    shutil.copy(SDECK, run / SDECK.name)
+    (run / ".spiceinit").write_text("set num_threads=1\n")
+    proc = subprocess.run([shutil.which("ngspice"), "-b", SDECK.name], cwd=run, capture_output=True,
+                          text=True, timeout=60)
+    assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
+    m = re.search(r"RESULT settling\s+err1\s*=\s*(\S+)\s+err2\s*=\s*(\S+)", proc.stdout)
+    assert m, proc.stdout[-2000:]
+    return deck_params(SDECK), float(m.group(1)), float(m.group(2))
+
+
+def settled_error(p, t, ugb_scale=1.0, beta_one=False):
+    from knitphase.model import settled
+    csum = p["cs1"] + p["cs2"] + p["cs3"]
+    cs, cp = (0.0, 0.0) if beta_one else (csum, p["cp"])
+    return transfer_gain(p["a0"], csum, p["cf"], p["cp"]) * settled(p["ugb"] * ugb_scale, cs, p["cf"], cp, t) - 1.0
+
+
+def test_settling_matches_single_pole_model(settling):
+    """Two read instants (5 % and 0.3 % left to settle) agree with transfer_gain x settled within
+    2 % of the error; a loop twice as fast or slow, or the loop factor taken as 1, fails."""
+    p, e1, e2 = settling
+    for t, err in ((p["ts1"], e1), (p["ts2"], e2)):
+        model = settled_error(p, t)
+        assert abs(err - model) <= 0.02 * abs(model), (t, err, model)
+        for bad in (settled_error(p, t, 2.0), settled_error(p, t, 0.5), settled_error(p, t, beta_one=True)):
+            assert abs(err - bad) > 0.02 * abs(bad)
+
+
+def test_settling_deck_reads_at_its_params():
+    """The deck's meas instants are t0 + ts1 and t0 + ts2 of its own .param lines."""
+    p = deck_params(SDECK)
+    ats = [spice_number(x) for x in re.findall(r"at=(\S+)", SDECK.read_text())]
+    assert ats == pytest.approx([p["t0"] + p["ts1"], p["t0"] + p["ts2"]], rel=1e-9)

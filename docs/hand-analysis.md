@@ -110,7 +110,7 @@ coherent multitone records (`measure_response`, `measure_tones`, knitphase.measu
 It is held against independent references (tests/test_model.py, tests/test_model_transfer.py): the
 time-domain response against a direct DTFT of the taps (within 0.01 dB at every image of every tone;
 measured 1e-11 dB; one unit more on the centre tap must and does break it); the finite-gain factor
-against an ngspice charge-transfer stage with a VCVS opamp at A0 = 40 and 60 dB (measured errors
+against an ngspice charge-transfer stage with a VCVS opamp at A0 = 40 and 60 dB, and its settling 1 - e^{-t beta 2 pi UGB} against the same stage with a single-pole opamp (A0 100 dB, UGB 500 MHz: -5.2615e-2 and -2.7971e-3 at 3 and 6 ns against -5.2621e-2 and -2.7976e-3; 2x, 1/2 the bandwidth and beta = 1 fail the 2 % tolerance). With 10 Ohm switches the same stage settles 2 % slower in tau (the 20 Ohm x 2 pF in the loop): the model's settling holds the opamp alone, not the switches' RC, so OA2/MA2 are the opamp's share and the gates' RC (the tap's 0.45 ns) must be added to the loop when the subfilter is designed (measured errors
 -3.1008e-2 and -3.1898e-3 against the formula's -3.1008e-2 and -3.1898e-3; 2x, half and the opposite
 sign fail the 10 % tolerance); white noise at each node against the sum of squared weights it passes
 (5 %); one path's offset against its o/2 and o/4 tones at 80 and 160 MHz (exact); the MUX settling
