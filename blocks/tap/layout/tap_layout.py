@@ -6,6 +6,8 @@
 #
 # Parameter defaults come from the template of blocks/tap/xschem/tap.sym (the single
 # source of truth); any of units wu wn wp ngn ngp lsw may be overridden with -rd.
+# The shared pieces (parameters, via stacks, MOS straps and gate contacts, ties, pins,
+# boundary) come from blocks/common/layout/klay.py; this file holds the tap's floorplan.
 #
 # Organisation (see README.md): the p side is the upper half (y > 0), the n side its
 # mirror image about y = 0.  Left: the sampling-capacitor array (units x cmim PCells,
@@ -17,181 +19,43 @@
 
 import math
 import os
-import re
+import sys
 
-import pya
+try:
+    _HERE = os.path.dirname(os.path.abspath(__file__))
+except NameError:
+    _HERE = os.path.join(os.getcwd(), "blocks", "tap", "layout")
+sys.path.insert(0, os.path.normpath(os.path.join(_HERE, "..", "..", "common", "layout")))
+import klay  # noqa: E402
 
 # ------------------------------------------------------------------ parameters
-def _num(v):
-    v = str(v).strip()
-    suf = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    m = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", v)
-    if not m:
-        raise ValueError("bad number %r" % v)
-    return float(m.group(1)) * suf.get(m.group(2), 1.0)
-
-
-def _sym_defaults():
-    here = None
-    try:
-        here = os.path.dirname(os.path.abspath(__file__))
-    except NameError:
-        pass
-    cands = []
-    if here:
-        cands.append(os.path.join(here, "..", "xschem", "tap.sym"))
-    cands.append(os.path.join(os.getcwd(), "blocks", "tap", "xschem", "tap.sym"))
-    for c in cands:
-        if os.path.exists(c):
-            txt = open(c).read()
-            m = re.search(r'template="([^"]*)"', txt, re.S)
-            p = dict(re.findall(r"(\w+)=(\S+)", m.group(1)))
-            p.pop("name", None)
-            return p
-    raise SystemExit("tap_layout: cannot find blocks/tap/xschem/tap.sym")
-
-
-G = globals()
-P = _sym_defaults()
-for k in ("units", "wu", "wn", "wp", "ngn", "ngp", "lsw"):
-    if k in G and G[k] not in (None, ""):
-        P[k] = G[k]
-UNITS = int(round(_num(P["units"])))
-WU = round(_num(P["wu"]) * 1e6, 3)
-WN = round(_num(P["wn"]) * 1e6, 3)
-WP = round(_num(P["wp"]) * 1e6, 3)
-NGN = int(round(_num(P["ngn"])))
-NGP = int(round(_num(P["ngp"])))
-LSW = round(_num(P["lsw"]) * 1e6, 4)
-OUT = G.get("out") or "build/tap/layout/tap.gds"
-FAULT = G.get("fault") or ""
+P = klay.params("tap", keys=("units", "wu", "wn", "wp", "ngn", "ngp", "lsw"))
+UNITS = klay.integer(P["units"])
+WU = klay.um(P["wu"], 3)
+WN = klay.um(P["wn"], 3)
+WP = klay.um(P["wp"], 3)
+NGN = klay.integer(P["ngn"])
+NGP = klay.integer(P["ngp"])
+LSW = klay.um(P["lsw"], 4)
+OUT = klay.rd("out", "build/tap/layout/tap.gds")
+FAULT = klay.rd("fault", "")
+ROWS = klay.rd("rows")
 FAULTS = ("", "cap20", "switch", "open", "short", "spacing", "nolabel", "vsscut")
 if FAULT not in FAULTS:
-    raise SystemExit("tap_layout: unknown fault %r (known: %s)" % (FAULT, ", ".join(FAULTS[1:])))
+    raise klay.LayoutError("tap_layout: unknown fault %r (known: %s)" % (FAULT, ", ".join(FAULTS[1:])))
 if not 1 <= UNITS <= 64:
-    raise SystemExit("tap_layout: units out of range")
+    raise klay.LayoutError("tap_layout: units out of range")
 
-# ------------------------------------------------------------------ layout set-up
-ly = pya.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
-top = ly.create_cell("tap")
-if pya.Library.library_by_name("SG13_dev") is None:
-    raise SystemExit("tap_layout: SG13_dev library missing (run with klayout -zz and KLAYOUT_PATH)")
-
-L = {}
-for name, (l, d) in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "prBoundary": (189, 0),
-}.items():
-    L[name] = ly.layer(l, d)
-PIN = {"Metal1": (8,), "Metal2": (10,), "Metal3": (30,), "Metal4": (50,), "Metal5": (67,)}
-
-GRID = 0.005
-
-
-def sn(v):
-    return round(round(v / GRID) * GRID, 4)
-
-
-def rect(layer, x0, y0, x1, y1, s=1):
-    """Axis-aligned rectangle in um; s=-1 mirrors it about y = 0."""
-    if s < 0:
-        y0, y1 = -y1, -y0
-    top.shapes(L[layer]).insert(pya.DBox(sn(min(x0, x1)), sn(min(y0, y1)),
-                                         sn(max(x0, x1)), sn(max(y0, y1))))
-
-
-def both(layer, x0, y0, x1, y1):
-    rect(layer, x0, y0, x1, y1, 1)
-    rect(layer, x0, y0, x1, y1, -1)
-
-
-VIA = {  # cut size, cut space, lower-metal enclosure, upper-metal enclosure
-    "Via1": (0.19, 0.22, 0.05, 0.05), "Via2": (0.19, 0.22, 0.05, 0.05),
-    "Via3": (0.19, 0.22, 0.05, 0.05), "Via4": (0.19, 0.22, 0.05, 0.05),
-    "Cont": (0.16, 0.18, 0.07, 0.07), "TopVia1": (0.42, 0.42, 0.1, 0.42),
-}
-
-
-def cuts(layer, x0, y0, x1, y1, s=1, maxn=None):
-    """Fill box with an array of cuts, centred; returns count."""
-    a, sp, _, _ = VIA[layer]
-    nx = max(1, int((x1 - x0 + sp + 1e-6) // (a + sp)))
-    ny = max(1, int((y1 - y0 + sp + 1e-6) // (a + sp)))
-    if maxn:
-        nx, ny = min(nx, maxn), min(ny, maxn)
-    wx = nx * a + (nx - 1) * sp
-    wy = ny * a + (ny - 1) * sp
-    ox = sn((x0 + x1 - wx) / 2)
-    oy = sn((y0 + y1 - wy) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            cx, cy = ox + i * (a + sp), oy + j * (a + sp)
-            rect(layer, cx, cy, cx + a, cy + a, s)
-    return nx * ny
-
-
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
-
-
-def via_stack(x, y, lo, hi, s=1, w=0.7, h=0.7):
-    """2x2 via stack centred on (x, y) from metal `lo` to metal `hi` (Metal1..Metal5)."""
-    i0, i1 = STACK.index(lo), STACK.index(hi)
-    for k in range(i0, i1 + 1):
-        name = STACK[k]
-        if name.startswith("Via"):
-            cuts(name, x - 0.3, y - 0.3, x + 0.3, y + 0.3, s, maxn=2)
-        else:
-            rect(name, x - w / 2, y - h / 2, x + w / 2, y + h / 2, s)
-
-
-def pcell(name, params, x, y, s=1):
-    c = ly.create_cell(name, "SG13_dev", params)
-    if c is None:
-        raise SystemExit("tap_layout: PCell %s failed" % name)
-    t = pya.DTrans(0, s < 0, pya.DVector(x, y * s))
-    top.insert(pya.DCellInstArray(c.cell_index(), t))
-    return c
-
-
-def cell_boxes(c, layer):
-    reg = pya.Region(c.begin_shapes_rec(L[layer])).merged()
-    return sorted([p.bbox().to_dtype(ly.dbu) for p in reg.each()], key=lambda b: (b.left, b.bottom))
-
-
-def label(text, layer, x0, y0, x1, y1, s=1, with_text=True):
-    """Pin: shape on <metal>/2 plus text on <metal>/25 at its centre (with_text=False
-    draws the pin shape alone: a pin whose label was forgotten, fault `nolabel`)."""
-    ln = PIN[layer][0]
-    if s < 0:
-        y0, y1 = -y1, -y0
-    box = pya.DBox(sn(x0), sn(min(y0, y1)), sn(x1), sn(max(y0, y1)))
-    top.shapes(ly.layer(ln, 2)).insert(box)
-    if with_text:
-        top.shapes(ly.layer(ln, 25)).insert(pya.DText(text, pya.DTrans(box.center().to_v())))
-
+# ------------------------------------------------------------------ layout and shared pieces
+L = klay.Lay("tap")
+sn, rect, both, cuts, via_stack, pcell, cell_boxes, pin = (
+    L.sn, L.rect, L.both, L.cuts, L.via_stack, L.pcell, L.cell_boxes, L.pin)
 
 # ------------------------------------------------------------------ device templates
-def mos_template(kind, w, ng):
-    c = ly.create_cell(kind, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % LSW, "ng": ng})
-    act = cell_boxes(c, "Activ")
-    a = act[0]
-    for b in act:
-        a = a + b
-    strips = [b for b in cell_boxes(c, "Metal1")]
-    polys = [b for b in cell_boxes(c, "GatPoly")]
-    return {"cell": c, "W": a.width(), "fw": a.height(), "strips": strips, "polys": polys,
-            "params": {"w": "%gu" % w, "l": "%gu" % LSW, "ng": ng}}
-
-
-NT = mos_template("nmos", WN, NGN)
-PT = mos_template("pmos", WP, NGP)
-FWN, FWP = NT["fw"], PT["fw"]
-WNA, WPA = NT["W"], PT["W"]
+NT = L.mos_template("nmos", WN, LSW, NGN)
+PT = L.mos_template("pmos", WP, LSW, NGP)
+FWN, FWP = NT.fw, PT.fw
+WNA, WPA = NT.W, PT.W
 
 # vertical plan of the upper half (n side is the mirror)
 YN0 = 1.0                      # nmos Activ bottom
@@ -199,63 +63,21 @@ YP0 = YN0 + FWN + 0.9          # pmos Activ bottom
 YT0 = YP0 + FWP + 0.8          # n-well tie Activ bottom
 NW_TOP = YT0 + 0.36 + 0.4
 
-
-def bars(y0, fw):
-    """Lower / upper Metal2 S/D bars inside an Activ of height fw starting at y0."""
-    h = min(0.4, max(0.26, (fw - 0.6) / 2))
-    lo = (y0 + fw * 0.25 - h / 2, y0 + fw * 0.25 + h / 2)
-    hi = (y0 + fw * 0.75 - h / 2, y0 + fw * 0.75 + h / 2)
-    if fw * 0.5 - h < 0.21:
-        raise SystemExit("tap_layout: finger width too small for two Metal2 bars")
-    return lo, hi
-
-
-NLO, NHI = bars(YN0, FWN)
-PLO, PHI = bars(YP0, FWP)
+# two Metal2 S/D bars (lower, upper) per device row
+NLO, NHI = klay.bars_in(YN0, FWN)
+PLO, PHI = klay.bars_in(YP0, FWP)
 BAND = {"nlo": NLO, "nhi": NHI, "plo": PLO, "phi": PHI}
 
 
 def draw_mos(t, x0, y0, s, gate_side, lo_net_even, fault_w=None):
-    """Place a MOS PCell (Activ lower-left at x0, y0 in the upper-half frame), widen its
-    S/D strips, drop Via1 onto the Metal2 bars (even strips on bar 'lo_net_even'),
-    and draw the gate poly bar + contacts + Metal1 pad + Metal2 gate line.
+    """A switch device with its Activ lower-left at (x0, y0) (upper-half frame): even S/D
+    strips on the lower bar if lo_net_even; a `fault_w` device keeps the nominal routing.
     Returns the gate Metal2 line y-range."""
-    kind = "nmos" if t is NT else "pmos"
-    t0 = t
     if fault_w:
-        t = mos_template(kind, fault_w, int(t["params"]["ng"]))
-    params = t["params"]
-    fw, strips, polys = t["fw"], t["strips"], t["polys"]
-    pcell(kind, params, x0, y0, s)
-    lo, hi = bars(y0, t0["fw"])      # bars of the nominal device (fault keeps routing)
-    for i, st in enumerate(strips):
-        cx = x0 + (st.left + st.right) / 2
-        rect("Metal1", cx - 0.13, y0, cx + 0.13, y0 + fw, s)
-        even = (i % 2 == 0)
-        b = lo if (even == lo_net_even) else hi
-        cuts("Via1", cx - 0.13, b[0], cx + 0.13, b[1], s, maxn=1)
-    px0 = x0 + polys[0].left - 0.1
-    px1 = x0 + polys[-1].right + 0.1
-    if gate_side < 0:   # gate bar below the Activ
-        yg1 = y0 - 0.20
-        yg0 = yg1 - 0.30
-        for p in polys:
-            rect("GatPoly", x0 + p.left, yg1, x0 + p.right, y0 - 0.1, s)
-    else:
-        yg0 = y0 + fw + 0.20
-        yg1 = yg0 + 0.30
-        for p in polys:
-            rect("GatPoly", x0 + p.left, y0 + fw + 0.1, x0 + p.right, yg0, s)
-    rect("GatPoly", px0, yg0, px1, yg1, s)
-    for p in polys:
-        cxp = x0 + (p.left + p.right) / 2
-        rect("Cont", cxp - 0.08, (yg0 + yg1) / 2 - 0.08, cxp + 0.08, (yg0 + yg1) / 2 + 0.08, s)
-    rect("Metal1", px0 - 0.02, yg0, px1 + 0.02, yg1, s)
-    for i, p in enumerate(polys):
-        if i % 2 == 0:
-            cxp = x0 + (p.left + p.right) / 2
-            cuts("Via1", cxp - 0.1, yg0, cxp + 0.1, yg1, s, maxn=1)
-    return (yg0 - 0.05, yg1) if gate_side < 0 else (yg0, yg1 + 0.05)
+        t = L.mos_template(t.kind, fault_w, LSW, t.ng)
+    d = L.mos(t, x0, y0, s, gate=gate_side, bars=klay.bars_in(y0, (PT if t.kind == "pmos" else NT).fw),
+              sd=(0, 1) if lo_net_even else (1, 0))
+    return d.gate
 
 
 # ------------------------------------------------------------------ horizontal plan
@@ -279,8 +101,8 @@ def _cost(nr):
     return w * h * max(1.0, max(w / h, h / w) / 4.0)
 
 
-if G.get("rows"):
-    NR = int(G["rows"])
+if ROWS:
+    NR = int(ROWS)
 else:
     NR = min(range(1, UNITS + 1), key=_cost)
 NC = int(math.ceil(UNITS / float(NR)))
@@ -296,7 +118,7 @@ XC = [XX + 0.8 + WPA / 2 + i * CPITCH for i in range(4)]
 XC = [sn(v) for v in XC]
 TN, TLJ, TRJ, TPK = -2.4, -0.9, 0.9, 2.4     # Metal3 track offsets within a column
 if WNA / 2 > abs(TN) - 0.5 or WPA / 2 < TPK + 0.2 or WNA / 2 < TRJ + 0.2:
-    raise SystemExit("tap_layout: switch sizes outside the range this floorplan handles")
+    raise klay.LayoutError("tap_layout: switch sizes outside the range this floorplan handles")
 XV = XC[3] + WPA / 2 + 0.8      # vdd riser
 XB = XV + 0.6                   # right boundary
 
@@ -360,12 +182,12 @@ def side(s):
     riser(XC[0] + TLJ, band_c("nlo"), band_c("plo"))
     rect("Metal3", XC[0] + TLJ - 0.15, band_c("plo"), XC[0] + TLJ + 0.15, YTOP, s)
     # fault nolabel: the inp pin keeps its shape (30/2) but loses its text (30/25)
-    label("in" + sfx, "Metal3", XC[0] + TLJ - 0.15, YTOP - 0.6, XC[0] + TLJ + 0.15, YTOP, s,
-          with_text=(fault != "nolabel"))
+    pin("in" + sfx, "Metal3", XC[0] + TLJ - 0.15, YTOP - 0.6, XC[0] + TLJ + 0.15, YTOP, s,
+        with_text=(fault != "nolabel"))
     # out: TG4 lower bars
     riser(XC[2] + TLJ, band_c("nlo"), band_c("plo"))
     rect("Metal3", XC[2] + TLJ - 0.15, band_c("plo"), XC[2] + TLJ + 0.15, YTOP, s)
-    label("out" + sfx, "Metal3", XC[2] + TLJ - 0.15, YTOP - 0.6, XC[2] + TLJ + 0.15, YTOP, s)
+    pin("out" + sfx, "Metal3", XC[2] + TLJ - 0.15, YTOP - 0.6, XC[2] + TLJ + 0.15, YTOP, s)
     # y: TG4 upper bars, up to Metal4 and left to the top-plate stack
     riser(XC[2] + TRJ, band_c("nhi"), band_c("phi"))
     yy = band_c("phi")
@@ -375,8 +197,7 @@ def side(s):
         rect("Metal4", XX + 2.6, yy - 0.2, XC[2] + TRJ + 0.2, yy + 0.2, s)
     else:
         rect("Metal4", CY - 0.35, yy - 0.2, XC[2] + TRJ + 0.2, yy + 0.2, s)
-    via_stack(CY, yy, "Metal4", "Metal5", s, 0.8, 0.8)
-    rect("TopVia1", CY - 0.21, yy - 0.21, CY + 0.21, yy + 0.21, s)
+    via_stack(CY, yy, "Metal4", "TopMetal1", s, 0.8, 0.8, top_pad=False)
     rect("TopMetal1", XM1 - 0.22 - 1.0, yy - 0.82, CY + 0.65, yy + 0.82, s)
     # x: riser at XX joining the upper bars, down to Metal5 tab of the bottom plate
     riser(XX, band_c("nhi"), band_c("phi"))
@@ -452,7 +273,7 @@ for ci, t, name, dev in CLK:
     yc = (g[0] + g[1]) / 2
     for s in (1, -1):
         cuts("Via2", x - 0.1, yc - 0.1, x + 0.1, yc + 0.1, s, maxn=1)
-        label(name, "Metal3", x - 0.15, YTOP - 0.6, x + 0.15, YTOP, s)
+        pin(name, "Metal3", x - 0.15, YTOP - 0.6, x + 0.15, YTOP, s)
 # vcm: TG3 and TG2 right-net risers, full height, joined on the axis in Metal4
 bc = lambda b: (BAND[b][0] + BAND[b][1]) / 2
 for ci in (1, 3):
@@ -465,50 +286,34 @@ for ci in (1, 3):
     cuts("Via3", x - 0.1, -0.1, x + 0.1, 0.1)
     rect("Metal3", x - 0.15, -0.3, x + 0.15, 0.3)
 for s in (1, -1):
-    label("vcm", "Metal3", XC[1] + TRJ - 0.15, YTOP - 0.6, XC[1] + TRJ + 0.15, YTOP, s)
+    pin("vcm", "Metal3", XC[1] + TRJ - 0.15, YTOP - 0.6, XC[1] + TRJ + 0.15, YTOP, s)
 rect("Metal4", XC[1] + TRJ - 0.2, -0.2, XC[3] + TRJ + 0.2, 0.2)
 
 # substrate tie on the axis (vss), Metal2 strap to the right boundary
 XS0, XS1 = XX - 0.6, XV - 0.5
-rect("pSD", XS0 - 0.15, -0.33, XS1 + 0.15, 0.33)
-rect("Activ", XS0, -0.18, XS1, 0.18)
-cuts("Cont", XS0 + 0.1, -0.18, XS1 - 0.1, 0.18)
-rect("Metal1", XS0, -0.15, XS1, 0.15)
+L.tie("p", XS0, -0.18, XS1, 0.18, m1_inset=0.03)   # Activ, pSD, Cont, Metal1, Via1, Metal2
 if FAULT == "vsscut":   # 0.3 um gap in the strap between the tie and the vss pin
-    rect("Metal2", XS0, -0.15, XS1, 0.15)
     rect("Metal2", XS1 + 0.3, -0.15, XB, 0.15)
 else:
     rect("Metal2", XS0, -0.15, XB, 0.15)
-k = 0
-x = XS0 + 0.3
-while x < XS1 - 0.3:
-    cuts("Via1", x - 0.1, -0.1, x + 0.1, 0.1, 1, maxn=1)
-    x += 1.0
-label("vss", "Metal2", XB - 0.6, -0.15, XB, 0.15)
+pin("vss", "Metal2", XB - 0.6, -0.15, XB, 0.15)
 
 # n-well + n-well tie strips (vdd), vdd riser at the right
 NX0, NX1 = XC[0] - WPA / 2 - 0.31, XC[3] + WPA / 2 + 0.31
 NX1 = max(NX1, XV + 0.6)
 for s in (1, -1):
     rect("NWell", NX0, YP0 - 0.31, NX1, NW_TOP, s)
-    rect("Activ", NX0 + 0.3, YT0, NX1 - 0.3, YT0 + 0.36, s)
-    cuts("Cont", NX0 + 0.4, YT0, NX1 - 0.4, YT0 + 0.36, s)
-    rect("Metal1", NX0 + 0.3, YT0, NX1 - 0.3, YT0 + 0.36, s)
+    L.tie("n", NX0 + 0.3, YT0, NX1 - 0.3, YT0 + 0.36, s)   # n+ tie, Metal1, Via1, Metal2
     rect("Metal2", NX0 + 0.3, YT0, XV + 0.35, YT0 + 0.36, s)
-    x = NX0 + 0.6
-    while x < NX1 - 0.6:
-        cuts("Via1", x - 0.1, YT0 + 0.08, x + 0.1, YT0 + 0.28, s, maxn=1)
-        x += 1.0
     cuts("Via2", XV - 0.1, YT0 + 0.08, XV + 0.1, YT0 + 0.28, s, maxn=1)
-    label("vdd", "Metal3", XV - 0.15, YTOP - 0.6, XV + 0.15, YTOP, s)
+    pin("vdd", "Metal3", XV - 0.15, YTOP - 0.6, XV + 0.15, YTOP, s)
 both("Metal3", XV - 0.15, 0, XV + 0.15, YTOP)
 
 # boundary
-bb = top.dbbox()
-rect("prBoundary", bb.left - 0.2, -YTOP, XB, YTOP)
+bb = L.top.dbbox()
+L.boundary(bb.left - 0.2, -YTOP, XB, YTOP)
 
-os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
-ly.write(OUT)
-bb = top.dbbox()
+L.write(OUT)
+bb = L.top.dbbox()
 print("tap_layout: wrote %s units=%d fault=%s size %.2f x %.2f um" % (
     OUT, UNITS, FAULT or "none", bb.width(), bb.height()))

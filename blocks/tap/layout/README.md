@@ -1,7 +1,10 @@
 # tap layout
 
 Generator: `tap_layout.py` (KLayout Python, kit PCells `nmos`, `pmos`, `cmim` from `SG13_dev`;
-everything else hand-drawn, no kit standard cells).
+everything else hand-drawn, no kit standard cells). It holds the tap's floorplan only: parameters
+from the symbol, via stacks, the switch devices (widened S/D straps, Via1 onto Metal2 bars, gate
+contacts), the hand-drawn ties, pins and the prBoundary come from the shared library
+`blocks/common/layout/klay.py` (see `blocks/common/layout/README.md`).
 
     export PDK=ihp-sg13g2
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r blocks/tap/layout/tap_layout.py \
