@@ -16,6 +16,9 @@ choices (a gate bar 0.20 um off the Activ, a 0.26 um S/D strap ...) whose rule m
 Coordinates are um, snapped to the 0.005 um grid. Every drawing call takes s = +1 / -1: s = -1
 mirrors the shape about y = 0 (a cell drawn as an upper half and its mirror image).
 
+Errors: raise klay.LayoutError (any Exception), never SystemExit: KLayout -zz -r exits 0 without
+a word on SystemExit, leaving no GDS (or a stale one) behind a "successful" run.
+
 Parameters
     num(v) -> float                SI number, SPICE suffixes: "4u" "0.13e-6" "12" "1.5k" "2meg"
     um(v, nd=4) -> float           a length given in metres ("4u", "4e-6") as um, rounded
@@ -34,15 +37,16 @@ Kit
 Layout context: L = klay.Lay(top_name, grid=0.005)   (pya.Layout, technology sg13g2, dbu 0.001)
     L.ly, L.top, L.li(layer, purpose=0), L.sn(v)
     L.rect(layer, x0, y0, x1, y1, s=1)            L.both(layer, x0, y0, x1, y1)  (s = +1 and -1)
-    L.region(layer, region_um, s=1)               a pya.DRegion / DPolygon in um
     L.cuts(cut, x0, y0, x1, y1, s=1, maxn=None) -> n   centred cut array filling the box
     L.via_stack(x, y, lo, hi, s=1, w=0.7, h=0.7, n=2, top_pad=True)
                                    lo..hi in METALS (Metal1 .. TopMetal1); n x n cuts per via layer
                                    (TopVia1: one cut); top_pad=False leaves the hi metal to the caller
     L.pcell(name, params, x, y, s=1) -> cell      a SG13_dev PCell (params as strings, "2u")
+    L.place(cell, x, y, s=1)                      instance a cell already made
     L.cell_boxes(cell, layer) -> [DBox]           merged shapes of a cell, sorted left to right
-    L.pin(text, layer, x0, y0, x1, y1, s=1, text=True)   shape on <metal>/2, text on <metal>/25
-                                   (text=False: the pin shape alone, an unlabelled pin)
+    L.pin(text, layer, x0, y0, x1, y1, s=1, with_text=True) -> DBox   shape on <metal>/2, text on
+                                   <metal>/25 at its centre (with_text=False: the shape alone, an
+                                   unlabelled pin)
     L.boundary(x0, y0, x1, y1)                    prBoundary 189/0 (the LEF SIZE/ORIGIN)
     L.write(path)
 MOS
@@ -58,6 +62,7 @@ MOS
                                    Dev: x0 x1 y0 y1 (Activ), strips (x centres), polys, bars,
                                    gate (Metal2 gate-line y band), pad (Metal1 pad DBox), cell
     L.gate_contact(polys, ya, side, s=1, vias=2, pad="full"|"segment", line=None) -> (pad, band)
+    L.straps(xs, y0, fw, s=1, bars=None, sd=None, strap=0.26)   S/D straps + Via1 (used by mos)
     L.mos_row(kind, w, l, pattern, x0, y0, s=1, nf=2, nets=None, gates=None, tie=(),
               abut=True, gap=0.6, order=None, strap=0.26) -> Row
                                    unit devices (w, l per unit, nf fingers each) in a row in the order
@@ -82,10 +87,13 @@ Ties, rings (hand-drawn: no ptap1 / ntap1 PCell, whose text makes LVS extract a 
                                    Cont row over the box less cont_inset along its length, Metal1
                                    (the Activ less m1_inset across), Via1 every via_pitch from
                                    via_start, Metal2 over the Metal1 (m2=False: none, no Via1)
-    L.ring(kind, x0, y0, x1, y1, w=0.36, gap=0.3, s=1, psd=0.15, nwell=0.31, fill=True)
-                                   closed tie ring around the region (x0..x1, y0..y1), Activ inner
-                                   edge `gap` outside it, `w` wide; "p": pSD ring; "n": NWell (the
-                                   whole region if fill, else a ring) enclosing the Activ by nwell.
+    L.ring(kind, x0, y0, x1, y1, w=0.36, gap=None, s=1, psd=0.15, nwell=0.31, fill=True)
+                                   closed tie ring around the region (x0..x1, y0..y1: the extent of
+                                   everything inside, implants and gate lines included), Activ
+                                   inner edge `gap` outside it (default "p": psd + pSD_d, the pSD
+                                   ring off an N+ Activ edge; "n": max(Act_b, M1_b, pSD_d)), `w`
+                                   wide; "p": pSD ring; "n": NWell (the whole region if fill, else
+                                   a ring) enclosing the Activ by nwell.
                                    Returns {"inner", "outer", "extent"} DBoxes (Activ / all layers)
 """
 import json
@@ -322,13 +330,6 @@ class Lay(object):
     def both(self, layer, x0, y0, x1, y1):
         self.rect(layer, x0, y0, x1, y1, 1)
         self.rect(layer, x0, y0, x1, y1, -1)
-
-    def region(self, layer, shape, s=1):
-        """Insert a pya.DRegion-like collection of DPolygons / DBoxes (um); s=-1 mirrors."""
-        t = pya.DTrans(0, s < 0, pya.DVector(0, 0))
-        items = shape if isinstance(shape, (list, tuple)) else [shape]
-        for it in items:
-            self.top.shapes(self.li(layer)).insert(it.transformed(t))
 
     def cuts(self, layer, x0, y0, x1, y1, s=1, maxn=None):
         """Fill the box with a centred array of `layer` cuts (Cont, Via1..4, TopVia1); return the
@@ -615,13 +616,18 @@ class Lay(object):
                                           pad="segment")
             if c in tie:
                 # the dummy's gate tied to its own drain strips in Metal1
+                tied = 0
                 for i, n in enumerate(strip_net):
                     if ps[0].left < strip_x[i] < ps[-1].right and n == nets[c][1]:
+                        tied += 1
                         xa, xb = strip_x[i] - strap / 2, strip_x[i] + strap / 2
                         if side < 0:
                             self.rect("Metal1", xa, pad.bottom, xb, y0, s)
                         else:
                             self.rect("Metal1", xa, y0 + fw, xb, pad.top, s)
+                if not tied:
+                    raise LayoutError("klay: tied letter %s has no drain strip between its fingers "
+                                      "(nf >= 2 needed)" % c)
                 continue
             off = side * tk * tpitch
             b = (band[0] + off, band[1] + off)
@@ -689,7 +695,7 @@ class Lay(object):
                     self.cuts("Via1", cc - 0.1, v - 0.1, cc + 0.1, v + 0.1, s, maxn=1)
         return pya.DBox(x0, y0, x1, y1)
 
-    def ring(self, kind, x0, y0, x1, y1, w=0.36, gap=0.3, s=1, psd=0.15, nwell=0.31, fill=True):
+    def ring(self, kind, x0, y0, x1, y1, w=0.36, gap=None, s=1, psd=0.15, nwell=0.31, fill=True):
         """A closed tie ring around the region (x0, y0, x1, y1): Activ `w` wide whose inner edge is
         `gap` outside the region, Metal1 over it, Cont along each side (the corners' rows held
         Cnt_b apart); kind "p": pSD over the ring grown by psd each side; "n": NWell enclosing
@@ -697,6 +703,9 @@ class Lay(object):
         inner / outer (Activ edges) and extent (every layer)."""
         if kind not in ("p", "n"):
             raise LayoutError("klay: ring kind %r" % kind)
+        if gap is None:
+            gap = psd + rule("pSD_d") if kind == "p" else max(rule("Act_b"), rule("M1_b"), rule("pSD_d"))
+            gap = math.ceil(gap / self.grid - 1e-6) * self.grid
         ix0, iy0, ix1, iy1 = x0 - gap, y0 - gap, x1 + gap, y1 + gap
         ox0, oy0, ox1, oy1 = ix0 - w, iy0 - w, ix1 + w, iy1 + w
         sn = self.sn
