@@ -2,11 +2,13 @@
 # `make test` is the CI check (short benches at tt/ss/ff + MC, sign-off, planted faults, unmet list).
 # One step of one block: make BLOCK=tap sim|drc|lvs|pex|postsim|lef|faults; the whole filter's sample
 # model on the committed taps: make BLOCK=filter model
+# BLOCKS is the one list of the project's blocks (knitphase.flow reads it when given no --block); each is a
+# folder blocks/<block>/ with a block.py (see README.md). BLOCK defaults to the first of them.
 SHELL  := /bin/bash
 VENV   := .venv
 PY     := $(VENV)/bin/python
 BLOCKS := tap
-BLOCK  ?= tap
+BLOCK  ?= $(firstword $(BLOCKS))
 FORM   ?= full
 export PDK_ROOT ?= /opt/pdk
 export KIT ?= ihp-sg13g2

@@ -4,7 +4,7 @@
 
 DUT selection: CACE 2.13 always runs here with netlist_source=schematic (no layout path in the
 datasheet, so CACE never starts its own Magic extraction). The benches do not place the DUT symbol;
-they `.include CACE{root}/CACE{dut}` and instantiate the subcircuit by its 13 pins, so `--source pex`
+they `.include CACE{root}/CACE{dut}` and instantiate the subcircuit by its symbol's pins, so `--source pex`
 only points the `dut` condition at build/<block>/pex/<block>.spice (or --netlist FILE), and `--source ideal`
 at blocks/<block>/cace/ideal/<block>_ideal.spice: the cell's ideal equivalent, whose figures are the
 benches' own floors (the fixture alone), run over the same corners and seeds. CACE's own
@@ -26,49 +26,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, ROOT, kit
+from . import BUILD, ROOT, blocks, kit
 from .netlist import symbol_defaults
 
-CELL_PARAMS = ("units", "wu", "wn", "ngn", "wp", "ngp", "lsw")
-
-FORMS = {
-    # per parameter: condition overrides
-    "short": {"fft": {"nfft": 256, "cycles": 73}, "fft_track": {"nfft": 256, "cycles": 73},
-              "weight_mc": {"iterations": 8},
-              "noise_tran": {"nsamp": 256}},
-    "full": {"fft": {"nfft": 1024, "cycles": 293}, "fft_track": {"nfft": 1024, "cycles": 293},
-             "weight_mc": {"iterations": 32},
-             "noise_tran": {"nsamp": 1024}},
-}
-# benches whose probes name internal nodes of the schematic (x1.xcsp.1): schematic (and the ideal
-# equivalent, which keeps those names) only
-SCHEMATIC_ONLY = ("noise_ac", "noise_tran")
 SOURCES = ("schematic", "pex", "ideal")
-# figures reported: (CACE parameter, result) -> (JSON param, display unit, transform of the CACE value).
-# CACE values are in the datasheet's display units (the scripts convert), except the ratios, which
-# are printed as ratio - 1 in %. The names are the ones specs/specs.yaml holds.
-PCT1 = ("%", lambda v: 100.0 * (v - 1.0))
-ONE = ("", float)
-REPORT = {
-    "weight": {"gain_error": ("gain_error", "%", float), "offset": ("offset", "mV", float),
-               "weight": ("weight", *ONE), "inl": ("inl", "mV", float)},
-    "weight_mc": {"gain_error": ("mc_gain_error", "%", float), "offset": ("mc_offset", "mV", float)},
-    "fft": {"sndr": ("sndr", "dB", float), "max_spur": ("spur", "dBc", float), "thd": ("thd", "dB", float),
-            "amplitude": ("amplitude", "V", float)},
-    "fft_track": {"sndr": ("sndr_track", "dB", float), "max_spur": ("spur_track", "dBc", float)},
-    "noise_ac": {"noise_p1": ("noise_ac_p1", "uV", float), "ratio_p1": ("noise_ac_vs_ktc", *PCT1), "ratio_p2": ("noise_ac_p2_vs_ktc", *PCT1),
-                 "s_tg": ("s_tg", "V^2/Hz", float), "r_tg": ("r_tg", "Ohm", float),
-                 "cs": ("cs", "fF", float), "r_loop": ("r_loop", "Ohm", float),
-                 "f_noise": ("f_noise", *ONE), "ratio_model": ("noise_ac_vs_model", *PCT1)},
-    "noise_tran": {"ratio_tran_ktc": ("noise_tran_vs_ktc", *PCT1),
-                   "ratio_tran_ac": ("noise_tran_vs_ac", *PCT1),
-                   "noise_tran": ("noise_tran", "uV", float), "noise_ac": ("noise_ac", "uV", float),
-                   "noise_ktc": ("noise_ktc", "uV", float), "noise_z": ("noise_z", *ONE)},
-}
-
-
-FILESOURCE = ('.model {m} filesource (file="{f}" amploffset=[0] amplscale=[1] timeoffset=0 '
-              'timescale=1 timerelative=false amplstep=false)')
+# the datasheet condition that names the bench-only noise variant of the DUT (the block's noise_dut)
+NOISE_CONDITION = "dut_noise"
 
 
 def ideal_netlist(block):
@@ -81,32 +44,50 @@ def ideal_netlist(block):
 
 def noise_dut(block, source="schematic"):
     """Bench-only copy of the schematic netlist (or of the ideal equivalent, for the floor run) for
-    the transient noise bench.
-
-    Every sampling capacitor `XCS<s> top bot cap_cmim ...` gets an XSPICE filesource in series at
-    its bottom plate (`bot_ns` - `bot`), reading ns_xcs<s>.txt from the simulation folder: a voltage
-    in series with Cs lies in both the phase-1 and the phase-2 charge loop, so one source per side
-    carries the sampled switch noise of both phases. The cell itself stays noiseless and unchanged.
-    """
+    the benches that include the datasheet's `dut_noise` condition: the block's noise_dut hook
+    (blocks/<block>/block.py) edits the netlist text; the cell itself stays unchanged.
+    Written to build/<block>/noise/<block>_noise.spice (<block>_ideal_noise.spice)."""
     from .netlist import xschem_netlist
+    hook = blocks.load(block).noise_dut
+    if hook is None:
+        raise SystemExit(f"{block}: the datasheet has a {NOISE_CONDITION} condition but "
+                         f"blocks/{block}/block.py has no noise_dut hook")
     out = BUILD / block / "noise"
     out.mkdir(parents=True, exist_ok=True)
     if source == "ideal":
         raw = ideal_netlist(block)
     else:
         raw = xschem_netlist(ROOT / "blocks" / block / "xschem" / f"{block}.sch", out.resolve(), lvs=False)
-
-    def rep(m):
-        name, top, bot, rest = m.groups()
-        tag = name.lower()
-        return (f"{name} {top} {bot}_ns cap_cmim{rest}\n"
-                f"a{tag}_ns %vd([{bot}_ns {bot}]) ns_{tag}\n" + FILESOURCE.format(m=f"ns_{tag}", f=f"ns_{tag}.txt"))
-    text, n = re.subn(r"^(XCS\w*)\s+(\S+)\s+(\S+)\s+cap_cmim(.*)$", rep, raw.read_text(), flags=re.M)
-    if n == 0:
-        raise SystemExit(f"{raw}: no XCS* cap_cmim to put a noise source on")
+    try:
+        text = hook(raw.read_text())
+    except ValueError as e:
+        raise SystemExit(f"{raw}: {e}")
     dst = out / (f"{block}_noise.spice" if source != "ideal" else f"{block}_ideal_noise.spice")
     dst.write_text(text)
     return dst
+
+
+def uses_condition(bdir, ds, pname, cond):
+    """True when the bench template of datasheet parameter `pname` reads condition `cond`."""
+    tpl = ds["parameters"][pname]["tool"]["ngspice"]["template"]
+    text = (Path(bdir) / ds["paths"]["templates"] / tpl).read_text()
+    return f"CACE\\{{{cond}\\}}" in text or f"CACE{{{cond}}}" in text
+
+
+def cell_params(block, sym, dc):
+    """The cell parameters' defaults from the symbol (the one place they are defined); each must be
+    a default condition of the datasheet."""
+    names = blocks.load(block).CELL_PARAMS
+    sd = symbol_defaults(sym)
+    lost = [k for k in names if k not in sd]
+    if lost:
+        raise SystemExit(f"{block}: cell parameter(s) {', '.join(lost)} (block.py CELL_PARAMS) have no default "
+                         f"in {sym.name}")
+    lost = [k for k in names if k not in dc]
+    if lost:
+        raise SystemExit(f"{block}: cell parameter(s) {', '.join(lost)} are not default conditions of the "
+                         f"CACE datasheet")
+    return {k: sd[k] for k in names}
 
 
 def subckt_pins(path, name):
@@ -138,9 +119,8 @@ def build_manager(block, form, source, netlist, jobs, params, tag=None):
     dc = ds["default_conditions"]
     # the cell parameters come from the symbol, the one place they are defined
     sym = bdir / "xschem" / f"{block}.sym"
-    for k, v in symbol_defaults(sym).items():
-        if k in dc:
-            dc[k]["typical"] = v
+    for k, v in cell_params(block, sym, dc).items():
+        dc[k]["typical"] = v
     if source in ("pex", "ideal"):
         net = Path(netlist) if netlist else (BUILD / block / "pex" / f"{block}.spice" if source == "pex"
                                              else ideal_netlist(block))
@@ -152,9 +132,10 @@ def build_manager(block, form, source, netlist, jobs, params, tag=None):
         if [p.lower() for p in got] != [p.lower() for p in want]:
             raise SystemExit(f"{net}: pins {got} differ from {sym.name} {want}")
         dc["dut"]["typical"] = os.path.relpath(net, bdir)
-    if source in ("schematic", "ideal") and "dut_noise" in dc and (not params or "noise_tran" in params):
-        dc["dut_noise"]["typical"] = os.path.relpath(noise_dut(block, source), bdir)
-    for pname, over in FORMS[form].items():
+    if source in ("schematic", "ideal") and NOISE_CONDITION in dc and any(
+            uses_condition(bdir, ds, p, NOISE_CONDITION) for p in ds["parameters"] if not params or p in params):
+        dc[NOISE_CONDITION]["typical"] = os.path.relpath(noise_dut(block, source), bdir)
+    for pname, over in blocks.load(block).FORMS[form].items():
         if pname not in ds["parameters"]:
             continue
         conds = ds["parameters"][pname].setdefault("conditions", {})
@@ -167,11 +148,11 @@ def build_manager(block, form, source, netlist, jobs, params, tag=None):
     pm.set_runtime_options("sequential", False)
     pm.set_runtime_options("parallel_parameters", 4)
     names = [p for p in pm.get_all_pnames() if (not params or p in params)
-             and not (source == "pex" and p in SCHEMATIC_ONLY)]
+             and not (source == "pex" and p in blocks.load(block).SCHEMATIC_ONLY)]
     return pm, names
 
 
-def collect(pm, names, source):
+def collect(pm, names, source, report):
     ds = pm.datasheet
     results = pm.get_results()
     rows, missing = [], []
@@ -183,7 +164,7 @@ def collect(pm, names, source):
         res = results.get(pname, {})
         nsamp = res.get("nsamp")
         extra = {"samples": int(nsamp.values[0])} if nsamp is not None and nsamp.values else {}
-        for var, (name, unit, f) in REPORT.get(pname, {}).items():
+        for var, (name, unit, f) in report.get(pname, {}).items():
             vals = [f(v) for v in (res[var].values if var in res else [])]
             if not vals:
                 missing.append(f"{pname}.{var}")
@@ -206,8 +187,8 @@ def collect(pm, names, source):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--block", default="tap")
-    ap.add_argument("--form", choices=FORMS, default="short")
+    ap.add_argument("--block", required=True, help="a folder blocks/<block>/ with a block.py")
+    ap.add_argument("--form", choices=blocks.FORM_NAMES, default="short")
     ap.add_argument("--source", choices=SOURCES, default="schematic",
                     help="DUT: the schematic, the extracted netlist, or the ideal equivalent (the floor)")
     ap.add_argument("--if-missing", action="store_true",
@@ -225,6 +206,7 @@ def main(argv=None):
     if a.netlist:
         a.netlist = str(Path(a.netlist).resolve())     # CACE chdir()s to the block
     env = kit.env()
+    blocks.load(a.block)                 # an unknown or malformed block: a clear error before CACE starts
     done = BUILD / a.block / f"results_{a.tag or a.source}_{a.form}.json"
     if a.if_missing and done.exists():
         print(f"{a.block} results: {done} (exists; --if-missing)")
@@ -238,7 +220,7 @@ def main(argv=None):
         raise SystemExit("CACE failed to dispatch parameters")
     pm.join_parameters()
     wall = time.time() - t0
-    rows, missing = collect(pm, names, a.source)
+    rows, missing = collect(pm, names, a.source, blocks.load(a.block).REPORT)
     rows.append(dict(param="wall_time", corner="-", value=round(wall, 1), unit="s",
                      source=a.source, bench="+".join(names)))
     out = BUILD / a.block / f"results_{a.tag or a.source}_{a.form}.json"

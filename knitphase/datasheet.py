@@ -9,6 +9,11 @@ as knitphase.specs does, and writes one table a designer reads: row, limit, the 
 worst value, margin and corner, on the schematic and on the extracted layout, each beside its
 bench floor; a figure within 10 dB (a factor of 3) of its floor is printed as the bound it proves.
 Nothing is typed in by hand: a figure that was not measured shows as MISSING and the row as a miss.
+
+What is the block's own comes from the DATASHEET entry of blocks/<block>/block.py (knitphase.blocks):
+the shared test conditions, what its ideal equivalent idealises, its tables of figures per corner,
+its Monte Carlo figures and its coherent-FFT plot; each is optional (a block with no FFT bench gets
+a datasheet with no spectrum).
 """
 import argparse
 import math
@@ -20,37 +25,12 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import BUILD, ROOT, specs
+from . import BUILD, ROOT, blocks, specs
 from .measure import two_part
 
 SOURCES = ("schematic", "pex")
 FLOOR = "ideal"                  # every bench again, with the cell's ideal equivalent: the floor
 SRC_NAME = {"schematic": "schematic", "pex": "extracted", FLOOR: "floor"}
-# per-corner figures shown beside the rows: (param, label, format)
-CORNER_TABLE = [
-    ("weight", "weight (ideal = units)", "{:.5f}"),
-    ("gain_error", "gain error (%)", "{:+.3g}"),
-    ("offset", "offset, input-referred diff. (mV)", "{:+.3g}"),
-    ("inl", "INL over +-0.3 V (mV)", "{:.3g}"),
-    ("sndr", "SNDR, held input (dB)", "{:.2f}"),
-    ("spur", "largest spur, held input (dBc)", "{:.2f}"),
-    ("thd", "THD, held input (dB)", "{:.2f}"),
-    ("amplitude", "output amplitude, diff. (V)", "{:.4f}"),
-    ("sndr_track", "SNDR, tracking input (dB, stress case)", "{:.2f}"),
-    ("spur_track", "largest spur, tracking input (dBc)", "{:.2f}"),
-]
-NOISE_TABLE = [
-    ("noise_ac_p1", "p1 loop noise across Cs, .noise (uVrms)", "{:.2f}"),
-    ("cs", "Cs per side (fF)", "{:.1f}"),
-    ("r_tg", "held-on TG noise resistance S/4kT (Ohm)", "{:.0f}"),
-    ("r_loop", "loop resistance from the .noise pole (Ohm)", "{:.0f}"),
-    ("f_noise", "noise factor F = S_loop / 4kT R_loop", "{:.3f}"),
-    ("noise_ktc", "ideal 4kT/Cs, input-referred diff. (uVrms)", "{:.1f}"),
-    ("noise_ac", ".noise integrated, 2 phases x 2 sides (uVrms)", "{:.1f}"),
-    ("noise_tran", "transient, sampled (uVrms)", "{:.2f}"),
-    ("noise_ac_vs_ktc", ".noise over 4kT/Cs - 1 (%)", "{:+.1f}"),
-    ("noise_tran_vs_ktc", "transient over 4kT/Cs - 1 (%)", "{:+.1f}"),
-]
 SIGNOFF_PREFIX = ("DRC ", "LVS ", "pex ", "lef ", "VIEW ", "FAULT ")
 
 
@@ -110,28 +90,28 @@ def fft_records(block, source, form, param="fft"):
     return out
 
 
-def plot_fft(block, form, png):
-    """Spectra of the transferred samples (held input), schematic, extracted and the bench floor
-    (ideal equivalent), every corner."""
+def plot_fft(block, form, png, spec):
+    """Spectra of the coherent-FFT bench spec["bench"], schematic, extracted and the bench floor
+    (ideal equivalent), every corner; spec["limit"] names the row parameter drawn as a limit line."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from .measure import power_spectrum
-    fs = 80.0                                            # MS/s
-    spur = next((r for r in specs.load() if r["block"] == block and r.get("param") == "spur"), None)
+    fs = float(spec["fs_mhz"])                           # MS/s
+    spur = next((r for r in specs.load() if r["block"] == block and r.get("param") == spec["limit"]), None)
     fig, axes = plt.subplots(1, len(SOURCES) + 1, figsize=(15, 3.8), sharey=True)
     drawn = 0
     for ax, s in zip(axes, SOURCES + (FLOOR,)):
-        for corner, (y, n, cyc) in sorted(fft_records(block, s, form).items()):
+        for corner, (y, n, cyc) in sorted(fft_records(block, s, form, spec["bench"]).items()):
             p = power_spectrum(y)
             f = np.arange(len(p)) * fs / n
             ax.plot(f[1:], 10 * np.log10(np.maximum(p[1:], 1e-30) / p[cyc]), lw=0.8,
                     label=f"{corner}")
             drawn += 1
-        if spur:
+        if spur and "max" in spur["limit"]:
             ax.axhline(spur["limit"]["max"], color="r", ls="--", lw=0.8,
-                       label=f"{spur['id']} limit {spur['limit']['max']} dBc")
-        ax.set_title(f"{block} {SRC_NAME[s]}: {form} FFT, 0.6 Vpp diff., 80 MS/s")
+                       label=f"{spur['id']} limit {spur['limit']['max']} {spur['limit']['unit']}")
+        ax.set_title(f"{block} {SRC_NAME[s]}: {form} FFT, {spec['stimulus']}")
         ax.set_xlabel("frequency (MHz)")
         ax.set_ylim(-170, 5)
         ax.grid(alpha=0.3)
@@ -166,13 +146,14 @@ def commit():
         # sources only: the datasheet and its plot are this program's own output
         dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "blocks", "knitphase", "specs",
                                 ":(exclude)blocks/*/README.md", ":(exclude)blocks/*/*_fft.png"],
-                               cwd=ROOT).returncode
+                               cwd=ROOT, stderr=subprocess.DEVNULL).returncode
         return h + ("+changes" if dirty else "")
     except OSError:
         return "?"
 
 
 def write(block, form):
+    sheet = blocks.load(block).DATASHEET
     rows = [r for r in specs.load() if r["block"] == block]
     res = {s: results(block, s, form) for s in SOURCES + (FLOOR,)}
     L = []
@@ -184,10 +165,13 @@ def write(block, form):
     ct = yaml.safe_load((ROOT / "specs" / "corners.yaml").read_text())
     L.append("Corners (`specs/corners.yaml`): " + "; ".join(
         f"{c + ('<k>' if c == 'mc' else '')} = {v['mos']}, {v['cap']}, {v['temp']} C, {v['vdd']} V"
-        + (", seed k" if c == "mc" else "") for c, v in ct.items()) + ". Common mode vdd/2 (0.6 V at 1.2 V), 80 MS/s.\n")
+        + (", seed k" if c == "mc" else "") for c, v in ct.items()) + "."
+        + (f" {sheet['conditions']}" if sheet.get("conditions") else "") + "\n")
     L.append("Floors: every bench also runs, at the same corners and seeds, with the cell replaced by its "
-             f"ideal equivalent (`blocks/{block}/cace/ideal/`: ideal switches, mismatch-free capacitors), so "
-             "what it reports there is the bench's own floor (stimulus, integrator, clocks, simulator, FFT). "
+             f"ideal equivalent (`blocks/{block}/cace/ideal/`"
+             + (f": {sheet['ideal']}" if sheet.get("ideal") else "") + "), so "
+             "what it reports there is the bench's own floor"
+             + (f" ({sheet['fixture']})" if sheet.get("fixture") else "") + ". "
              "Each figure is printed beside its floor; a figure within 10 dB (a factor of 3) of its floor "
              "is printed as the bound it proves, and a row whose floor is not 20 dB (a factor of 10) beyond "
              "its limit fails.\n")
@@ -215,8 +199,7 @@ def write(block, form):
         L.append(f"| {r['id']} | {r['what']} | {md(specs.fmt_limit(r['limit']))} | {r['brief']} | "
                  + " | ".join(cells) + f" | {fcell} | {'met' if ok else '**MISS**'} |")
     L.append("")
-    for title, table in (("Figures per corner (floor: the same bench, ideal equivalent)", CORNER_TABLE),
-                         ("kT/C noise (schematic, tt; floor: the ideal equivalent)", NOISE_TABLE)):
+    for title, table in sheet.get("tables", []):
         L.append(f"## {title}\n")
         # every corner of specs/corners.yaml but the Monte Carlo one (tt ss ff, then the supply corners)
         cols = [(s, c) for s in SOURCES + (FLOOR,) for c in ct if c != "mc"
@@ -231,18 +214,19 @@ def write(block, form):
             if any(cells):
                 L.append(f"| {label} | " + " | ".join(cells) + " |")
         L.append("")
-    for s in SOURCES + (FLOOR,):
+    mcfig = sheet.get("mc", [])
+    for s in SOURCES + (FLOOR,) if mcfig else ():
         mc = res[s] or []
-        runs = [x for x in mc if x["param"] == "mc_gain_error" and x["corner"] != "mc"]
+        runs = [x for x in mc if x["param"] == mcfig[0][0] and x["corner"] != "mc"]
         if not runs:
             continue
-        held = [r["id"] for r in rows if r.get("param") in ("mc_gain_error", "mc_offset")
+        held = [r["id"] for r in rows if r.get("param") in [p for p, _ in mcfig]
                 and s in r.get("sources", [])]
         L.append(f"## Monte Carlo, {SRC_NAME[s]} ({len(runs)} runs, fixed seeds 1..{len(runs)}; "
                  f"rows held: {', '.join(held) or 'none, printed only'})\n")
         L.append("| figure | mean | sigma | worst | worst run |")
         L.append("|---|---|---|---|---|")
-        for p, label in (("mc_gain_error", "gain error (%)"), ("mc_offset", "offset (mV)")):
+        for p, label in mcfig:
             v = by_corner(mc, p)
             vals = {k: x for k, x in v.items() if k != "mc"}
             w = max(vals, key=lambda k: abs(vals[k]))
@@ -250,9 +234,9 @@ def write(block, form):
                      f"{by_corner(mc, p + '_sigma')['mc']:.4g} | {vals[w]:+.4g} | {w} |")
         L.append("")
     png = (ROOT / "blocks" / block / f"{block}_fft.png") if form == "full" else (BUILD / block / f"{block}_fft_{form}.png")
-    if plot_fft(block, form, png):
+    if sheet.get("fft") and plot_fft(block, form, png, sheet["fft"]):
         rel = png.name if form == "full" else png
-        L.append("## Spectrum of the transferred samples (held input)\n")
+        L.append(f"## {sheet['fft']['heading']}\n")
         L.append(f"![coherent FFT, schematic, extracted and the bench floor, every corner]({rel})\n")
     L.append("## Sign-off (extracted layout of the default cell)\n")
     L.append("```")
@@ -266,7 +250,7 @@ def write(block, form):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("--block", default="tap")
+    ap.add_argument("--block", required=True, help="a folder blocks/<block>/ with a block.py")
     ap.add_argument("--form", default="full", choices=["short", "full"])
     ap.add_argument("--out")
     a = ap.parse_args(argv)

@@ -1,15 +1,21 @@
 """The project's steps, one block at a time; `all` runs every step and prints the tally.
 
+    python -m knitphase.flow STEP [--block B ...] [--form short|full]
+
 Each step is a command that exits non-zero on a miss. `all` goes on after a failed step,
 prints one line per step, the unmet list, and a closing 'N passed, N failed' line.
+The blocks: --block, as many as given; without it, the Makefile's BLOCKS (the one list of the
+project's blocks). Every block is a folder blocks/<block>/ with a block.py (knitphase.blocks); the
+`model` step is the whole filter's (block `filter`, knitphase/model.py) and needs none.
 """
 import os
+import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import ROOT, BUILD, kit, specs
+from . import ROOT, BUILD, blocks, kit, specs
 
 PY = sys.executable
 
@@ -100,6 +106,14 @@ def viewcheck(path):
     sys.exit(0)
 
 
+def makefile_blocks(makefile=ROOT / "Makefile"):
+    """The Makefile's `BLOCKS := ...` list."""
+    m = re.search(r"^BLOCKS\s*:?=[ \t]*(.*)$", Path(makefile).read_text(), re.M)
+    if not m or not m.group(1).split():
+        raise SystemExit(f"{makefile}: no BLOCKS list")
+    return m.group(1).split()
+
+
 def main():
     if len(sys.argv) == 3 and sys.argv[1] == "viewcheck":
         viewcheck(sys.argv[2])
@@ -110,10 +124,13 @@ def main():
     ap.add_argument("--form", default="full", choices=["short", "full"])
     a = ap.parse_args()
     kit.check()
-    blocks = a.block or ["tap"]
+    names = a.block or makefile_blocks()
+    if a.step != "model":
+        for blk in names:
+            blocks.load(blk)            # an unknown block, or a malformed block.py: a clear error first
     if a.step != "all":
         ok = True
-        for blk in blocks:
+        for blk in names:
             print(f"== {blk}: {a.step} ({a.form})")
             r, dt = run_step(blk, a.step, a.form)
             ok &= r
@@ -126,14 +143,14 @@ def main():
     r, dt = run_step("filter", "model", a.form)
     print(f"== filter: model: {'PASS' if r else 'FAIL'} ({dt:.0f} s)", flush=True)
     tally.append(("filter model", r, dt))
-    for blk in blocks:
+    for blk in names:
         for st in ORDER:
             print(f"== {blk}: {st} ({a.form})", flush=True)
             r, dt = run_step(blk, st, a.form)
             print(f"== {blk}: {st}: {'PASS' if r else 'FAIL'} ({dt:.0f} s)", flush=True)
             tally.append((f"{blk} {st}", r, dt))
     from . import datasheet
-    for blk in blocks:
+    for blk in names:
         # `make` (full form) rewrites the committed datasheet; `make test` writes its own under build/
         out = ROOT / "blocks" / blk / "README.md" if a.form == "full" else None
         datasheet.main(["--block", blk, "--form", a.form] + (["--out", str(out)] if out else []))

@@ -2,7 +2,13 @@
 
     python -m knitphase.signoff drc --gds G --top T --rundir D
     python -m knitphase.signoff lvs --gds G --netlist S --top T --rundir D
-    python -m knitphase.signoff faults --block tap [--units N]
+    python -m knitphase.signoff faults --block tap [--NAME VALUE ...]
+
+faults: the block's layout faults (LAYOUT_FAULTS in blocks/<block>/block.py: name -> the check that
+must catch it, "LVS" or "DRC", and the layout generator's -rd arguments that plant it), each built
+by blocks/<block>/layout/<block>_layout.py and run through that check, which must fail. `--NAME VALUE`
+sets cell parameter NAME (one of the block's CELL_PARAMS, e.g. --units 8 for the tap) in both the
+layout and the LVS reference netlist.
 
 DRC: full deck (--no_density --antenna), items counted in <rundir>/<stem>_<top>_full.lyrdb.
 LVS: the kit deck exits 0 even on a mismatch, so the verdict comes from the .lvsdb
@@ -22,11 +28,7 @@ from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ROOT, BUILD, kit
-
-# fault name -> the check that must catch it
-FAULTS = {"cap20": "LVS", "switch": "LVS", "open": "LVS", "short": "LVS", "spacing": "DRC",
-          "nolabel": "LVS", "vsscut": "LVS"}
+from . import ROOT, BUILD, blocks, kit
 
 
 def _py():
@@ -266,21 +268,31 @@ def build_layout(block, gds, extra=()):
     return gds
 
 
-def faults(block, units=None, jobs=3):
+def faults(block, params=None, jobs=3):
+    """Build and check every layout fault of `block` (its LAYOUT_FAULTS); `params` sets cell parameters
+    {name: value} in the layout and the LVS netlist. True when every fault is caught."""
     from . import netlist as nl
     kit.check()
+    b = blocks.load(block)
+    params = dict(params or {})
+    unknown = [k for k in params if k not in b.CELL_PARAMS]
+    if unknown:
+        raise SystemExit(f"signoff faults: {', '.join(unknown)} not cell parameters of {block} "
+                         f"({', '.join(b.CELL_PARAMS)})")
+    if not b.LAYOUT_FAULTS:
+        print(f"FAULT layout: {block} plants no layout faults (no LAYOUT_FAULTS in blocks/{block}/block.py)")
+        return True
     base = (BUILD / block / "faults").resolve()
-    extra = [f"units={units}"] if units else []
-    over = {"units": units} if units else {}
+    extra = [f"{k}={v}" for k, v in params.items()]
     xs = ROOT / "blocks" / block / "xschem"
-    spice = nl.lvs_netlist(xs / f"{block}.sch", xs / f"{block}.sym", base / "netlist", **over)
+    spice = nl.lvs_netlist(xs / f"{block}.sch", xs / f"{block}.sym", base / "netlist", **params)
 
     def one(name):
         d = base / name
         if d.exists():
             shutil.rmtree(d)
-        gds = build_layout(block, d / f"{block}.gds", extra + [f"fault={name}"])
-        by = FAULTS[name]
+        by, plant = b.LAYOUT_FAULTS[name]
+        gds = build_layout(block, d / f"{block}.gds", extra + [f"{k}={v}" for k, v in plant.items()])
         if by == "LVS":
             ok, _, _, problems, _ = lvs(gds, spice, block, d / "lvs", quiet=True)
             caught = not ok
@@ -294,7 +306,7 @@ def faults(block, units=None, jobs=3):
         return name, by, caught, why
 
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as ex:
-        results = list(ex.map(one, FAULTS))
+        results = list(ex.map(one, b.LAYOUT_FAULTS))
     bad = 0
     for name, by, caught, why in results:
         if caught:
@@ -314,18 +326,27 @@ def main(argv=None):
     a = sub.add_parser("lvs")
     a.add_argument("--gds", required=True); a.add_argument("--netlist", required=True)
     a.add_argument("--top", required=True); a.add_argument("--rundir", required=True)
-    a = sub.add_parser("faults")
+    a = sub.add_parser("faults", help="plant the block's layout faults; --NAME VALUE sets a cell parameter")
     a.add_argument("--block", required=True)
-    a.add_argument("--units", type=int, default=None)
     a.add_argument("--jobs", type=int, default=3)
-    args = ap.parse_args(argv)
+    args, rest = ap.parse_known_args(argv)
+    cell = {}
+    if args.cmd == "faults":
+        # the block's cell parameters are its own options (--units N for the tap)
+        kit.check()
+        cp = argparse.ArgumentParser(prog="knitphase.signoff faults")
+        for k in blocks.load(args.block).CELL_PARAMS:
+            cp.add_argument(f"--{k}", dest=k, default=None)
+        cell = {k: v for k, v in vars(cp.parse_args(rest)).items() if v is not None}
+    elif rest:
+        ap.error(f"unrecognized arguments: {' '.join(rest)}")
     if args.cmd == "drc":
         n, _, _ = drc(args.gds, args.top, args.rundir)
         return 0 if n == 0 else 1
     if args.cmd == "lvs":
         ok = lvs(args.gds, args.netlist, args.top, args.rundir)[0]
         return 0 if ok else 1
-    return 0 if faults(args.block, args.units, args.jobs) else 1
+    return 0 if faults(args.block, cell, args.jobs) else 1
 
 
 if __name__ == "__main__":

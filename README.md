@@ -24,6 +24,28 @@ bound, and a row whose floor is not 20 dB (a factor of 10) beyond its limit fail
 `docs/port-report.md` every change from the paper, `docs/hand-analysis.md` where each limit comes from.
 One step of one block: `make BLOCK=tap sim|drc|lvs|pex|postsim|lef|faults` (fails on a miss).
 
+Blocks: `BLOCKS` in the `Makefile` is the one list (`make` and `make test` run every step on each).
+`knitphase/` is block-agnostic; a block is a folder `blocks/<block>/` with `xschem/<block>.sch|.sym`,
+`cace/<block>.yaml` (its CACE datasheet and benches), `cace/ideal/<block>_ideal.spice` (the floor),
+`layout/<block>_layout.py` (a KLayout generator taking `-rd out=... -rd NAME=VALUE`), optionally
+`cace/crosscheck.py` (run by the sim step), and `block.py`, the small Python file knitphase loads by
+path (`knitphase/blocks.py` checks it and documents every entry) that holds what is the block's own:
+
+| entry | required | what |
+|---|---|---|
+| `CELL_PARAMS` | yes | the cell parameters (defaults in the symbol's template; default conditions of the datasheet; `-rd` arguments of the layout generator) |
+| `FORMS` | yes | `{"short": {...}, "full": {...}}`: per datasheet parameter, condition overrides (record lengths, Monte Carlo runs) |
+| `REPORT` | yes | `{datasheet parameter: {CACE result: (name, unit, transform)}}`: the figures reported, under the names `specs/specs.yaml` holds |
+| `SCHEMATIC_ONLY` | no | datasheet parameters run on the schematic (and ideal equivalent) only |
+| `noise_dut(text)` | no | netlist text -> the bench-only noise variant of the cell, written for the datasheet condition `dut_noise` |
+| `SCHEMATIC_FAULTS` | no | `{name: (what, [rows that must miss], [datasheet parameters], plant(text) -> text)}` (`python -m knitphase.faults --block B`) |
+| `LAYOUT_FAULTS` | no | `{name: ("LVS" or "DRC", {layout generator argument: value})}` (`python -m knitphase.signoff faults --block B [--NAME VALUE]`) |
+| `DATASHEET` | no | the block's parts of its datasheet: shared test conditions, what the ideal equivalent idealises, tables per corner, Monte Carlo figures, the coherent-FFT plot |
+
+A block with no faults passes the fault step with a line saying so, and one with no FFT bench gets a
+datasheet with no spectrum; an unknown block, a missing required entry or an upper-case name that is
+no entry (helpers start with `_`) is an error.
+
 The filter's taps are integer counts of one cap_cmim unit, in `specs/taps.yaml`; `knitphase/model.py`
 is a sample-accurate model of the whole interpolator (four ADBs, four subfilters, the counterclockwise
 MUX, with finite gain, settling, offsets, unit mismatch and MUX skew) and the reference every filter

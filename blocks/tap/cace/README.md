@@ -101,7 +101,7 @@ that its `.subckt tap` pins match tap.sym in order. The noise benches probe inte
   series resistor, a white floor above 100 GHz, is excluded), 1 MHz..1 THz, p1 loop and p2 loop held
   on. Its low-frequency PSD is the loop PSD S = S1 + S2; one TG's S_tg = S/2 (both TGs at vcm).
 - Transient (noise_tran): zero input, on a bench-only copy of the schematic netlist that
-  `knitphase.cace_run` writes to `build/tap/noise/tap_noise.spice` (`noise_dut()`): per side an
+  `knitphase.cace_run` writes to `build/tap/noise/tap_noise.spice` (`noise_dut()` in `blocks/tap/block.py`): per side an
   XSPICE `filesource` voltage in series with Cs (between the bottom plate and node x). A voltage in
   series with Cs lies in the phase-1 loop and in the phase-2 loop, so one source per side carries the
   sampled noise of both phases (S_p2 = S_p1 at zero input: same devices, same bias, checked by
