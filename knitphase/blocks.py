@@ -27,6 +27,8 @@ Optional entries:
                       "fft": {"bench": coherent-FFT datasheet parameter, "fs_mhz": sample rate,
                               "stimulus": plot title text, "limit": row param drawn as a limit line,
                               "heading": section heading}}
+                     (an FFT bench has conditions nfft and cycles and writes the sample record y, or
+                     its two parts yh yl, as the first columns of its .data file)
 
 An upper-case public name that is none of these is an error (a misspelt entry must not pass as an
 absent optional one); helpers start with an underscore.

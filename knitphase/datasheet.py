@@ -98,7 +98,7 @@ def plot_fft(block, form, png, spec):
     import matplotlib.pyplot as plt
     from .measure import power_spectrum
     fs = float(spec["fs_mhz"])                           # MS/s
-    spur = next((r for r in specs.load() if r["block"] == block and r.get("param") == spec["limit"]), None)
+    lim = next((r for r in specs.load() if r["block"] == block and r.get("param") == spec["limit"]), None)
     fig, axes = plt.subplots(1, len(SOURCES) + 1, figsize=(15, 3.8), sharey=True)
     drawn = 0
     for ax, s in zip(axes, SOURCES + (FLOOR,)):
@@ -108,9 +108,9 @@ def plot_fft(block, form, png, spec):
             ax.plot(f[1:], 10 * np.log10(np.maximum(p[1:], 1e-30) / p[cyc]), lw=0.8,
                     label=f"{corner}")
             drawn += 1
-        if spur and "max" in spur["limit"]:
-            ax.axhline(spur["limit"]["max"], color="r", ls="--", lw=0.8,
-                       label=f"{spur['id']} limit {spur['limit']['max']} {spur['limit']['unit']}")
+        if lim and "max" in lim["limit"]:
+            ax.axhline(lim["limit"]["max"], color="r", ls="--", lw=0.8,
+                       label=f"{lim['id']} limit {lim['limit']['max']} {lim['limit']['unit']}")
         ax.set_title(f"{block} {SRC_NAME[s]}: {form} FFT, {spec['stimulus']}")
         ax.set_xlabel("frequency (MHz)")
         ax.set_ylim(-170, 5)
