@@ -69,7 +69,9 @@ def noise_dut(block, source="schematic"):
 
 def uses_condition(bdir, ds, pname, cond):
     """True when the bench template of datasheet parameter `pname` reads condition `cond`."""
-    tpl = ds["parameters"][pname]["tool"]["ngspice"]["template"]
+    tpl = ds["parameters"][pname].get("tool", {}).get("ngspice", {}).get("template")
+    if not tpl:
+        return False
     text = (Path(bdir) / ds["paths"]["templates"] / tpl).read_text()
     return f"CACE\\{{{cond}\\}}" in text or f"CACE{{{cond}}}" in text
 

@@ -219,3 +219,25 @@ def test_tap_layout_faults_and_their_checks():
         "cap20": "LVS", "switch": "LVS", "open": "LVS", "short": "LVS", "spacing": "DRC",
         "nolabel": "LVS", "vsscut": "LVS"}
     assert all(args == {"fault": n} for n, (_, args) in lf.items())
+
+
+# ---- which benches get the noise variant, the cell parameters bound ------------------------------
+
+def test_noise_variant_only_for_benches_that_read_it():
+    import yaml
+    bdir = ROOT / "blocks" / "tap"
+    ds = yaml.safe_load((bdir / "cace" / "tap.yaml").read_text())
+    reads = {p for p in ds["parameters"] if cace_run.uses_condition(bdir, ds, p, cace_run.NOISE_CONDITION)}
+    assert reads == {"noise_tran"}
+    ds["parameters"]["weight"]["tool"] = {}                       # no ngspice bench: reads nothing
+    assert not cace_run.uses_condition(bdir, ds, "weight", cace_run.NOISE_CONDITION)
+
+
+def test_cell_parameter_missing_from_symbol_or_datasheet(mini):
+    sym = mini / "blocks" / "mini" / "xschem" / "mini.sym"
+    assert cace_run.cell_params("mini", sym, {"w": {}}) == {"w": "1e-6"}
+    with pytest.raises(SystemExit, match=r"w are not default conditions of the CACE datasheet"):
+        cace_run.cell_params("mini", sym, {})
+    sym.write_text(SYM.replace(" w=1e-6", ""))
+    with pytest.raises(SystemExit, match=r"w \(block.py CELL_PARAMS\) have no default in mini.sym"):
+        cace_run.cell_params("mini", sym, {"w": {}})
