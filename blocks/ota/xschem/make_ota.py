@@ -11,7 +11,7 @@ Nets (per side a/b; a carries inp's drain current and drives outn):
   main:     tail (M0), fa/fb folding nodes (M1 drains, M3/M7 sources' drains), sa/sb NMOS-cascode
             sources (M6 drains), g4a/g4b and g5a/g5b the boosted cascode gates, cmfb the CMFB node
             (gate of M7a/b).
-  bias:     ibias (pin, diode MB0) = vbn; vbp (PMOS diode MB2); NMOS stack MS1-MS3: vcna (top diode
+  bias:     ibias (pin; MB0 through its cascode MB0C) = vbn; vbp (PMOS MB2 through MB2C); NMOS stack MS1-MS3: vcna (top diode
             gate = booster A cascode gate) and sref (level of sa/sb); PMOS stack MS4-MS6: vcpb and fref
             (level of fa/fb).
   booster A (x2, tag a/b): PMOS-input folded cascode, single ended, out = g5 = A (sref - s).
@@ -43,9 +43,16 @@ def devices(s=None):
     def p(name, d, g, src, key, grp):
         out.append((name, "pmos", (d, g, src, "vdd"), s[key], grp))
     # bias
-    n("MB0", "ibias", "ibias", "vss", "MB0", "bias")
-    n("MB1", "vbp", "ibias", "vss", "MB1", "bias")
-    p("MB2", "vbp", "vbp", "vdd", "MB2", "bias")
+    # the reference devices run at the folding nodes' Vds: each is cascoded by a copy of a stack's top
+    # device (MB0C/MB1C = MS2 at vcna, MB2C = MS5 at vcpb), so MB0/MB1 sit at Vds = sref like the sinks
+    # M6 (held there by booster A) and MB2 at vdd - fref like M3/M7 (held there by booster B): every
+    # mirror carries its unit ratio at every corner
+    n("MB0C", "ibias", "vcna", "x0", "MS2", "bias")
+    n("MB0", "x0", "ibias", "vss", "MB0", "bias")
+    n("MB1C", "vbp", "vcna", "x1", "MS2", "bias")
+    n("MB1", "x1", "ibias", "vss", "MB1", "bias")
+    p("MB2C", "vbp", "vcpb", "y2", "MS5", "bias")
+    p("MB2", "y2", "vbp", "vdd", "MB2", "bias")
     p("MS1", "vcna", "vbp", "vdd", "MS1", "bias")
     n("MS2", "vcna", "vcna", "sref", "MS2", "bias")
     n("MS3", "sref", "vcna", "vss", "MS3", "bias")
