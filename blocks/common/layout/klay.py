@@ -96,6 +96,7 @@ Ties, rings (hand-drawn: no ptap1 / ntap1 PCell, whose text makes LVS extract a 
                                    a ring) enclosing the Activ by nwell.
                                    Returns {"inner", "outer", "extent"} DBoxes (Activ / all layers)
 """
+import contextlib
 import json
 import math
 import os
@@ -251,10 +252,12 @@ def _min_width(metal):
     return rule("TM1_a") if metal == "TopMetal1" else (rule("M1_a") if metal == "Metal1" else rule("Mn_a"))
 
 
-def bars_in(y0, fw, n=2):
+def bars_in(y0, fw, n=2, hmax=0.4):
     """n horizontal Metal2 S/D bars inside a finger of height fw whose Activ starts at y0: bar k
-    centred at y0 + fw (2k + 1) / 2n, 0.26-0.4 um tall; spacing held to M2.b (M2.e past 0.39 um)."""
-    h = min(0.4, max(0.26, (fw - 0.3 * n) / n))
+    centred at y0 + fw (2k + 1) / 2n, 0.26-hmax um tall (default 0.4; a larger hmax gives wide bars
+    for large currents, 0.3 um apart); spacing held to M2.b (M2.e past 0.39 um)."""
+    h = min(hmax, max(0.26, (fw - 0.3 * n) / n))
+    h = math.floor(h / 0.01 + 1e-6) * 0.01 if h > 0.4 else h
     space = fw / n - h
     need = rule("Mn_e") if h > rule("Mn_e_w") else rule("Mn_b")
     if space < need - 1e-9:
@@ -307,6 +310,17 @@ class Lay(object):
         self.L = {}
 
     # -------------------------------------------------------------- basics
+    @contextlib.contextmanager
+    def into(self, cell):
+        """Draw into `cell` (a pya.Cell of this layout) instead of the top cell within the block,
+        e.g. a half drawn once per side and placed mirrored; the previous target comes back after."""
+        prev = self.top
+        self.top = cell
+        try:
+            yield cell
+        finally:
+            self.top = prev
+
     def li(self, layer, purpose=0):
         key = (layer, purpose)
         if key not in self.L:
@@ -430,14 +444,19 @@ class Lay(object):
             raise LayoutError("klay: mos kind %r" % kind)
         return Mos(self, kind, w, l, ng)
 
-    def straps(self, xs, y0, fw, s=1, bars=None, sd=None, strap=STRAP):
+    def straps(self, xs, y0, fw, s=1, bars=None, sd=None, strap=STRAP, vias=1):
         """Widen S/D strips (x centres xs) to `strap` over the finger height; Via1 from strip i to
-        bar bars[sd[i]] (sd: a list as long as xs; None entries get no via)."""
+        bar bars[sd[i]] (sd: a list as long as xs; None entries get no via). vias > 1: up to that
+        many Via1 in a column where the bar is tall enough (M2 end enclosure kept)."""
         for i, cx in enumerate(xs):
             self.rect("Metal1", cx - strap / 2, y0, cx + strap / 2, y0 + fw, s)
             if bars is not None and sd is not None and sd[i] is not None:
                 b = bars[sd[i]]
-                self.cuts("Via1", cx - strap / 2, b[0], cx + strap / 2, b[1], s, maxn=1)
+                if vias > 1:
+                    e = rule("V1_c1")
+                    self.cuts("Via1", cx - strap / 2, b[0] + e, cx + strap / 2, b[1] - e, s, maxn=vias)
+                else:
+                    self.cuts("Via1", cx - strap / 2, b[0], cx + strap / 2, b[1], s, maxn=1)
 
     def gate_contact(self, polys, ya, side, s=1, vias=2, pad="full", line=None):
         """Gate contact of the fingers `polys` (absolute DBoxes) whose Activ edge is at y = ya,
@@ -483,7 +502,7 @@ class Lay(object):
         return pb, band
 
     def mos(self, t, x0, y0, s=1, gate=-1, bars=None, sd=(0, 1), strap=STRAP, gate_vias=2,
-            draw_bars=True, gate_line=True):
+            draw_bars=True, gate_line=True, vias=1):
         """Place Mos t with its Activ lower-left at (x0, y0) (upper-half frame; s=-1 mirrors):
         widened S/D straps, Via1 from strip i to bars[sd[i % len(sd)]] (default two bars
         bars_in(y0, fw)), Metal2 bars over the Activ width (draw_bars), gate contact below
@@ -497,7 +516,7 @@ class Lay(object):
             sdl = list(sd)
         else:
             sdl = [sd[i % len(sd)] for i in range(len(xs))]
-        self.straps(xs, y0, fw, s, bars, sdl, strap)
+        self.straps(xs, y0, fw, s, bars, sdl, strap, vias)
         x1 = x0 + t.W
         if draw_bars:
             for b in sorted(set(i for i in sdl if i is not None)):
@@ -511,7 +530,7 @@ class Lay(object):
                    gate=band, pad=pad, cell=t.cell, t=t)
 
     def mos_row(self, kind, w, l, pattern, x0, y0, s=1, nf=2, nets=None, gates=None, tie=(),
-                abut=True, gap=0.6, order=None, strap=STRAP):
+                abut=True, gap=0.6, order=None, strap=STRAP, bars=None, vias=1, hmax=0.4):
         """A row of unit devices (w, l per unit, nf fingers each) in the order of `pattern`
         ("D A B B A D" or "DABBAD"): common-centroid / interdigitated placement. See the module
         docstring. Raises on a net plan the row cannot draw (shared strips of different nets)."""
@@ -585,10 +604,15 @@ class Lay(object):
             if missing:
                 raise LayoutError("klay: order lacks nets %s" % missing)
             used = [n for n in order if n in used]
-        bl = bars_in(y0, fw, len(used))
+        if bars is not None:
+            if len(bars) != len(used):
+                raise LayoutError("klay: %d bars given for the %d nets %s" % (len(bars), len(used), used))
+            bl = [tuple(b) for b in bars]
+        else:
+            bl = bars_in(y0, fw, len(used), hmax)
         bar = dict(zip(used, bl))
         idx = {n: i for i, n in enumerate(used)}
-        self.straps(strip_x, y0, fw, s, bl, [idx[n] for n in strip_net], strap)
+        self.straps(strip_x, y0, fw, s, bl, [idx[n] for n in strip_net], strap, vias)
         for n in used:
             self.rect("Metal2", x0, bar[n][0], xr, bar[n][1], s)
         # gates: consecutive units of one letter share a bar segment

@@ -1,0 +1,1095 @@
+# KLayout generator of the core OTA `ota` (IHP SG13G2): floorplan only; every piece from klay.py.
+#
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#     klayout -zz -r blocks/ota/layout/ota_layout.py -rd out=build/ota/layout/ota.gds [-rd fault=NAME]
+#
+# Topology and every size come from blocks/ota/xschem/make_ota.py (`devices()`, which reads
+# sizes.yaml): nothing is retyped here. See README.md beside this file for the floorplan.
+
+import importlib.util
+import os
+import sys
+
+import pya
+
+try:
+    _HERE = os.path.dirname(os.path.abspath(__file__))
+except NameError:
+    _HERE = os.path.join(os.getcwd(), "blocks", "ota", "layout")
+sys.path.insert(0, os.path.normpath(os.path.join(_HERE, "..", "..", "common", "layout")))
+import klay  # noqa: E402
+
+LayoutError = klay.LayoutError
+
+# ------------------------------------------------------------------ topology and sizes
+_spec = importlib.util.spec_from_file_location(
+    "make_ota", os.path.normpath(os.path.join(_HERE, "..", "xschem", "make_ota.py")))
+make_ota = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(make_ota)
+DEV = {}
+for _name, _kind, _nets, _sz, _grp in make_ota.devices():
+    DEV[_name] = {"kind": _kind, "nets": _nets, "size": _sz, "grp": _grp}
+PINS = [p for p, _ in make_ota.PINS]
+
+OUT = klay.rd("out", "build/ota/layout/ota.gds")
+FAULT = klay.rd("fault", "")
+FAULTS = ("", "missized", "open", "short", "spacing", "nolabel")
+if FAULT not in FAULTS:
+    raise LayoutError("ota_layout: unknown fault %r (known: %s)" % (FAULT, ", ".join(FAULTS[1:])))
+
+GRID = klay.rule("grid")
+L = klay.Lay("ota")
+sn = L.sn
+
+
+def mos_size(name):
+    """(kind, w, l, ng) of a MOS device, um."""
+    d = DEV[name]
+    if d["kind"] not in ("nmos", "pmos"):
+        raise LayoutError("ota_layout: %s is not a MOS" % name)
+    s = d["size"]
+    return d["kind"], float(s["w"]), float(s["l"]), int(s["ng"])
+
+
+def fgroups(w, ng):
+    """Fingers of a device of total width w in ng fingers, on the drawing grid: [(fw, n)], one group
+    when w / ng is on the grid, else two (n_lo fingers at the grid step below w / ng, n_hi one step
+    above) whose widths add up to w exactly (LVS compares W to the nm)."""
+    wg = int(round(w / GRID))
+    if abs(wg * GRID - w) > 1e-6:
+        raise LayoutError("ota_layout: W = %g um is not on the %g um grid" % (w, GRID))
+    base, extra = divmod(wg, ng)
+    out = []
+    if ng - extra:
+        out.append((round(base * GRID, 4), ng - extra))
+    if extra:
+        out.append((round((base + 1) * GRID, 4), extra))
+    return out
+
+
+# ------------------------------------------------------------------ net bookkeeping
+class Reg(object):
+    """Every routing shape with its net, in the final (unmirrored) frame: a cheap short / spacing
+    check before the sign-off runs (check()); shapes drawn into the mirrored half are registered
+    mirrored about x = 0."""
+
+    def __init__(self):
+        self.shapes = {}
+        self.mirror = False
+
+    def add(self, layer, x0, y0, x1, y1, net):
+        if self.mirror:
+            x0, x1 = -x1, -x0
+        self.shapes.setdefault(layer, []).append((pya.DBox(sn(min(x0, x1)), sn(min(y0, y1)),
+                                                            sn(max(x0, x1)), sn(max(y0, y1))), net))
+
+    def check(self, space=None):
+        space = space or {"Metal2": klay.rule("Mn_b"), "Metal3": klay.rule("Mn_b"),
+                          "Metal4": klay.rule("Mn_b"), "Metal5": klay.rule("Mn_b"),
+                          "TopMetal1": klay.rule("TM1_b")}
+        bad = []
+        for layer, sp in space.items():
+            byn = {}
+            for b, n in self.shapes.get(layer, []):
+                byn.setdefault(n, pya.Region()).insert(pya.Box(int(round(b.left * 1000)), int(round(b.bottom * 1000)),
+                                                               int(round(b.right * 1000)), int(round(b.top * 1000))))
+            nets = sorted(byn)
+            grown = {n: byn[n].merged().sized(int(round(sp * 1000)) - 1) for n in nets}
+            for i, a in enumerate(nets):
+                for b in nets[i + 1:]:
+                    hit = byn[a].merged() & grown[b]
+                    if not hit.is_empty():
+                        bb = hit.bbox()
+                        bad.append("%s: %s / %s near (%.3f, %.3f)" % (layer, a, b, bb.center().x / 1000.0,
+                                                                      bb.center().y / 1000.0))
+        return bad
+
+
+REG = Reg()
+
+
+def wire(layer, x0, y0, x1, y1, net):
+    L.rect(layer, x0, y0, x1, y1)
+    REG.add(layer, x0, y0, x1, y1, net)
+
+
+def reg(layer, box, net):
+    """Register a shape drawn by klay (xa, ya, xb, yb)."""
+    REG.add(layer, box[0], box[1], box[2], box[3], net)
+
+
+def via(cut, x0, y0, x1, y1, maxn=None):
+    return L.cuts(cut, x0, y0, x1, y1, maxn=maxn)
+
+
+# ------------------------------------------------------------------ device drawing
+WIDE = 20.0     # bars_in hmax: S/D bars as tall as the finger allows (big devices' currents)
+GD = 0.3        # Activ gap between the PCells of one device (finger groups, separate dummies)
+TPITCH = 0.35 + klay.rule("Mn_b")   # klay's stacked gate-track pitch
+
+
+def bulk_of(kind):
+    return "vdd" if kind == "pmos" else "vss"
+
+
+class Info(object):
+    def __init__(self, **kw):
+        self.__dict__.update(kw)
+
+
+def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True, scale=None):
+    """A large device drawn right to left (rightmost Activ edge at xr): one abutted mos_row per
+    finger group (fgroups), units of two fingers; dummies D (all terminals on the bulk net, which the
+    LVS deck purges) at both ends of a row whose source is the bulk net. align "bottom" / "top": Activ
+    bottom / top at yref. order: the two S/D nets bottom to top; bars: explicit bar bands (the same
+    for every group, so the groups' bars join). scale: finger width factor (the missized fault; the
+    routing stays nominal). Registers bars and gate line."""
+    kind, w, l, ng = mos_size(name)
+    d, g, s, b = DEV[name]["nets"]
+    bulk = bulk_of(kind)
+    groups = fgroups(w, ng)
+    if scale:
+        groups = [(sn(fw * scale), n) for fw, n in groups]
+    rows, x = [], xr
+    for fw, n in groups:
+        y0 = yref if align == "bottom" else sn(yref - fw)
+        if n % 2 == 0:
+            dm = dummies and s == bulk
+            pat = ("D" if dm else "") + "A" * (n // 2) + ("D" if dm else "")
+            nf, abut = 2, True
+            t = L.mos_template(kind, fw * nf * len(pat), l, nf * len(pat))
+        else:
+            pat, nf, abut = "A", n, False
+            t = L.mos_template(kind, fw * n, l, n)
+        x0 = sn(x - t.W)
+        nets = {"A": (s, d)}
+        if "D" in pat:
+            nets["D"] = (bulk, bulk)
+        r = L.mos_row(kind, fw * nf, l, pat, x0, y0, nf=nf, nets=nets, gates={"A": gate, "D": gate},
+                      tie=("D",) if "D" in pat else (), abut=abut, order=list(order), bars=bars,
+                      vias=vias, hmax=WIDE)
+        r.fwr = fw
+        rows.append(r)
+        x = x0 - GD
+    # join the groups: bars (explicit bars only) and the gate line
+    x0, x1 = rows[-1].x0, rows[0].x1
+    for r in rows:
+        for net, (ya, yb) in r.bar.items():
+            reg("Metal2", (r.x0, ya, r.x1, yb), net)
+    if len(rows) > 1 and bars is not None:
+        for net, (ya, yb) in rows[0].bar.items():
+            L.rect("Metal2", x0, ya, x1, yb)
+            reg("Metal2", (x0, ya, x1, yb), net)
+    gy0 = min(r.gate["A"][0] for r in rows)
+    gy1 = max(r.gate["A"][1] for r in rows)
+    gx0 = min(r.gate_x["A"][0] for r in rows)
+    gx1 = max(r.gate_x["A"][1] for r in rows)
+    if len(rows) > 1:
+        L.rect("Metal2", gx0, gy0, gx1, gy1)
+    reg("Metal2", (gx0, gy0, gx1, gy1), g)
+    strips = []
+    for r in rows:
+        strips += [(x_, n_, r.y0, r.y1) for x_, n_ in zip(r.strip_x, r.strip_net)]
+    return Info(name=name, kind=kind, x0=x0, x1=x1, rows=rows, gate=(gy0, gy1), gate_x=(gx0, gx1),
+                bar=rows[0].bar, strips=strips, y0=min(r.y0 for r in rows), y1=max(r.y1 for r in rows),
+                nets=DEV[name]["nets"], bulk=bulk)
+
+
+def small_dev(name, x0, y0, gate, bars, lo, barmap, vias=1):
+    """A small device (one PCell, its ng fingers) with its Activ lower-left at (x0, y0): strip 0 (the
+    left one) on net `lo`, the strips alternating between lo and the other S/D net; each strip's net
+    goes to bars[barmap[net]] (a net not in barmap, e.g. the bulk tied in Metal1 by the caller, gets
+    no via and no bar). Gate contact below (-1) / above (+1), its Metal2 line over the Activ."""
+    kind, w, l, ng = mos_size(name)
+    d, g, s, b = DEV[name]["nets"]
+    groups = fgroups(w, ng)
+    if len(groups) != 1:
+        raise LayoutError("ota_layout: %s: W/ng = %g/%d is not on the grid" % (name, w, ng))
+    if lo not in (d, s):
+        raise LayoutError("ota_layout: %s has no S/D net %s" % (name, lo))
+    hi = d if lo == s else s
+    nets = [lo if k % 2 == 0 else hi for k in range(ng + 1)]
+    sd = [barmap.get(n) for n in nets]
+    t = L.mos_template(kind, w, l, ng)
+    dv = L.mos(t, x0, y0, gate=gate, bars=bars, sd=sd, vias=vias)
+    for net in (lo, hi):
+        if net in barmap:
+            bb = bars[barmap[net]]
+            reg("Metal2", (dv.x0, bb[0], dv.x1, bb[1]), net)
+    reg("Metal2", (dv.x0, dv.gate[0], dv.x1, dv.gate[1]), g)
+    return Info(name=name, kind=kind, x0=dv.x0, x1=dv.x1, y0=dv.y0, y1=dv.y1, gate=dv.gate,
+                gate_x=(dv.x0, dv.x1), strips=list(zip(dv.strips, nets)), bars=bars, lo=lo, hi=hi,
+                barmap=barmap, nets=DEV[name]["nets"], bulk=bulk_of(kind), W=t.W, fw=t.fw, g=g)
+
+
+def srow(specs, xr, yref, align, gate, bars, gap=None):
+    """Small devices right to left from xr (Activ right edge), `gap` apart: specs [(name, lo, barmap)]
+    (see small_dev). align "bottom" / "top": Activ bottom / top at yref. Returns their Infos in the
+    order of specs."""
+    gap = SG if gap is None else gap
+    out, x = [], xr
+    for name, lo, bm in specs:
+        w_ = mos_w(name)
+        y0 = yref if align == "bottom" else sn(yref - mos_fw(name))
+        out.append(small_dev(name, sn(x - w_), y0, gate, bars, lo, bm))
+        x = sn(x - w_ - gap)
+    for a, b in zip(out[1:], out[:-1]):
+        if a.kind == "pmos" and b.kind == "pmos":
+            # pSD between neighbouring pmos PCells (each has its own, 0.18 um past the Activ): one
+            # implant over the gap (pSD.b)
+            L.rect("pSD", a.x1, max(a.y0, b.y0) - 0.3, b.x0, min(a.y1, b.y1) + 0.3)
+    return out
+
+
+def bridge_bar(a, b, net):
+    """Join the Metal2 bar of `net` across two neighbouring small devices."""
+    bb = a.bars[a.barmap[net]]
+    xa, xb = min(a.x1, b.x1), max(a.x0, b.x0)
+    wire("Metal2", xa, bb[0], xb, bb[1], net)
+
+
+def bridge_gate(a, b):
+    """Join the gate lines of two neighbouring small devices of one gate net and height."""
+    if a.g != b.g or abs(a.gate[0] - b.gate[0]) > 1e-6:
+        raise LayoutError("ota_layout: cannot bridge the gates of %s and %s" % (a.name, b.name))
+    wire("Metal2", min(a.x1, b.x1), a.gate[0], max(a.x0, b.x0), a.gate[1], a.g)
+
+
+def mos_w(name):
+    """Activ width of a small device's PCell."""
+    kind, w, l, ng = mos_size(name)
+    return L.mos_template(kind, w, l, ng).W
+
+
+def mos_fw(name):
+    kind, w, l, ng = mos_size(name)
+    return fgroups(w, ng)[0][0]
+
+
+def tie_strips(dev, y_to, net=None):
+    """Metal1 from the device's strips on `net` (default its bulk) to y = y_to (a tie strip)."""
+    net = net or dev.bulk
+    for item in dev.strips:
+        x, n = item[0], item[1]
+        y0, y1 = (item[2], item[3]) if len(item) > 2 else (dev.y0, dev.y1)
+        if n != net:
+            continue
+        ya, yb = (y1, y_to) if y_to > y1 else (y_to, y0)
+        L.rect("Metal1", x - klay.STRAP / 2, ya, x + klay.STRAP / 2, yb)
+
+
+# ------------------------------------------------------------------ names per side
+def names(t):
+    """Device and net names of side t ('a': inp -> fa -> outn, the left half; 'b': its mirror)."""
+    T = t.upper()
+    c = "N" if t == "a" else "P"           # the CMFB half that hangs on this side's output
+    n = {"M3": "M3" + T, "M7": "M7" + T, "M4": "M4" + T, "M5": "M5" + T, "M6": "M6" + T,
+         "CC": "CC" + c, "CS": "CS" + c}
+    for k in ("T", "1", "2", "F1", "F2", "C1", "C2", "M1", "M2"):
+        n["BA" + k] = "BA%s%s" % (T, k)
+        n["BB" + k] = "BB%s%s" % (T, k)
+    for k in "1234":
+        n["SN" + k] = "SN%s%s" % (k, c)
+        n["SP" + k] = "SP%s%s" % (k, c)
+    nets = {"f": DEV[n["M4"]]["nets"][2], "out": DEV[n["M4"]]["nets"][0], "s": DEV[n["M6"]]["nets"][0],
+            "g4": DEV[n["M4"]]["nets"][1], "g5": DEV[n["M5"]]["nets"][1],
+            "cst": DEV[n["CS"]]["nets"][0], "csb": DEV[n["CS"]]["nets"][1]}
+    n["net"] = nets
+    return n
+
+
+NA, NB = names("a"), names("b")
+for _k, _v in NA.items():
+    if _k != "net" and DEV[_v]["size"] != DEV[NB[_k]]["size"]:
+        raise LayoutError("ota_layout: %s and %s differ in size; the mirrored floorplan needs matched "
+                          "sides" % (_v, NB[_k]))
+# side a net -> side b net (shared nets map to themselves)
+NETMAP = {}
+for _k, _v in NA.items():
+    if _k == "net":
+        continue
+    for _a, _b in zip(DEV[_v]["nets"], DEV[NB[_k]]["nets"]):
+        NETMAP[_a] = _b
+
+# ------------------------------------------------------------------ horizontal plan (um)
+SG = 0.6        # Activ gap between small devices
+SGB = 0.8       # ... in the bias N rows (room for the Metal3 trunks between them)
+GG = 1.0        # gap between device groups
+AX = 0.4        # half the gap between the two halves' devices at the axis (row B1)
+EDGE = 2.2      # edge column: the vss / vdd verticals and the side pins
+
+
+def w_of(names_, gap=SG):
+    return sum(mos_w(n) for n in names_) + gap * (len(names_) - 1)
+
+
+def big_w(name, dummies=True):
+    kind, w, l, ng = mos_size(name)
+    d, g, s, b = DEV[name]["nets"]
+    tot = 0
+    for fw, n in fgroups(w, ng):
+        if n % 2 == 0:
+            u = n // 2 + (2 if (dummies and s == bulk_of(kind)) else 0)
+            tot += L.mos_template(kind, fw * 2 * u, l, 2 * u).W
+        else:
+            tot += L.mos_template(kind, fw * n, l, n).W
+    return tot + GD * (len(fgroups(w, ng)) - 1)
+
+
+def cc_pattern(k):
+    """Common-centroid interdigitation of two devices of k units each: ABBA ABBA ..."""
+    return "".join("AB" if i % 2 == 0 else "BA" for i in range(k))
+
+
+BOOST_IN = ["M1", "1", "T", "2", "M2"]          # input row, inner to outer
+BIAS_P = ["MS1", "MB2", "MB2C", "MS5", "MS6"]    # left to right, B2 centre
+BIAS_NU = ["MB0", "MB1", "MS4", "MS3"]           # B6 centre, upper row (vss sources up to T4)
+BIAS_NL = ["MB0C", "MB1C", "MS2"]                 # B6 centre, lower row (gates on vcna), under MB0 MB1 MS3
+TGS = ["2", "4", "3", "1"]                        # transmission gates, inner to outer
+
+
+def boost_plan(pre):
+    """A booster's two rows, x-aligned from their common inner edge (u, outward): the input row M1 1 T
+    2 M2, the fold row C1 F1 F2 C2 placed under / over them so that each internal net is one straight
+    Metal3 vertical: out (M1 / C1), f1 (1 / C1-F1 bar), f2 (2 / F2-C2 bar), bad (M2 / C2)."""
+    n = lambda k: NA[pre + k]                                  # noqa: E731
+    u, pin = 0.0, {}
+    for k in BOOST_IN:
+        pin[k] = (u, u + mos_w(n(k)))
+        u = pin[k][1] + SG
+    pf = {"C1": (0.0, mos_w(n("C1")))}
+    a = max(pf["C1"][1] + SG, pin["1"][0])
+    pf["F1"] = (a, a + mos_w(n("F1")))
+    a = pf["F1"][1] + SG
+    pf["F2"] = (a, a + mos_w(n("F2")))
+    a = max(pf["F2"][1] + SG, pin["M2"][0])
+    pf["C2"] = (a, a + mos_w(n("C2")))
+
+    def ov(p, q):
+        return (max(p[0], q[0]), min(p[1], q[1]))
+    cols = {"out": ov(pin["M1"], pf["C1"]), "f1": ov(pin["1"], (pf["C1"][0], pf["F1"][1])),
+            "f2": ov(pin["2"], (pf["F2"][0], pf["C2"][1])), "bad": ov(pin["M2"], pf["C2"])}
+    for k, (lo, hi) in cols.items():
+        if hi - lo < 0.45:
+            raise LayoutError("ota_layout: booster %s: no room for the %s vertical (%.2f um)" % (pre, k, hi - lo))
+    return Info(pin=pin, pf=pf, cols=cols, width=max(pin["M2"][1], pf["C2"][1]))
+
+
+_, M1W, M1L, M1NG = mos_size("M1A")
+if M1NG % 2:
+    raise LayoutError("ota_layout: the input pair's common-centroid row needs an even ng (M1: %d)" % M1NG)
+if len(fgroups(M1W, M1NG)) != 1:
+    raise LayoutError("ota_layout: M1 W/ng = %g/%d is not on the grid (the pair's units must be equal)"
+                      % (M1W, M1NG))
+M1FW = fgroups(M1W, M1NG)[0][0]
+PAIR_T = L.mos_template("nmos", M1FW * M1NG * 2, M1L, M1NG * 2)     # the interdigitated row
+PAIR_D = L.mos_template("nmos", M1FW * 2, M1L, 2)                    # a dummy unit
+PAIR_W = PAIR_T.W + 2 * (PAIR_D.W + GD)
+_, M0W_, M0L, M0NG = mos_size("M0")
+if M0NG % 2 or len(fgroups(M0W_, M0NG)) != 1:
+    raise LayoutError("ota_layout: the tail M0 row needs an even ng and W/ng on the grid (%g/%d)" % (M0W_, M0NG))
+M0FW = fgroups(M0W_, M0NG)[0][0]
+M0_W = big_w("M0")
+RING_W, RING_GAP = 0.36, 0.35      # p+ guard ring around the pair: Activ width, gap to its content
+
+BIASP_W = w_of(BIAS_P)
+BIASN_W = max(w_of(BIAS_NU, SGB), w_of(BIAS_NL, SGB))
+CC_S = float(DEV["CCN"]["size"]["w"])
+CS_S = float(DEV["CSN"]["size"]["w"])
+MIMP = klay.rule("Mim_c")          # Metal5 plate past the MIM (the PCell's)
+CGAP = 1.0                         # plate to plate
+TGP = 2.4                          # transmission-gate column pitch
+BPB, BPA = boost_plan("BB"), boost_plan("BA")
+
+X = {}
+X["b1"] = AX + big_w(NA["M7"]) + GD + big_w(NA["M3"])
+X["m4r"] = BIASP_W / 2 + GG
+X["ring"] = PAIR_W / 2 + RING_GAP + RING_W + 0.15      # ring's outer pSD edge
+X["bb"] = sn(max(X["m4r"] + big_w(NA["M4"]), X["ring"]) + GG)     # booster B inner edge (B2 and B3)
+X["ba"] = sn(X["bb"] + BPB.width + GG)                              # booster A inner edge
+X["b23"] = X["ba"] + BPA.width
+X["m5r"] = M0_W / 2 + GG
+X["m6r"] = X["m5r"] + big_w(NA["M5"]) + GG
+X["b4"] = X["m6r"] + big_w(NA["M6"])
+X["ccr"] = BIASN_W / 2 + GG + MIMP           # MIM right edge
+X["csr"] = X["ccr"] + CC_S + 2 * MIMP + CGAP
+X["tgr"] = X["csr"] + CS_S + MIMP + GG
+X["b6"] = X["tgr"] + len(TGS) * TGP
+HW = sn(max(X["b1"], X["b23"], X["b4"], X["b6"]) + EDGE)
+print("ota_layout: half widths " + " ".join("%s %.2f" % (k, X[k]) for k in ("b1", "b23", "b4", "b6"))
+      + " -> HW %.2f" % HW)
+
+# ------------------------------------------------------------------ vertical plan (um, bottom up)
+GL = 0.55       # Activ edge to the far side of track 0's Metal2 gate line (klay gate contact)
+TIE = 0.36      # tie strip Activ
+PSD = 0.15      # pSD past a p+ tie
+TP = 0.6        # Metal4 track pitch
+Y = {}
+Y["rail0"] = 0.3                                  # bottom p+ tie (vss rail, pin)
+Y["clk"] = [1.6 + TP * k for k in range(5)]       # Metal4 lines p1 p1b p2 p2b vcm
+Y["vbp6"] = Y["clk"][-1] + TP                     # Metal4: vbp to the TG2 switches
+Y["b6"] = sn(Y["vbp6"] + 0.5)                     # B6 floor: caps' plates, TG and bias rows
+Y["tgn"] = Y["b6"] + 0.75                         # TG nmos Activ bottom (gates below)
+Y["tgp"] = Y["tgn"] + mos_fw(NA["SN1"]) + 1.45    # TG pmos Activ bottom (own n-well, gates above)
+Y["tgt"] = Y["tgp"] + mos_fw(NA["SP1"]) + GL + 0.55   # TG n-well tie
+Y["bnl"] = Y["b6"] + 0.75                         # bias N lower row (gates below)
+Y["bnu"] = Y["bnl"] + max(mos_fw(n) for n in BIAS_NL) + 0.5 + GL   # bias N upper row
+Y["cap"] = Y["b6"] + MIMP                         # MIM bottom
+Y["csb4"] = Y["tgp"] + 0.6                        # Metal4: csb (CS bottom plate to TG4 / TG2)
+Y["cst4"] = sn(Y["cap"] + CS_S + MIMP + 0.6)      # Metal4: cst at the CS top-plate stack
+Y["cmfb4"] = Y["cst4"] + 0.8                      # Metal4: cmfb (TG4, CC plates, axis trunk)
+Y["t4"] = sn(max(Y["bnu"] + max(mos_fw(n) for n in BIAS_NU), Y["cap"] + CC_S + MIMP,
+                 Y["tgt"] + TIE + 0.3, Y["cmfb4"] + 0.3) + 0.55)     # p+ tie T4 (vss rail)
+Y["out4"] = Y["t4"] + TIE / 2                     # Metal4: outn (CC top stack, TG3, M5, pin)
+Y["b4"] = Y["t4"] + TIE + 0.45                    # M0, M5, M6 Activ bottom (gates above)
+Y["pair"] = sn(Y["b4"] + M0FW + GL + 0.3 + RING_W + RING_GAP + GL)   # pair Activ bottom
+Y["ringt"] = Y["pair"] + M1FW + GL + RING_GAP + RING_W               # ring outer top (Activ)
+Y["t3"] = Y["ringt"] - TIE                        # p+ tie T3 (vss), merges with the ring's top
+Y["b3"] = Y["t3"] - 0.5                           # B3 rows' Activ top (gates below)
+Y["nw"] = Y["ringt"] + PSD + 0.6                  # n-well bottom
+Y["t2"] = Y["nw"] + 0.31                          # n+ tie T2 (vdd)
+Y["b2"] = Y["t2"] + TIE + 0.55                    # B2 Activ bottom (gates above)
+Y["inn4"] = Y["ringt"] - 0.2                      # Metal4: inn to the right edge
+# tracks below B3 (between B4's gate lines and B3's) and above B2
+Y["tb"] = [sn(Y["b4"] + M0FW + GL + 0.55 + TP * k) for k in range(8)]
+
+
+def b2_top():
+    fws = [mos_fw(NA["M4"])] + [mos_fw(NA["BA" + k]) for k in BOOST_IN] + \
+          [mos_fw(NA["BB" + k]) for k in ("C1", "F1", "F2", "C2")] + [mos_fw(n) for n in BIAS_P]
+    return Y["b2"] + max(fws) + GL
+
+
+Y["ta"] = [sn(b2_top() + 0.35 + TP * k) for k in range(5)]
+B1FW = [fw for n in (NA["M7"], NA["M3"]) for fw, _ in fgroups(mos_size(n)[1], mos_size(n)[3])]
+Y["b1t"] = sn(b2_top() + 0.45 + GL + max(B1FW))  # B1 Activ top (gates below)
+Y["t1"] = Y["b1t"] + 0.55                         # n+ tie T1 (vdd rail)
+Y["top"] = sn(Y["t1"] + TIE + 1.0)
+if Y["tb"][-1] > Y["b3"] - max(mos_fw(NA["BB" + k]) for k in BOOST_IN) - GL - 0.3:
+    raise LayoutError("ota_layout: no room for the tracks under B3")
+print("ota_layout: " + " ".join("%s %.2f" % (k, v) for k, v in Y.items() if not isinstance(v, list)))
+
+
+# ------------------------------------------------------------------ routing: Metal3 verticals, Metal4 tracks
+W3 = 0.3        # Metal3 / Metal4 routing width
+SP3 = klay.rule("Mn_b")
+VIA = klay.rule("Vn_a")
+
+
+class Router(object):
+    """Metal3 verticals (stubs from a Metal2 band to a Metal4 track, trunks) and Metal4 tracks. In a
+    half (side a, drawn first), each free position is searched at x for the net and at -x for its side-b
+    twin (NETMAP), against everything registered so far; side b replays side a's choices."""
+
+    def __init__(self):
+        self.mode = "top"          # "top" | "a" (choose, record) | "b" (replay)
+        self.rec = []
+        self.i = 0
+
+    def _clear(self, x, ya, yb, net, w, layer="Metal3"):
+        box = pya.DBox(x - w / 2 - SP3 + 0.001, min(ya, yb) - SP3 + 0.001, x + w / 2 + SP3 - 0.001,
+                       max(ya, yb) + SP3 - 0.001)
+        for b, n in REG.shapes.get(layer, []):
+            if not b.overlaps(box):
+                continue
+            if n != net:
+                return False
+            # the same net: coincident or clear (two vias must not half-overlap)
+            if b.width() < 2.0 and 1e-6 < abs(b.center().x - x) < w / 2 + b.width() / 2 + SP3:
+                return False
+        return True
+
+    def clear(self, x, ya, yb, net, w=W3):
+        if self.mode == "a":
+            nb = NETMAP.get(net, net)
+            if not self._clear(-x, ya, yb, nb, w):
+                return False
+            if nb != net and abs(x) < w + SP3:
+                return False
+        return self._clear(x, ya, yb, net, w)
+
+    def pick(self, net, xlo, xhi, ya, yb, pref=None, w=W3):
+        """A free x for a Metal3 vertical [ya, yb] of `net` within [xlo, xhi] (nearest to pref)."""
+        if self.mode == "b":
+            x = self.rec[self.i]
+            self.i += 1
+            return x
+        pref = (xlo + xhi) / 2 if pref is None else pref
+        cands = []
+        k = int(round((xhi - xlo) / 0.05))
+        for j in range(k + 1):
+            cands.append(sn(xlo + j * 0.05))
+        cands.sort(key=lambda v: abs(v - pref))
+        for x in cands:
+            if self.clear(x, ya, yb, net, w):
+                if self.mode == "a":
+                    self.rec.append(x)
+                return x
+        raise LayoutError("ota_layout: no free Metal3 position for %s in x [%.2f, %.2f], y [%.2f, %.2f]"
+                          % (net, xlo, xhi, ya, yb))
+
+    def v(self, net, x, ya, yb, w=W3):
+        ya, yb = min(ya, yb), max(ya, yb)
+        wire("Metal3", x - w / 2, ya, x + w / 2, yb, net)
+
+    def h(self, net, y, xa, xb, w=W3):
+        xa, xb = min(xa, xb), max(xa, xb)
+        wire("Metal4", xa, y - w / 2, xb, y + w / 2, net)
+
+    def via(self, cut, x, y, nx=1, ny=1):
+        a, sp = VIA, klay.rule("Vn_b")
+        wx, wy = nx * a + (nx - 1) * sp, ny * a + (ny - 1) * sp
+        L.cuts(cut, x - wx / 2, y - wy / 2, x + wx / 2, y + wy / 2)
+
+    def drop(self, net, band, y_to, pref=None, via3=True, w=W3, xr=None):
+        """A Metal3 stub from the Metal2 band (x0, x1, y0, y1) to y_to: Via2 at the band's centre,
+        Via3 at y_to (via3). x searched in the band (less the via end enclosure) or in xr."""
+        x0, x1, y0, y1 = band
+        yc = sn((y0 + y1) / 2)
+        e = VIA / 2 + klay.rule("Vn_c1")
+        lo, hi = (x0 + e, x1 - e) if xr is None else xr
+        ya, yb = min(yc, y_to) - 0.15, max(yc, y_to) + 0.15
+        x = self.pick(net, lo, hi, ya, yb, pref, w)
+        self.v(net, x, ya, yb, w)
+        self.via("Via2", x, yc)
+        if via3:
+            self.via("Via3", x, y_to)
+        return x
+
+    def track(self, net, y, xs, extra=()):
+        """Metal4 track at y over the stubs at xs (and the x positions in extra, e.g. the axis)."""
+        pts = list(xs) + list(extra)
+        self.h(net, y, min(pts) - 0.15, max(pts) + 0.15)
+
+
+R = Router()
+
+
+def band(d, which, net=None):
+    """Metal2 band (x0, x1, y0, y1) of an Info: 'gate', or a bar ('bar0' / 'bar1' of a small device,
+    a net name of a big one)."""
+    if which == "gate":
+        return (d.gate_x[0], d.gate_x[1], d.gate[0], d.gate[1])
+    if which in ("bar0", "bar1"):
+        b = d.bars[int(which[-1])]
+        return (d.x0, d.x1, b[0], b[1])
+    b = d.bar[which]
+    return (d.x0, d.x1, b[0], b[1])
+
+
+def sbar(d, net):
+    """The bar band of `net` on a small device."""
+    b = d.bars[d.barmap[net]]
+    return (d.x0, d.x1, b[0], b[1])
+
+
+def vias_in(cut, x0, x1, y0, y1):
+    """A via array in the overlap box (x0..x1, y0..y1) less the end enclosure."""
+    e = klay.rule("Vn_c1")
+    L.cuts(cut, x0 + e, y0 + e, x1 - e, y1 - e)
+
+
+def bar_y(name, net, order, yref, align="bottom", explicit=None):
+    """The y band of a big device's bar of `net` (as big_dev draws it), before drawing."""
+    if explicit is not None:
+        return explicit[list(order).index(net)]
+    kind, w, l, ng = mos_size(name)
+    fw = min(f for f, _ in fgroups(w, ng))
+    y0 = yref if align == "bottom" else yref - fw
+    return klay.bars_in(y0, fw, 2, WIDE)[list(order).index(net)]
+
+
+B1BARS = klay.bars_in(Y["b1t"] - min(B1FW), min(B1FW), 2, hmax=WIDE)        # (f, vdd)
+M4BARS = klay.bars_in(Y["b2"], mos_fw(NA["M4"]), 2, WIDE)                   # (f, out)
+
+
+# ------------------------------------------------------------------ centre (shared, on the axis)
+def draw_center():
+    C = {}
+    fa, fb = DEV["M1A"]["nets"][0], DEV["M1B"]["nets"][0]
+    # ---- input pair: one common-centroid row (A = M1A below, B = M1B above), tied dummies (own
+    # diffusion, all terminals on vss) at both ends, inside a p+ guard ring
+    x0 = sn(-PAIR_T.W / 2)
+    C["pair"] = pr = L.mos_row("nmos", M1FW * 2, M1L, cc_pattern(M1NG // 2), x0, Y["pair"], nf=2,
+                               nets={"A": ("tail", fa), "B": ("tail", fb)}, gates={"A": -1, "B": +1},
+                               order=["tail", fa, fb], vias=4, hmax=WIDE)
+    for net, (ya, yb) in pr.bar.items():
+        reg("Metal2", (pr.x0, ya, pr.x1, yb), net)
+    reg("Metal2", (pr.gate_x["A"][0], pr.gate["A"][0], pr.gate_x["A"][1], pr.gate["A"][1]), "inp")
+    reg("Metal2", (pr.gate_x["B"][0], pr.gate["B"][0], pr.gate_x["B"][1], pr.gate["B"][1]), "inn")
+    C["pdum"] = []
+    for xd in (sn(pr.x0 - GD - PAIR_D.W), sn(pr.x1 + GD)):
+        C["pdum"].append(L.mos_row("nmos", M1FW * 2, M1L, "D", xd, Y["pair"], nf=2,
+                                   nets={"D": ("vss", "vss")}, gates={"D": -1}, tie=("D",)))
+    C["ring"] = ring = L.ring("p", C["pdum"][0].x0, pr.gate["A"][0], C["pdum"][1].x1, pr.gate["B"][1],
+                              w=RING_W, gap=RING_GAP)
+    for dm, side in zip(C["pdum"], (-1, 1)):
+        ya, yb = list(dm.bar.values())[0]
+        xo = ring["outer"].left if side < 0 else ring["outer"].right
+        xi = ring["inner"].left if side < 0 else ring["inner"].right
+        L.rect("Metal2", min(xo, dm.x0), ya, max(xo, dm.x1), yb)
+        reg("Metal2", (min(xo, dm.x0), ya, max(xo, dm.x1), yb), "vss")
+        L.cuts("Via1", min(xo, xi), ya, max(xo, xi), yb)
+    # ---- tail M0: one row on the axis, dummies on vss, gates above, sources down to T4
+    C["M0"] = m0 = big_dev("M0", sn(M0_W / 2), Y["b4"], "bottom", +1, ("vss", "tail"))
+    tie_strips(m0, Y["t4"] + TIE - 0.05)
+    # ---- bias P (B2 centre), gates above, vdd sources down to T2
+    fm = min(mos_fw(n) for n in BIAS_P)
+    bars = klay.bars_in(Y["b2"], fm, 2)
+    bm = {"vcna": 0, "y2": 0, "fref": 0, "vbp": 1, "vcpb": 1}
+    los = {"MS1": "vcna", "MB2": "vdd", "MB2C": "y2", "MS5": "vcpb", "MS6": "fref"}
+    bp = srow([(n, los[n], bm) for n in reversed(BIAS_P)], sn(BIASP_W / 2), Y["b2"], "bottom", +1, bars)
+    C["bp"] = b = {d.name: d for d in bp}
+    bridge_bar(b["MB2"], b["MB2C"], "y2")
+    bridge_bar(b["MS5"], b["MS6"], "fref")
+    bridge_gate(b["MS1"], b["MB2"])
+    bridge_gate(b["MB2C"], b["MS5"])
+    for d in bp:
+        tie_strips(d, Y["t2"] + TIE - 0.05)
+    # ---- bias N (B6 centre): upper row MB0 MB1 MS4 MS3 (vss sources up to T4), lower row MB0C MB1C
+    # MS2 under MB0 MB1 MS3 (gates on vcna)
+    fm = min(mos_fw(n) for n in BIAS_NU)
+    bar = klay.bars_in(Y["bnu"], fm, 1)[0]
+    specs = [(n, DEV[n]["nets"][0], {DEV[n]["nets"][0]: 0}) for n in reversed(BIAS_NU)]
+    bu = srow(specs, sn(w_of(BIAS_NU, SGB) / 2), Y["bnu"], "bottom", -1, [bar, bar], gap=SGB)
+    C["bnu"] = u = {d.name: d for d in bu}
+    bridge_gate(u["MB0"], u["MB1"])
+    bridge_gate(u["MB1"], u["MS4"])
+    for d in bu:
+        tie_strips(d, Y["t4"] + 0.05)
+    fm = min(mos_fw(n) for n in BIAS_NL)
+    bars = klay.bars_in(Y["bnl"], fm, 2)
+    bm = {"ibias": 0, "vbp": 0, "vcna": 0, "x0": 1, "x1": 1, "sref": 1}
+    los = {"MB0C": "ibias", "MB1C": "vbp", "MS2": "vcna"}
+    over = {"MB0C": "MB0", "MB1C": "MB1", "MS2": "MS3"}
+    C["bnl"] = lw = {}
+    for n in BIAS_NL:
+        lw[n] = small_dev(n, u[over[n]].x0, Y["bnl"], -1, bars, los[n], bm)
+    wire("Metal2", lw["MB0C"].x1, lw["MB0C"].gate[0], lw["MS2"].x0, lw["MB0C"].gate[1], "vcna")
+    return C
+
+
+def route_center(C):
+    """Tail, fa / fb, inputs and the bias trunks (Metal3 verticals near the axis)."""
+    pr, m0, b, u, lw = C["pair"], C["M0"], C["bp"], C["bnu"], C["bnl"]
+    fa, fb = DEV["M1A"]["nets"][0], DEV["M1B"]["nets"][0]
+    # ---- tail and fa / fb share x positions (tail below the pair's fa / fb bars, fa / fb above):
+    # within M4's fa bar and the pair's bars, 1.1 um apart
+    lo = max(pr.x0 + 0.3, -(X["m4r"] + big_w(NA["M4"])) + 0.3)
+    xs, x = [], sn(-X["m4r"] - 0.4)
+    while x - 0.25 > lo:
+        xs.append(x)
+        x = sn(x - 1.1)
+    if len(xs) < 3:
+        raise LayoutError("ota_layout: room for %d fa verticals only" % len(xs))
+    C["fax"] = xs
+    yt0, yt1 = m0.bar["tail"]
+    yp0, yp1 = pr.bar["tail"]
+    for x in xs:
+        for xx in (x, -x):
+            R.v("tail", xx, yt0 + 0.05, yp1 - 0.05, w=0.5)
+            vias_in("Via2", xx - 0.25, xx + 0.25, yt0, yt1)
+            vias_in("Via2", xx - 0.25, xx + 0.25, yp0, yp1)
+    for xx, net in [(x, fa) for x in xs] + [(-x, fb) for x in xs]:
+        R.v(net, xx, pr.bar[net][0] + 0.05, B1BARS[0][1] - 0.05, w=0.5)
+        for (ya, yb) in (pr.bar[net], M4BARS[0], B1BARS[0]):
+            vias_in("Via2", xx - 0.25, xx + 0.25, ya, yb)
+    # fa / fb down to the fa track (the boosters' inputs), outside the tail verticals
+    C["fadown"] = xd = sn(pr.x0 + 0.35)
+    for xx, net in ((xd, fa), (-xd, fb)):
+        R.v(net, xx, Y["tb"][5] - 0.15, pr.bar[net][1] - 0.05)
+        vias_in("Via2", xx - 0.15, xx + 0.15, pr.bar[net][0], pr.bar[net][1])
+        R.via("Via3", xx, Y["tb"][5])
+    # ---- inputs: inp from the A gate line (below the row) to the left edge, inn from the B gate
+    # line (above) to the right edge, both on Metal4
+    ga = pr.gate["A"]
+    x = R.pick("inp", -3.6, -2.4, Y["tb"][0] - 0.15, (ga[0] + ga[1]) / 2 + 0.15, pref=-3.0)
+    R.v("inp", x, Y["tb"][0] - 0.15, (ga[0] + ga[1]) / 2 + 0.15)
+    R.via("Via2", x, sn((ga[0] + ga[1]) / 2))
+    R.via("Via3", x, Y["tb"][0])
+    R.h("inp", Y["tb"][0], -HW, x + 0.15)
+    L.pin("inp", "Metal4", -HW, Y["tb"][0] - W3 / 2, -HW + 0.6, Y["tb"][0] + W3 / 2,
+          with_text=(FAULT != "nolabel"))
+    gb = pr.gate["B"]
+    x = R.pick("inn", 2.4, 3.6, (gb[0] + gb[1]) / 2 - 0.15, Y["inn4"] + 0.15, pref=3.0)
+    R.v("inn", x, (gb[0] + gb[1]) / 2 - 0.15, Y["inn4"] + 0.15)
+    R.via("Via2", x, sn((gb[0] + gb[1]) / 2))
+    R.via("Via3", x, Y["inn4"])
+    R.h("inn", Y["inn4"], x - 0.15, HW)
+    L.pin("inn", "Metal4", HW - 0.6, Y["inn4"] - W3 / 2, HW, Y["inn4"] + W3 / 2)
+    # ---- bias trunks: Metal3 verticals from the bias N rows (B6) up through M0 and the pair
+    def trunk(net, xr, y0, y1, lands=(), v3=(), pref=None):
+        x = R.pick(net, xr[0] + 0.15, xr[1] - 0.15, y0, y1, pref=pref)
+        R.v(net, x, y0, y1)
+        for bd in lands:
+            R.via("Via2", x, sn((bd[2] + bd[3]) / 2))
+        for y in v3:
+            R.via("Via3", x, y)
+        return x
+    m7y0 = Y["b1t"] - min(fgroups(mos_size(NA["M7"])[1], mos_size(NA["M7"])[3]))[0]
+    m7g = (m7y0 - GL, m7y0 - 0.2)
+    # cmfb on the axis: the Metal4 cmfb line of the caps up to M7's gate line
+    R.v("cmfb", 0.0, Y["cmfb4"] - 0.15, m7g[1])
+    R.via("Via3", 0.0, Y["cmfb4"])
+    R.via("Via2", 0.0, sn((m7g[0] + m7g[1]) / 2))
+    C["cmfbx"] = 0.0
+    ib = lw["MB0C"]
+    C["ibiasx"] = trunk("ibias", (ib.x0, ib.x1), 0.0, m0.gate[1] + 0.05,
+                        lands=[sbar(ib, "ibias"), band(u["MB0"], "gate"), band(m0, "gate")], pref=ib.x0)
+    L.pin("ibias", "Metal3", C["ibiasx"] - W3 / 2, 0.0, C["ibiasx"] + W3 / 2, 0.6)
+    # x0 / x1: the cascode's source to the mirror's drain, beside the trunk
+    for cas, mir, net in (("MB0C", "MB0", "x0"), ("MB1C", "MB1", "x1")):
+        d, m = lw[cas], u[mir]
+        yb0 = sbar(d, net)
+        yb1 = sbar(m, net)
+        trunk(net, (d.x0, d.x1), (yb0[2] + yb0[3]) / 2 - 0.15, (yb1[2] + yb1[3]) / 2 + 0.15,
+              lands=[yb0, yb1], pref=d.x1)
+    # vbp: MB1C's drain, MB2C's drain (its bar stretched over the gap to the trunk), Metal4 vbp lines
+    # at B6 (TG2) and above B2 (M3 gates, boosters)
+    d = lw["MB1C"]
+    xv = R.pick("vbp", d.x0 + 0.15, d.x1 - 0.15, Y["vbp6"] - 0.15, Y["ta"][0] + 0.15, pref=d.x0)
+    mb2c = b["MB2C"]
+    bb = mb2c.bars[1]
+    wire("Metal2", min(xv - 0.25, mb2c.x0), bb[0], mb2c.x1, bb[1], "vbp")
+    R.v("vbp", xv, Y["vbp6"] - 0.15, Y["ta"][0] + 0.15)
+    for bd in (sbar(d, "vbp"), (0, 0, bb[0], bb[1])):
+        R.via("Via2", xv, sn((bd[2] + bd[3]) / 2))
+    for y in (Y["vbp6"], Y["ta"][0]):
+        R.via("Via3", xv, y)
+    L.top.shapes(L.li(30, 0)).insert(pya.DText("vbp", pya.DTrans(pya.DVector(xv, Y["vbp6"] + 1.0))))
+    C["vbpx"] = xv
+    # vcpb: MS4's drain up to the bias P gate line, MS5's drain (stretched), the Metal4 vcpb line
+    d = u["MS4"]
+    ms5 = b["MS5"]
+    xc = R.pick("vcpb", max(d.x0 + 0.15, b["MB2C"].x1 + SP3 + 0.25), d.x1 - 0.15,
+                (d.bars[0][0] + d.bars[0][1]) / 2 - 0.15, Y["ta"][1] + 0.15, pref=d.x0)
+    bb = ms5.bars[1]
+    wire("Metal2", min(xc - 0.25, ms5.x0), bb[0], ms5.x1, bb[1], "vcpb")
+    R.v("vcpb", xc, (d.bars[0][0] + d.bars[0][1]) / 2 - 0.15, Y["ta"][1] + 0.15)
+    for bd in (sbar(d, "vcpb"), (0, 0, bb[0], bb[1]), band(ms5, "gate")):
+        R.via("Via2", xc, sn((bd[2] + bd[3]) / 2))
+    R.via("Via3", xc, Y["ta"][1])
+    if not (ms5.gate_x[0] - 0.5 < xc < ms5.gate_x[1]):
+        wire("Metal2", xc - 0.25, ms5.gate[0], ms5.x0, ms5.gate[1], "vcpb")
+    # sref: MS2's source / MS3's drain up to the Metal4 sref line; vcna: MS2's drain and the gate
+    # lines down there up to the vcna line under B3
+    d, m = lw["MS2"], u["MS3"]
+    trunk("sref", (m.x0, m.x1), (sbar(d, "sref")[2] + sbar(d, "sref")[3]) / 2 - 0.15, Y["ta"][2] + 0.15,
+          lands=[sbar(d, "sref"), sbar(m, "sref")], v3=[Y["ta"][2]], pref=m.x0)
+    trunk("vcna", (d.x0, d.x1), (d.gate[0] + d.gate[1]) / 2 - 0.15, Y["tb"][3] + 0.15,
+          lands=[band(d, "gate"), sbar(d, "vcna"), band(m, "gate")], v3=[Y["tb"][3]], pref=d.x1)
+    # bias P: MS1's drain (vcna) down to the vcna line, MS5 / MS6 (fref) down to the fref line,
+    # the vbp gates (MS1, MB2) and MS6's gate (vcpb) up to their lines
+    R.drop("vcna", sbar(b["MS1"], "vcna"), Y["tb"][3])
+    R.drop("fref", (b["MS5"].x0, b["MS6"].x1, b["MS6"].bars[0][0], b["MS6"].bars[0][1]), Y["tb"][4])
+    R.drop("vbp", band(b["MB2"], "gate"), Y["ta"][0], xr=(b["MS1"].x0 + 0.15, b["MB2"].x1 - 0.15))
+    R.drop("vcpb", band(b["MS6"], "gate"), Y["ta"][1])
+
+
+# ------------------------------------------------------------------ one half (side a at x < 0)
+def booster(N, pre, plan, xin, y_in, al_in, g_in, y_fold, al_fold, g_fold):
+    """Draw a gain-boost amplifier's input row (M1 1 T 2 M2) and fold row (C1 F1 F2 C2) at the u
+    positions of `plan`, inner edge at x = -xin; returns {key: Info} and its nets."""
+    n = lambda k: N[pre + k]                                 # noqa: E731
+    tail = DEV[n("T")]["nets"][0]
+    f1, f2 = DEV[n("1")]["nets"][0], DEV[n("2")]["nets"][0]
+    out, bad = DEV[n("M1")]["nets"][0], DEV[n("M2")]["nets"][0]
+    nets = {"tail": tail, "f1": f1, "f2": f2, "out": out, "bad": bad}
+    xof = lambda uu: sn(-(xin + uu))                          # noqa: E731
+    d = {"nets": nets}
+    fm = min(mos_fw(n(k)) for k in BOOST_IN)
+    bars = klay.bars_in(y_in if al_in == "bottom" else y_in - fm, fm, 2)
+    bm = {tail: 0, out: 0, bad: 0, f1: 1, f2: 1}
+    lo = {"M1": out, "1": tail, "T": tail, "2": tail, "M2": bad}
+    for k in BOOST_IN:
+        y0 = y_in if al_in == "bottom" else sn(y_in - mos_fw(n(k)))
+        d[k] = small_dev(n(k), xof(plan.pin[k][1]), y0, g_in, bars, lo[k], bm)
+    bridge_bar(d["1"], d["T"], tail)
+    bridge_bar(d["T"], d["2"], tail)
+    # the mirror pair's gates (bad) are at one height: one Metal2 line over 1 T 2 (clear of their
+    # bars and gate lines)
+    wire("Metal2", d["M2"].x1, d["M2"].gate[0], d["M1"].x0, d["M2"].gate[1], bad)
+    fm = min(mos_fw(n(k)) for k in ("C1", "F1", "F2", "C2"))
+    bars = klay.bars_in(y_fold if al_fold == "bottom" else y_fold - fm, fm, 2)
+    bm = {f1: 0, f2: 0, out: 1, bad: 1}
+    lo = {"C1": f1, "F1": f1, "F2": f2, "C2": f2}
+    for k in ("C1", "F1", "F2", "C2"):
+        y0 = y_fold if al_fold == "bottom" else sn(y_fold - mos_fw(n(k)))
+        d[k] = small_dev(n(k), xof(plan.pf[k][1]), y0, g_fold, bars, lo[k], bm)
+    bridge_bar(d["C1"], d["F1"], f1)
+    bridge_bar(d["F2"], d["C2"], f2)
+    bridge_gate(d["F1"], d["F2"])
+    for a, b in (("C1", "F1"), ("F1", "F2"), ("F2", "C2")):
+        if d[a].kind == "pmos":
+            L.rect("pSD", d[b].x1, max(d[a].y0, d[b].y0) - 0.3, d[a].x0, min(d[a].y1, d[b].y1) + 0.3)
+    for a, b in (("M1", "1"), ("1", "T"), ("T", "2"), ("2", "M2")):
+        if d[a].kind == "pmos":
+            L.rect("pSD", d[b].x1, max(d[a].y0, d[b].y0) - 0.3, d[a].x0, min(d[a].y1, d[b].y1) + 0.3)
+    return d
+
+
+def draw_half(t, fault):
+    """Side t's devices, drawn at x < 0 (side b is drawn the same and placed mirrored)."""
+    N = names(t)
+    nt = N["net"]
+    f, out, s_ = nt["f"], nt["out"], nt["s"]
+    G = {"N": N}
+    # ---- B1: PMOS folding sources M7 (axis side), M3; gates below, sources up to the vdd rail T1
+    G["M7"] = m7 = big_dev(N["M7"], -AX, Y["b1t"], "top", -1, (f, "vdd"), bars=B1BARS)
+    G["M3"] = m3 = big_dev(N["M3"], m7.x0 - GD, Y["b1t"], "top", -1, (f, "vdd"), bars=B1BARS)
+    for net, (ya, yb) in zip((f, "vdd"), B1BARS):
+        wire("Metal2", m3.x0, ya, m7.x1, yb, net)
+    wire("Metal2", m7.gate_x[0], m7.gate[0], 0.0, m7.gate[1], "cmfb")
+    for dv in (m7, m3):
+        tie_strips(dv, Y["t1"] + 0.05)
+    # ---- B2 / B3: M4 (no dummies: its source is fa), boosters B then A (rows x-aligned)
+    G["M4"] = big_dev(N["M4"], -X["m4r"], Y["b2"], "bottom", +1, (f, out), bars=M4BARS)
+    G["BB"] = booster(N, "BB", BPB, X["bb"], Y["b3"], "top", -1, Y["b2"], "bottom", +1)
+    G["BA"] = booster(N, "BA", BPA, X["ba"], Y["b2"], "bottom", +1, Y["b3"], "top", -1)
+    for key in ("BA", "BB"):
+        for k, dv in G[key].items():
+            if k == "nets":
+                continue
+            if dv.hi == "vdd":
+                tie_strips(dv, Y["t2"] + TIE - 0.05)
+            if dv.hi == "vss":
+                tie_strips(dv, Y["t3"] + 0.05)
+    # ---- B4: M5 (cascode), M6 (sink, dummies on vss); sa on the upper bar of both
+    fm = min(mos_fw(N["M5"]), mos_fw(N["M6"]))
+    bars4 = klay.bars_in(Y["b4"], fm, 2, hmax=WIDE)
+    G["M5"] = m5 = big_dev(N["M5"], -X["m5r"], Y["b4"], "bottom", +1, (out, s_), bars=bars4)
+    G["M6"] = m6 = big_dev(N["M6"], -X["m6r"], Y["b4"], "bottom", +1, ("vss", s_), bars=bars4,
+                           scale=(0.9 if fault == "missized" else None))
+    wire("Metal2", m6.x1, bars4[1][0], m5.x0, bars4[1][1], s_)
+    tie_strips(m6, Y["t4"] + TIE - 0.05)
+    # M6's gate line joins M0's (ibias) over the gap
+    wire("Metal2", m6.gate_x[1], m6.gate[0], CEN["M0"].gate_x[0] + 0.3, m6.gate[1], "ibias")
+    # ---- B6: caps (CC towards the axis), transmission gates
+    G["CC"] = L.pcell("cmim", {"w": "%gu" % CC_S, "l": "%gu" % CC_S}, sn(-X["ccr"] - CC_S), Y["cap"])
+    G["CS"] = L.pcell("cmim", {"w": "%gu" % CS_S, "l": "%gu" % CS_S}, sn(-X["csr"] - CS_S), Y["cap"])
+    G["TG"] = tg = {}
+    nbars = klay.bars_in(Y["tgn"], mos_fw(N["SN1"]), 2)
+    pbars = klay.bars_in(Y["tgp"], mos_fw(N["SP1"]), 2)
+    for k, name in enumerate(TGS):                          # inner to outer
+        xc = sn(-X["tgr"] - (k + 0.5) * TGP)
+        dn, dp = N["SN" + name], N["SP" + name]
+        a_, b_ = DEV[dn]["nets"][0], DEV[dn]["nets"][2]      # d, s
+        lo = {"1": DEV[dn]["nets"][2], "3": nt["cst"], "4": "cmfb", "2": nt["csb"]}[name]
+        hi = a_ if lo == b_ else b_
+        bm = {lo: 0, hi: 1}
+        tg[name] = {"xc": xc, "lo": lo, "hi": hi,
+                    "n": small_dev(dn, sn(xc - mos_w(dn) / 2), Y["tgn"], -1, nbars, lo, bm),
+                    "p": small_dev(dp, sn(xc - mos_w(dp) / 2), Y["tgp"], +1, pbars, lo, bm)}
+        for dv, bars in ((tg[name]["n"], nbars), (tg[name]["p"], pbars)):
+            for net, (ya, yb) in ((lo, bars[0]), (hi, bars[1])):
+                wire("Metal2", xc - 0.93, ya, xc + 0.93, yb, net)
+    return G
+
+
+def vert(net, bands, ys=(), w=W3, xr=None, pref=None, nvia=1):
+    """A Metal3 vertical of `net` through the Metal2 bands (Via2 on each) and to the Metal4 track
+    heights ys (Via3 on each); x in the bands' common span (less the via end enclosure) or xr."""
+    e = VIA / 2 + klay.rule("Vn_c1")
+    lo = max(b[0] for b in bands) + e
+    hi = min(b[1] for b in bands) - e
+    if xr is not None:
+        lo, hi = max(lo, xr[0]), min(hi, xr[1])
+    yc = [sn((b[2] + b[3]) / 2) for b in bands] + list(ys)
+    ya, yb = min(yc) - 0.15, max(yc) + 0.15
+    x = R.pick(net, lo, hi, ya, yb, pref=pref, w=w)
+    R.v(net, x, ya, yb, w=w)
+    for b in bands:
+        R.via("Via2", x, sn((b[2] + b[3]) / 2))
+    for y in ys:
+        R.via("Via3", x, y)
+    return x
+
+
+def route_half(G, t):
+    N = G["N"]
+    nt = N["net"]
+    f, out, s_, g4, g5 = nt["f"], nt["out"], nt["s"], nt["g4"], nt["g5"]
+    TA, TB = Y["ta"], Y["tb"]
+    m3, m4, m5, m6 = G["M3"], G["M4"], G["M5"], G["M6"]
+    BA, BB = G["BA"], G["BB"]
+    stubs = {}                       # (net, track y) -> [x]
+
+    def stub(net, bd, y, **kw):
+        x = R.drop(net, bd, y, **kw)
+        stubs.setdefault((net, y), []).append(x)
+        return x
+
+    def onto(net, y, x):
+        stubs.setdefault((net, y), []).append(x)
+
+    # ---- boosters: the four straight internal verticals, then the gate stubs
+    for key, plan, xin, to_y in (("BA", BPA, X["ba"], TB[6]), ("BB", BPB, X["bb"], TA[3])):
+        d = G[key]
+        nn = d["nets"]
+        xr = lambda c: (-(xin + plan.cols[c][1]), -(xin + plan.cols[c][0]))   # noqa: E731
+        x = vert(nn["out"], [sbar(d["M1"], nn["out"]), sbar(d["C1"], nn["out"])], ys=[to_y], xr=xr("out"),
+                 pref=xr("out")[1])
+        onto(nn["out"], to_y, x)
+        b = d["C1"].bars[0]
+        vert(nn["f1"], [sbar(d["1"], nn["f1"]), (d["F1"].x0, d["C1"].x1, b[0], b[1])], xr=xr("f1"))
+        vert(nn["f2"], [sbar(d["2"], nn["f2"]), (d["C2"].x0, d["F2"].x1, b[0], b[1])], xr=xr("f2"))
+        vert(nn["bad"], [sbar(d["M2"], nn["bad"]), band(d["M2"], "gate"), sbar(d["C2"], nn["bad"])],
+             xr=xr("bad"))
+    fb2 = lambda d: (d["F2"].x0, d["F1"].x1, d["F1"].gate[0], d["F1"].gate[1])   # noqa: E731
+    stub("vbp", band(BA["T"], "gate"), TA[0])
+    stub(DEV[N["BA1"]]["nets"][1], band(BA["1"], "gate"), TA[3])          # sa
+    stub("sref", band(BA["2"], "gate"), TA[2])
+    stub("vbp", fb2(BB), TA[0])
+    stub("vcpb", band(BB["C1"], "gate"), TA[1])
+    stub("vcpb", band(BB["C2"], "gate"), TA[1])
+    stub(f, band(BB["1"], "gate"), TB[5])
+    stub("ibias", band(BB["T"], "gate"), TB[2])
+    stub("fref", band(BB["2"], "gate"), TB[4])
+    stub("ibias", fb2(BA), TB[2])
+    stub("vcna", band(BA["C1"], "gate"), TB[3])
+    stub("vcna", band(BA["C2"], "gate"), TB[3])
+    # ---- main devices' gates
+    stub("vbp", band(m3, "gate"), TA[0])
+    stub(g4, band(m4, "gate"), TA[3], pref=m4.gate_x[0])
+    stub(g5, band(m5, "gate"), TB[6])
+    stub("ibias", band(m6, "gate"), TB[2])
+    onto(f, TB[5], CEN["fadown"])
+    # sa: from the M5-M6 bridge up to BA1's gate (Metal4 above B2)
+    b4 = m5.bar[s_]
+    x = R.pick(s_, m6.x1 + 0.15, m5.x0 - 0.15, (b4[0] + b4[1]) / 2 - 0.15, TA[3] + 0.15)
+    R.v(s_, x, (b4[0] + b4[1]) / 2 - 0.15, TA[3] + 0.15)
+    R.via("Via2", x, sn((b4[0] + b4[1]) / 2))
+    R.via("Via3", x, TA[3])
+    onto(s_, TA[3], x)
+    # ---- outn: M4's and M5's drain bars, TG3, the CC top plate, the pin: one Metal4 line over T4
+    xo = vert(out, [band(m4, out)], ys=[Y["out4"]], xr=(m4.x0, CEN["fadown"] - 0.6), pref=m4.x0)
+    onto(out, Y["out4"], xo)
+    stub(out, band(m5, out), Y["out4"])
+    # ---- transmission gates
+    tg = G["TG"]
+    dest = {"vcm": Y["clk"][4], nt["cst"]: Y["cst4"], out: Y["out4"], "cmfb": Y["cmfb4"],
+            nt["csb"]: Y["csb4"], "vbp": Y["vbp6"]}
+    clk = {"1": ("p1", "p1b"), "2": ("p1", "p1b"), "3": ("p2", "p2b"), "4": ("p2", "p2b")}
+    cy = dict(zip(("p1", "p1b", "p2", "p2b", "vcm"), Y["clk"]))
+    for name, c in tg.items():
+        xc = c["xc"]
+        for net, dx, bi in ((c["lo"], -0.765, 0), (c["hi"], 0.765, 1)):
+            bn = (xc - 0.93, xc + 0.93, c["n"].bars[bi][0], c["n"].bars[bi][1])
+            bp = (xc - 0.93, xc + 0.93, c["p"].bars[bi][0], c["p"].bars[bi][1])
+            x = vert(net, [bn, bp], ys=[dest[net]], xr=(xc + dx, xc + dx))
+            onto(net, dest[net], x)
+        cn, cp = clk[name]
+        x = vert(cn, [band(c["n"], "gate")], ys=[cy[cn]], xr=(xc - 0.255, xc - 0.255))
+        onto(cn, cy[cn], x)
+        x = vert(cp, [band(c["p"], "gate")], ys=[cy[cp]], xr=(xc + 0.255, xc + 0.255))
+        onto(cp, cy[cp], x)
+    # ---- caps: CS top (cst) and CC top (outn) up through TopVia1 above their plates; CS bottom (csb)
+    # and CC bottom (cmfb) down through Via4 in the plates' margins
+    for cap, s_w, xr_, net, y in ((G["CS"], CS_S, X["csr"], nt["cst"], Y["cst4"]),
+                                   (G["CC"], CC_S, X["ccr"], out, Y["out4"])):
+        xc = sn(-xr_ - s_w / 2)
+        tm = L.cell_boxes(cap, "TopMetal1")[0]
+        L.via_stack(xc, y, "Metal4", "TopMetal1", top_pad=False)
+        wire("TopMetal1", xc - 0.82, Y["cap"] + tm.top - 1.0, xc + 0.82, y + 0.64, net)
+        onto(net, y, xc)
+    x = sn(-X["csr"] - CS_S - MIMP / 2)
+    L.cuts("Via4", x - 0.1, Y["csb4"] - 0.1, x + 0.1, Y["csb4"] + 0.1)
+    onto(nt["csb"], Y["csb4"], x)
+    x = sn(-X["ccr"] + MIMP / 2)
+    L.cuts("Via4", x - 0.1, Y["cmfb4"] - 0.1, x + 0.1, Y["cmfb4"] + 0.1)
+    onto("cmfb", Y["cmfb4"], x)
+    # ---- Metal4 tracks: shared nets run on to the axis (the mirror joins them)
+    shared = {"vbp", "vcpb", "sref", "vcna", "fref", "cmfb", "p1", "p1b", "p2", "p2b", "vcm"}
+    for (net, y), xs in stubs.items():
+        extra = [0.0] if net in shared else []
+        if net == out and y == Y["out4"]:
+            extra = [-HW + 0.15]
+        R.track(net, y, xs, extra)
+    if t == "a" and FAULT == "short":       # fa bridged to outn over M4's outer end (Metal2)
+        wire("Metal2", m4.x0, M4BARS[0][0], m4.x0 + 0.3, M4BARS[1][1], f)
+    L.pin(out, "Metal4", -HW, Y["out4"] - W3 / 2, -HW + 0.6, Y["out4"] + W3 / 2)
+    return stubs
+
+
+# ------------------------------------------------------------------ ties, wells, rails, edge verticals
+def draw_ties_half(t):
+    """Ties and rails of one half (x < 0; they meet the mirror at the axis), the vss / vdd edge
+    verticals."""
+    x0 = -HW + 0.6
+    L.rect("NWell", -HW + 0.3, Y["nw"], 0.0, Y["t1"] + TIE + 0.31)
+    for yt, kind in ((Y["t1"], "n"), (Y["t2"], "n"), (Y["t4"], "p"), (Y["rail0"], "p")):
+        L.tie(kind, x0, yt, 0.0, yt + TIE)
+    # T3 up to the pair's ring, whose top side carries it on over the centre
+    L.tie("p", x0, Y["t3"], CEN["ring"]["outer"].left, Y["t3"] + TIE)
+    # TG n-well island and its tie, its Metal2 out to the vdd edge vertical
+    xa, xb = -(X["tgr"] + len(TGS) * TGP + 0.2), -(X["tgr"] - 0.2)
+    L.rect("NWell", xa, Y["tgp"] - 0.62, xb, Y["tgt"] + TIE + 0.31)
+    L.tie("n", xa + 0.31, Y["tgt"], xb - 0.31, Y["tgt"] + TIE)
+    # rails: vss T4 and the bottom rail wider in Metal2, vdd T1 in Metal1 / Metal2 / Metal3 to the top
+    wire("Metal2", x0, Y["t4"] - 0.3, 0.0, Y["t4"] + TIE + 0.3, "vss")
+    wire("Metal2", -HW, 0.0, 0.0, Y["rail0"] + TIE + 0.4, "vss")
+    L.rect("Metal1", x0, Y["rail0"], 0.0, Y["rail0"] + TIE + 0.5)
+    L.cuts("Via1", x0 + 0.2, Y["rail0"] + TIE + 0.15, -0.2, Y["rail0"] + TIE + 0.4)
+    yt = Y["t1"]
+    L.rect("Metal1", x0, yt, 0.0, Y["top"] - 0.1)
+    wire("Metal2", x0, yt, 0.0, Y["top"] - 0.1, "vdd")
+    wire("Metal3", -HW, yt, 0.0, Y["top"], "vdd")
+    L.cuts("Via1", x0 + 0.2, yt + TIE + 0.18, -0.2, Y["top"] - 0.2)
+    L.cuts("Via2", x0 + 0.2, yt + 0.1, -0.2, Y["top"] - 0.25)
+    # edge verticals: vss (rail0 .. T3) outermost, vdd (TG tie .. T1) inside it
+    xv = -HW + 0.7
+    R.v("vss", xv, 0.1, Y["t3"] + TIE, w=1.0)
+    for y0, y1 in ((0.05, Y["rail0"] + TIE + 0.35), (Y["t4"] - 0.25, Y["t4"] + TIE + 0.25),
+                   (Y["t3"], Y["t3"] + TIE)):
+        wire("Metal2", xv - 0.5, y0, x0 + 0.3, y1, "vss")
+        L.cuts("Via2", xv - 0.4, y0 + 0.05, xv + 0.4, y1 - 0.05)
+    xd = -HW + 1.9
+    R.v("vdd", xd, Y["tgt"], Y["t1"] + TIE, w=0.8)
+    wire("Metal2", xd - 0.4, Y["tgt"], xa + 0.31, Y["tgt"] + TIE, "vdd")
+    for y0, y1 in ((Y["tgt"], Y["tgt"] + TIE), (Y["t2"], Y["t2"] + TIE)):
+        L.cuts("Via2", xd - 0.3, y0 + 0.05, xd + 0.3, y1 - 0.05)
+
+
+# ------------------------------------------------------------------ build
+CEN = draw_center()
+route_center(CEN)
+halves, routes = {}, {}
+for t in ("a", "b"):
+    c = L.ly.create_cell("ota_half_" + t)
+    REG.mirror = (t == "b")
+    R.mode = t
+    R.i = 0
+    with L.into(c):
+        halves[t] = draw_half(t, FAULT if t == "a" else "")
+        routes[t] = route_half(halves[t], t)
+        draw_ties_half(t)
+REG.mirror = False
+R.mode = "top"
+ia = L.top.insert(pya.DCellInstArray(L.ly.cell("ota_half_a").cell_index(), pya.DTrans()))
+ib = L.top.insert(pya.DCellInstArray(L.ly.cell("ota_half_b").cell_index(),
+                                     pya.DTrans(pya.DTrans.M90, 0.0, 0.0)))
+for inst in (ia, ib):
+    inst.flatten(1)
+for t in ("a", "b"):
+    L.ly.delete_cell(L.ly.cell("ota_half_" + t).cell_index())
+
+# ---- pins at the bottom edge (clocks, vcm on Metal3 stubs from their lines), vdd (top), vss (bottom)
+xp = -X["ccr"] - 1.0
+for k, net in enumerate(("p1", "p1b", "p2", "p2b", "vcm")):
+    x = sn(xp - 0.6 * k)
+    R.v(net, x, 0.0, Y["clk"][k] + 0.15)
+    R.via("Via3", x, Y["clk"][k])
+    L.pin(net, "Metal3", x - W3 / 2, 0.0, x + W3 / 2, 0.6)
+L.pin("vdd", "Metal3", -HW, Y["top"] - 0.6, HW, Y["top"])
+L.pin("vss", "Metal2", -HW, 0.0, HW, 0.5)
+# internal net names for the extraction (Magic keeps a label's name; text on the drawing layer, so
+# that the LVS deck, which reads only pin-purpose text, makes no extra pin of it)
+L.top.shapes(L.li(30, 0)).insert(pya.DText("cmfb", pya.DTrans(pya.DVector(0.0, Y["t2"]))))
+
+L.boundary(-HW, 0.0, HW, Y["top"])
+bad = REG.check()
+for b_ in bad[:40]:
+    print("ota_layout: CHECK " + b_)
+L.write(OUT)
+print("ota_layout: wrote %s fault=%s size %.2f x %.2f um (%.0f um2)" % (
+    OUT, FAULT or "none", 2 * HW, Y["top"], 2 * HW * Y["top"]))
