@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 1760 -30 0 0 {name=l29 sig_type=std_logic lab=vcna}
 C {devices/lab_pin.sym} 1760 30 0 0 {name=l30 sig_type=std_logic lab=sref}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l31 sig_type=std_logic lab=vcna}
 C {devices/lab_pin.sym} 1760 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=MS3 l=0.3u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=MS3 l=0.3u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -30 0 0 {name=l33 sig_type=std_logic lab=sref}
 C {devices/lab_pin.sym} 1980 30 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 0 0 0 {name=l35 sig_type=std_logic lab=vcna}
@@ -71,72 +71,72 @@ C {devices/lab_pin.sym} 220 210 0 0 {name=l41 sig_type=std_logic lab=fref}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l42 sig_type=std_logic lab=vcpb}
 C {devices/lab_pin.sym} 180 240 0 0 {name=l43 sig_type=std_logic lab=vcpb}
 C {devices/lab_pin.sym} 220 240 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 240 0 0 {name=MS6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 240 0 0 {name=MS6 l=0.3u w=1.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 210 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 270 0 0 {name=l46 sig_type=std_logic lab=fref}
 C {devices/lab_pin.sym} 400 240 0 0 {name=l47 sig_type=std_logic lab=vcpb}
 C {devices/lab_pin.sym} 440 240 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=M0 l=0.3u w=460u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=M0 l=0.3u w=211.6u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 210 0 0 {name=l49 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 660 270 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l51 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 660 240 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 240 0 0 {name=M1A l=0.2u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 240 0 0 {name=M1A l=0.2u w=158.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 210 0 0 {name=l53 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 880 270 0 0 {name=l54 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 840 240 0 0 {name=l55 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=M1B l=0.2u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=M1B l=0.2u w=158.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 210 0 0 {name=l57 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l58 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1060 240 0 0 {name=l59 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1100 240 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 240 0 0 {name=M3A l=0.2u w=232u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 240 0 0 {name=M3A l=0.2u w=115.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 210 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 270 0 0 {name=l62 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1280 240 0 0 {name=l63 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1320 240 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 240 0 0 {name=M3B l=0.2u w=232u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 240 0 0 {name=M3B l=0.2u w=115.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1540 210 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 270 0 0 {name=l66 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1500 240 0 0 {name=l67 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1540 240 0 0 {name=l68 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 240 0 0 {name=M7A l=0.2u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 240 0 0 {name=M7A l=0.2u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1760 210 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1760 270 0 0 {name=l70 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1720 240 0 0 {name=l71 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1760 240 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 240 0 0 {name=M7B l=0.2u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 240 0 0 {name=M7B l=0.2u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 210 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 270 0 0 {name=l74 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1940 240 0 0 {name=l75 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1980 240 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 240 0 0 {name=M4A l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 240 0 0 {name=M4A l=0.13u w=76.2u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2200 210 0 0 {name=l77 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 2200 270 0 0 {name=l78 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2160 240 0 0 {name=l79 sig_type=std_logic lab=g4a}
 C {devices/lab_pin.sym} 2200 240 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=M4B l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=M4B l=0.13u w=76.2u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l81 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 220 510 0 0 {name=l82 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l83 sig_type=std_logic lab=g4b}
 C {devices/lab_pin.sym} 220 480 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 480 0 0 {name=M5A l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 480 0 0 {name=M5A l=0.13u w=34.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 450 0 0 {name=l85 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 440 510 0 0 {name=l86 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 400 480 0 0 {name=l87 sig_type=std_logic lab=g5a}
 C {devices/lab_pin.sym} 440 480 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 480 0 0 {name=M5B l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 480 0 0 {name=M5B l=0.13u w=34.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 450 0 0 {name=l89 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 660 510 0 0 {name=l90 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l91 sig_type=std_logic lab=g5b}
 C {devices/lab_pin.sym} 660 480 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 480 0 0 {name=M6A l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 480 0 0 {name=M6A l=0.3u w=32.0u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 450 0 0 {name=l93 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 880 510 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 480 0 0 {name=l95 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 880 480 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 480 0 0 {name=M6B l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 480 0 0 {name=M6B l=0.3u w=32.0u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 450 0 0 {name=l97 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1100 510 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 480 0 0 {name=l99 sig_type=std_logic lab=ibias}
@@ -186,47 +186,47 @@ C {devices/lab_pin.sym} 880 690 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 750 0 0 {name=l134 sig_type=std_logic lab=bada}
 C {devices/lab_pin.sym} 840 720 0 0 {name=l135 sig_type=std_logic lab=bada}
 C {devices/lab_pin.sym} 880 720 0 0 {name=l136 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 720 0 0 {name=BBAT l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 720 0 0 {name=BBAT l=0.3u w=6.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 690 0 0 {name=l137 sig_type=std_logic lab=bbta}
 C {devices/lab_pin.sym} 1100 750 0 0 {name=l138 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 720 0 0 {name=l139 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1100 720 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 720 0 0 {name=BBA1 l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 720 0 0 {name=BBA1 l=0.2u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 690 0 0 {name=l141 sig_type=std_logic lab=bbf1a}
 C {devices/lab_pin.sym} 1320 750 0 0 {name=l142 sig_type=std_logic lab=bbta}
 C {devices/lab_pin.sym} 1280 720 0 0 {name=l143 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1320 720 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 720 0 0 {name=BBA2 l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 720 0 0 {name=BBA2 l=0.2u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1540 690 0 0 {name=l145 sig_type=std_logic lab=bbf2a}
 C {devices/lab_pin.sym} 1540 750 0 0 {name=l146 sig_type=std_logic lab=bbta}
 C {devices/lab_pin.sym} 1500 720 0 0 {name=l147 sig_type=std_logic lab=fref}
 C {devices/lab_pin.sym} 1540 720 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 720 0 0 {name=BBAF1 l=0.2u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 720 0 0 {name=BBAF1 l=0.2u w=6.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1760 690 0 0 {name=l149 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1760 750 0 0 {name=l150 sig_type=std_logic lab=bbf1a}
 C {devices/lab_pin.sym} 1720 720 0 0 {name=l151 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1760 720 0 0 {name=l152 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 720 0 0 {name=BBAF2 l=0.2u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 720 0 0 {name=BBAF2 l=0.2u w=6.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 690 0 0 {name=l153 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 750 0 0 {name=l154 sig_type=std_logic lab=bbf2a}
 C {devices/lab_pin.sym} 1940 720 0 0 {name=l155 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1980 720 0 0 {name=l156 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 720 0 0 {name=BBAC1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 720 0 0 {name=BBAC1 l=0.3u w=6.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2200 690 0 0 {name=l157 sig_type=std_logic lab=bbf1a}
 C {devices/lab_pin.sym} 2200 750 0 0 {name=l158 sig_type=std_logic lab=g4a}
 C {devices/lab_pin.sym} 2160 720 0 0 {name=l159 sig_type=std_logic lab=vcpb}
 C {devices/lab_pin.sym} 2200 720 0 0 {name=l160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 960 0 0 {name=BBAC2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 960 0 0 {name=BBAC2 l=0.3u w=6.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l161 sig_type=std_logic lab=bbf2a}
 C {devices/lab_pin.sym} 220 990 0 0 {name=l162 sig_type=std_logic lab=bbda}
 C {devices/lab_pin.sym} 180 960 0 0 {name=l163 sig_type=std_logic lab=vcpb}
 C {devices/lab_pin.sym} 220 960 0 0 {name=l164 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 960 0 0 {name=BBAM1 l=2.0u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 960 0 0 {name=BBAM1 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 930 0 0 {name=l165 sig_type=std_logic lab=g4a}
 C {devices/lab_pin.sym} 440 990 0 0 {name=l166 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 960 0 0 {name=l167 sig_type=std_logic lab=bbda}
 C {devices/lab_pin.sym} 440 960 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 960 0 0 {name=BBAM2 l=2.0u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 960 0 0 {name=BBAM2 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 930 0 0 {name=l169 sig_type=std_logic lab=bbda}
 C {devices/lab_pin.sym} 660 990 0 0 {name=l170 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 960 0 0 {name=l171 sig_type=std_logic lab=bbda}
@@ -276,47 +276,47 @@ C {devices/lab_pin.sym} 440 1170 0 0 {name=l205 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 1230 0 0 {name=l206 sig_type=std_logic lab=badb}
 C {devices/lab_pin.sym} 400 1200 0 0 {name=l207 sig_type=std_logic lab=badb}
 C {devices/lab_pin.sym} 440 1200 0 0 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=BBBT l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=BBBT l=0.3u w=6.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 1170 0 0 {name=l209 sig_type=std_logic lab=bbtb}
 C {devices/lab_pin.sym} 660 1230 0 0 {name=l210 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l211 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 660 1200 0 0 {name=l212 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 1200 0 0 {name=BBB1 l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1200 0 0 {name=BBB1 l=0.2u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 1170 0 0 {name=l213 sig_type=std_logic lab=bbf1b}
 C {devices/lab_pin.sym} 880 1230 0 0 {name=l214 sig_type=std_logic lab=bbtb}
 C {devices/lab_pin.sym} 840 1200 0 0 {name=l215 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l216 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1200 0 0 {name=BBB2 l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1200 0 0 {name=BBB2 l=0.2u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1170 0 0 {name=l217 sig_type=std_logic lab=bbf2b}
 C {devices/lab_pin.sym} 1100 1230 0 0 {name=l218 sig_type=std_logic lab=bbtb}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l219 sig_type=std_logic lab=fref}
 C {devices/lab_pin.sym} 1100 1200 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=BBBF1 l=0.2u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=BBBF1 l=0.2u w=6.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1170 0 0 {name=l221 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 1230 0 0 {name=l222 sig_type=std_logic lab=bbf1b}
 C {devices/lab_pin.sym} 1280 1200 0 0 {name=l223 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1320 1200 0 0 {name=l224 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 1200 0 0 {name=BBBF2 l=0.2u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 1200 0 0 {name=BBBF2 l=0.2u w=6.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1540 1170 0 0 {name=l225 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 1230 0 0 {name=l226 sig_type=std_logic lab=bbf2b}
 C {devices/lab_pin.sym} 1500 1200 0 0 {name=l227 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1540 1200 0 0 {name=l228 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 1200 0 0 {name=BBBC1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 1200 0 0 {name=BBBC1 l=0.3u w=6.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1760 1170 0 0 {name=l229 sig_type=std_logic lab=bbf1b}
 C {devices/lab_pin.sym} 1760 1230 0 0 {name=l230 sig_type=std_logic lab=g4b}
 C {devices/lab_pin.sym} 1720 1200 0 0 {name=l231 sig_type=std_logic lab=vcpb}
 C {devices/lab_pin.sym} 1760 1200 0 0 {name=l232 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 1200 0 0 {name=BBBC2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 1200 0 0 {name=BBBC2 l=0.3u w=6.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 1170 0 0 {name=l233 sig_type=std_logic lab=bbf2b}
 C {devices/lab_pin.sym} 1980 1230 0 0 {name=l234 sig_type=std_logic lab=bbdb}
 C {devices/lab_pin.sym} 1940 1200 0 0 {name=l235 sig_type=std_logic lab=vcpb}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l236 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1200 0 0 {name=BBBM1 l=2.0u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1200 0 0 {name=BBBM1 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2200 1170 0 0 {name=l237 sig_type=std_logic lab=g4b}
 C {devices/lab_pin.sym} 2200 1230 0 0 {name=l238 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2160 1200 0 0 {name=l239 sig_type=std_logic lab=bbdb}
 C {devices/lab_pin.sym} 2200 1200 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1440 0 0 {name=BBBM2 l=2.0u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1440 0 0 {name=BBBM2 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1410 0 0 {name=l241 sig_type=std_logic lab=bbdb}
 C {devices/lab_pin.sym} 220 1470 0 0 {name=l242 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 1440 0 0 {name=l243 sig_type=std_logic lab=bbdb}
