@@ -14,7 +14,9 @@ It fails (exit 1) on: no devices, device count / total W differing from the sche
 pin missing from the extracted ports, no parasitic capacitance.
 
 Notes: PCell fingers come out one card per finger (ng absent, w = finger width); the checks count
-fingers and total W, and join fingers into devices by (gate, {S,D}, bulk, L). Magic's extresist
+fingers and total W, and join fingers into devices by (gate, {S,D}, bulk, L). A MOS card with all
+four terminals on one net (a tied-off dummy, which the LVS deck purges) stays in the netlist and is
+left out of the checks. Magic's extresist
 leaves a net without a driver (e.g. an internal gate-only net that is not a port) as one node.
 Unlabeled internal nets are named a_X_Y by Magic; the summary maps them to schematic names by
 their device connections.
@@ -295,6 +297,10 @@ def extract(a):
     # ------------------------------------------------------------ checks
     if not devs:
         problems.append("no devices extracted")
+    # a MOS card with all four terminals on one net is a tied-off dummy (the LVS deck purges it, as
+    # KLayout's netlist simplification drops such devices): kept in the netlist, not in the checks
+    dummies = [d for d in devs if d["model"] in MOS and len({base(x) for x in d["nodes"][:4]}) == 1]
+    devs = [d for d in devs if not (d["model"] in MOS and len({base(x) for x in d["nodes"][:4]}) == 1)]
     sn, sw, sl, sg = units(sdevs)
     ln_, lw, ll, lg = units(devs, extracted=True)
     for mdl in sorted(set(sn) | set(ln_)):
@@ -330,7 +336,8 @@ def extract(a):
                  if n not in show and n not in ("vdd", "vss", a.sub)][:6 - len(show)]
     inv = {v: k for k, v in alias.items()}
     devtxt = " ".join(f"{mdl}={ln_[mdl]}/{len(lg[mdl])}" for mdl in sorted(ln_))
-    print(f"pex {top}: devices {len(devs)} cards ({devtxt} cards/devices), R {nr}, "
+    print(f"pex {top}: devices {len(devs)} cards ({devtxt} cards/devices"
+          + (f"; {len(dummies)} tied-off dummy cards not counted" if dummies else "") + f"), R {nr}, "
           f"C {len(caps)} ({sum(v for *_, v in caps)*1e15:.1f} fF total); C/fF "
           + " ".join(f"{n}{'(' + inv[n] + ')' if n in inv else ''}={ctot[n]*1e15:.2f}" for n in show)
           + f"; magic {dt:.1f}s [{phases}] -> {final.relative_to(ROOT)}")

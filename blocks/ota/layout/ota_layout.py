@@ -151,11 +151,12 @@ def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True,
     if scale:
         groups = [(sn(fw * scale), n) for fw, n in groups]
     rows, x = [], xr
-    for fw, n in groups:
+    for k, (fw, n) in enumerate(groups):
         y0 = yref if align == "bottom" else sn(yref - fw)
         if n % 2 == 0:
             dm = dummies and s == bulk
-            pat = ("D" if dm else "") + "A" * (n // 2) + ("D" if dm else "")
+            # dummies at the device's two outer ends only (not between its finger groups)
+            pat = ("D" if dm and k == len(groups) - 1 else "") + "A" * (n // 2) + ("D" if dm and k == 0 else "")
             nf, abut = 2, True
             t = L.mos_template(kind, fw * nf * len(pat), l, nf * len(pat))
         else:
@@ -327,9 +328,11 @@ def big_w(name, dummies=True):
     kind, w, l, ng = mos_size(name)
     d, g, s, b = DEV[name]["nets"]
     tot = 0
-    for fw, n in fgroups(w, ng):
+    gs = fgroups(w, ng)
+    for k, (fw, n) in enumerate(gs):
         if n % 2 == 0:
-            u = n // 2 + (2 if (dummies and s == bulk_of(kind)) else 0)
+            dm = dummies and s == bulk_of(kind)
+            u = n // 2 + (1 if dm and k == 0 else 0) + (1 if dm and k == len(gs) - 1 else 0)
             tot += L.mos_template(kind, fw * 2 * u, l, 2 * u).W
         else:
             tot += L.mos_template(kind, fw * n, l, n).W
@@ -700,23 +703,6 @@ def route_center(C):
         R.v(net, xx, Y["tb"][5] - 0.15, pr.bar[net][1] - 0.05)
         vias_in("Via2", xx - 0.15, xx + 0.15, pr.bar[net][0], pr.bar[net][1])
         R.via("Via3", xx, Y["tb"][5])
-    # ---- inputs: inp from the A gate line (below the row) to the left edge, inn from the B gate
-    # line (above) to the right edge, both on Metal4
-    ga = pr.gate["A"]
-    x = R.pick("inp", -3.6, -2.4, Y["tb"][0] - 0.15, (ga[0] + ga[1]) / 2 + 0.15, pref=-3.0)
-    R.v("inp", x, Y["tb"][0] - 0.15, (ga[0] + ga[1]) / 2 + 0.15)
-    R.via("Via2", x, sn((ga[0] + ga[1]) / 2))
-    R.via("Via3", x, Y["tb"][0])
-    R.h("inp", Y["tb"][0], -HW, x + 0.15)
-    L.pin("inp", "Metal4", -HW, Y["tb"][0] - W3 / 2, -HW + 0.6, Y["tb"][0] + W3 / 2,
-          with_text=(FAULT != "nolabel"))
-    gb = pr.gate["B"]
-    x = R.pick("inn", 2.4, 3.6, (gb[0] + gb[1]) / 2 - 0.15, Y["inn4"] + 0.15, pref=3.0)
-    R.v("inn", x, (gb[0] + gb[1]) / 2 - 0.15, Y["inn4"] + 0.15)
-    R.via("Via2", x, sn((gb[0] + gb[1]) / 2))
-    R.via("Via3", x, Y["inn4"])
-    R.h("inn", Y["inn4"], x - 0.15, HW)
-    L.pin("inn", "Metal4", HW - 0.6, Y["inn4"] - W3 / 2, HW, Y["inn4"] + W3 / 2)
     # ---- bias trunks: Metal3 verticals from the bias N rows (B6) up through M0 and the pair
     def trunk(net, xr, y0, y1, lands=(), v3=(), pref=None):
         x = R.pick(net, xr[0] + 0.15, xr[1] - 0.15, y0, y1, pref=pref)
@@ -728,14 +714,20 @@ def route_center(C):
         return x
     m7y0 = Y["b1t"] - min(fgroups(mos_size(NA["M7"])[1], mos_size(NA["M7"])[3]))[0]
     m7g = (m7y0 - GL, m7y0 - 0.2)
-    # cmfb on the axis: the Metal4 cmfb line of the caps up to M7's gate line
-    R.v("cmfb", 0.0, Y["cmfb4"] - 0.15, m7g[1])
+    # cmfb on the axis: the Metal4 cmfb line of the caps up to M7's gate line (the open fault cuts it
+    # 0.6 um over the pair: M7's gates lose the caps and TG4)
+    if FAULT == "open":
+        yg = sn(Y["pair"] + 2.0)
+        R.v("cmfb", 0.0, Y["cmfb4"] - 0.15, yg)
+        R.v("cmfb", 0.0, yg + 0.6, m7g[1])
+    else:
+        R.v("cmfb", 0.0, Y["cmfb4"] - 0.15, m7g[1])
     R.via("Via3", 0.0, Y["cmfb4"])
     R.via("Via2", 0.0, sn((m7g[0] + m7g[1]) / 2))
     C["cmfbx"] = 0.0
     ib = lw["MB0C"]
-    C["ibiasx"] = trunk("ibias", (ib.x0, ib.x1), 0.0, m0.gate[1] + 0.05,
-                        lands=[sbar(ib, "ibias"), band(u["MB0"], "gate"), band(m0, "gate")], pref=ib.x0)
+    C["ibiasx"] = trunk("ibias", (ib.x0, ib.x1), 0.0, Y["tb"][2] + 0.15, v3=[Y["tb"][2]],
+                        lands=[sbar(ib, "ibias"), band(u["MB0"], "gate"), band(m0, "gate")], pref=ib.x1)
     L.pin("ibias", "Metal3", C["ibiasx"] - W3 / 2, 0.0, C["ibiasx"] + W3 / 2, 0.6)
     # x0 / x1: the cascode's source to the mirror's drain, beside the trunk
     for cas, mir, net in (("MB0C", "MB0", "x0"), ("MB1C", "MB1", "x1")):
@@ -785,6 +777,29 @@ def route_center(C):
     R.drop("vbp", band(b["MB2"], "gate"), Y["ta"][0], xr=(b["MS1"].x0 + 0.15, b["MB2"].x1 - 0.15))
     R.drop("vcpb", band(b["MS6"], "gate"), Y["ta"][1])
 
+    # ---- inputs: inp from the A gate line (below the row) to the left edge, inn from the B gate
+    # line (above) to the right edge, both on Metal4
+    ga = pr.gate["A"]
+    e = VIA / 2 + klay.rule("Vn_c1")
+    x = R.pick("inp", pr.gate_x["A"][0] + e, pr.gate_x["A"][1] - e, Y["tb"][0] - 0.15,
+               (ga[0] + ga[1]) / 2 + 0.15, pref=-3.0)
+    R.v("inp", x, Y["tb"][0] - 0.15, (ga[0] + ga[1]) / 2 + 0.15)
+    R.via("Via2", x, sn((ga[0] + ga[1]) / 2))
+    R.via("Via3", x, Y["tb"][0])
+    R.h("inp", Y["tb"][0], -HW, x + 0.15)
+    L.pin("inp", "Metal4", -HW, Y["tb"][0] - W3 / 2, -HW + 0.6, Y["tb"][0] + W3 / 2,
+          with_text=(FAULT != "nolabel"))
+    if FAULT == "spacing":      # a 0.15 um notch in the inp line (same net, LVS neutral; Metal4 Mn.b)
+        xa, y = -HW + 3.0, Y["tb"][0]
+        L.rect("Metal4", xa, y - W3 / 2 - 0.15 - 0.3, xa + 2.0, y - W3 / 2 - 0.15)
+        L.rect("Metal4", xa, y - W3 / 2 - 0.15 - 0.3, xa + 0.3, y)
+    gb, gb_x = pr.gate["B"], pr.gate_x["B"]
+    x = R.pick("inn", gb_x[0] + e, gb_x[1] - e, (gb[0] + gb[1]) / 2 - 0.15, Y["inn4"] + 0.15, pref=3.0)
+    R.v("inn", x, (gb[0] + gb[1]) / 2 - 0.15, Y["inn4"] + 0.15)
+    R.via("Via2", x, sn((gb[0] + gb[1]) / 2))
+    R.via("Via3", x, Y["inn4"])
+    R.h("inn", Y["inn4"], x - 0.15, HW)
+    L.pin("inn", "Metal4", HW - 0.6, Y["inn4"] - W3 / 2, HW, Y["inn4"] + W3 / 2)
 
 # ------------------------------------------------------------------ one half (side a at x < 0)
 def booster(N, pre, plan, xin, y_in, al_in, g_in, y_fold, al_fold, g_fold):
@@ -862,8 +877,6 @@ def draw_half(t, fault):
                            scale=(0.9 if fault == "missized" else None))
     wire("Metal2", m6.x1, bars4[1][0], m5.x0, bars4[1][1], s_)
     tie_strips(m6, Y["t4"] + TIE - 0.05)
-    # M6's gate line joins M0's (ibias) over the gap
-    wire("Metal2", m6.gate_x[1], m6.gate[0], CEN["M0"].gate_x[0] + 0.3, m6.gate[1], "ibias")
     # ---- B6: caps (CC towards the axis), transmission gates
     G["CC"] = L.pcell("cmim", {"w": "%gu" % CC_S, "l": "%gu" % CC_S}, sn(-X["ccr"] - CC_S), Y["cap"])
     G["CS"] = L.pcell("cmim", {"w": "%gu" % CS_S, "l": "%gu" % CS_S}, sn(-X["csr"] - CS_S), Y["cap"])
@@ -956,7 +969,8 @@ def route_half(G, t):
     onto(f, TB[5], CEN["fadown"])
     # sa: from the M5-M6 bridge up to BA1's gate (Metal4 above B2)
     b4 = m5.bar[s_]
-    x = R.pick(s_, m6.x1 + 0.15, m5.x0 - 0.15, (b4[0] + b4[1]) / 2 - 0.15, TA[3] + 0.15)
+    x = R.pick(s_, m6.x0 + 0.15, m5.x1 - 0.15, (b4[0] + b4[1]) / 2 - 0.15, TA[3] + 0.15,
+               pref=(m6.x1 + m5.x0) / 2)
     R.v(s_, x, (b4[0] + b4[1]) / 2 - 0.15, TA[3] + 0.15)
     R.via("Via2", x, sn((b4[0] + b4[1]) / 2))
     R.via("Via3", x, TA[3])
@@ -999,7 +1013,7 @@ def route_half(G, t):
     L.cuts("Via4", x - 0.1, Y["cmfb4"] - 0.1, x + 0.1, Y["cmfb4"] + 0.1)
     onto("cmfb", Y["cmfb4"], x)
     # ---- Metal4 tracks: shared nets run on to the axis (the mirror joins them)
-    shared = {"vbp", "vcpb", "sref", "vcna", "fref", "cmfb", "p1", "p1b", "p2", "p2b", "vcm"}
+    shared = {"vbp", "vcpb", "sref", "vcna", "fref", "cmfb", "ibias", "p1", "p1b", "p2", "p2b", "vcm"}
     for (net, y), xs in stubs.items():
         extra = [0.0] if net in shared else []
         if net == out and y == Y["out4"]:
