@@ -137,7 +137,7 @@ class Info(object):
         self.__dict__.update(kw)
 
 
-def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True, scale=None):
+def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True, scale=None, sep=False):
     """A large device drawn right to left (rightmost Activ edge at xr): one abutted mos_row per
     finger group (fgroups), units of two fingers; dummies D (all terminals on the bulk net, which the
     LVS deck purges) at both ends of a row whose source is the bulk net. align "bottom" / "top": Activ
@@ -151,6 +151,16 @@ def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True,
     if scale:
         groups = [(sn(fw * scale), n) for fw, n in groups]
     rows, x = [], xr
+    sepd = []
+    if sep and dummies and s != bulk:
+        # the source is not the bulk: two-finger dummies on their own diffusion at both ends
+        fw = groups[0][0]
+        td = L.mos_template(kind, fw * 2, l, 2)
+        x = sn(xr - td.W)
+        y0 = yref if align == "bottom" else sn(yref - fw)
+        sepd.append(L.mos_row(kind, fw * 2, l, "D", x, y0, nf=2, nets={"D": (bulk, bulk)}, gates={"D": gate},
+                              tie=("D",)))
+        x = sn(x - GD)
     for k, (fw, n) in enumerate(groups):
         y0 = yref if align == "bottom" else sn(yref - fw)
         if n % 2 == 0:
@@ -172,6 +182,19 @@ def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True,
         r.fwr = fw
         rows.append(r)
         x = x0 - GD
+    if sepd:
+        fw = groups[-1][0]
+        td = L.mos_template(kind, fw * 2, l, 2)
+        y0 = yref if align == "bottom" else sn(yref - fw)
+        sepd.append(L.mos_row(kind, fw * 2, l, "D", sn(x + GD - td.W - GD), y0, nf=2,
+                              nets={"D": (bulk, bulk)}, gates={"D": gate}, tie=("D",)))
+        for r in sepd:
+            for net, (ya, yb) in r.bar.items():
+                reg("Metal2", (r.x0, ya, r.x1, yb), net)
+        if kind == "pmos":
+            for r, nb in ((sepd[0], rows[0]), (sepd[1], rows[-1])):
+                xa, xb = (nb.x1, r.x0) if r.x0 > nb.x1 else (r.x1, nb.x0)
+                L.rect("pSD", xa, max(r.y0, nb.y0) - 0.3, xb, min(r.y1, nb.y1) + 0.3)
     # join the groups: bars (explicit bars only) and the gate line
     x0, x1 = rows[-1].x0, rows[0].x1
     for r in rows:
@@ -189,9 +212,10 @@ def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True,
         L.rect("Metal2", gx0, gy0, gx1, gy1)
     reg("Metal2", (gx0, gy0, gx1, gy1), g)
     strips = []
-    for r in rows:
+    for r in rows + sepd:
         strips += [(x_, n_, r.y0, r.y1) for x_, n_ in zip(r.strip_x, r.strip_net)]
-    return Info(name=name, kind=kind, x0=x0, x1=x1, rows=rows, gate=(gy0, gy1), gate_x=(gx0, gx1),
+    ext = (min([x0] + [r.x0 for r in sepd]), max([x1] + [r.x1 for r in sepd]))
+    return Info(name=name, kind=kind, x0=x0, x1=x1, ext=ext, rows=rows, gate=(gy0, gy1), gate_x=(gx0, gx1),
                 bar=rows[0].bar, strips=strips, y0=min(r.y0 for r in rows), y1=max(r.y1 for r in rows),
                 nets=DEV[name]["nets"], bulk=bulk)
 
@@ -324,10 +348,13 @@ def w_of(names_, gap=SG):
     return sum(mos_w(n) for n in names_) + gap * (len(names_) - 1)
 
 
-def big_w(name, dummies=True):
+def big_w(name, dummies=True, sep=False):
     kind, w, l, ng = mos_size(name)
     d, g, s, b = DEV[name]["nets"]
     tot = 0
+    if sep and dummies and s != bulk_of(kind):
+        for fw in (fgroups(w, ng)[0][0], fgroups(w, ng)[-1][0]):
+            tot += L.mos_template(kind, fw * 2, l, 2).W + GD
     gs = fgroups(w, ng)
     for k, (fw, n) in enumerate(gs):
         if n % 2 == 0:
@@ -407,8 +434,12 @@ BPB, BPA = boost_plan("BB"), boost_plan("BA")
 X = {}
 X["b1"] = AX + big_w(NA["M7"]) + GD + big_w(NA["M3"])
 X["m4r"] = BIASP_W / 2 + GG
+_k, _w, _l, _ng = mos_size(NA["M4"])
+X["m4a"] = X["m4r"] + (L.mos_template(_k, fgroups(_w, _ng)[0][0] * 2, _l, 2).W + GD
+                       if DEV[NA["M4"]]["nets"][2] != bulk_of(_k) else 0.0)     # M4's main row, inner edge
+X["m4b"] = X["m4a"] + big_w(NA["M4"])                                            # ... outer edge
 X["ring"] = PAIR_W / 2 + RING_GAP + RING_W + 0.15      # ring's outer pSD edge
-X["bb"] = sn(max(X["m4r"] + big_w(NA["M4"]), X["ring"]) + GG)     # booster B inner edge (B2 and B3)
+X["bb"] = sn(max(X["m4r"] + big_w(NA["M4"], sep=True), X["ring"]) + GG)   # booster B inner edge (B2, B3)
 X["ba"] = sn(X["bb"] + BPB.width + GG)                              # booster A inner edge
 X["b23"] = X["ba"] + BPA.width
 X["m5r"] = M0_W / 2 + GG
@@ -419,8 +450,10 @@ X["csr"] = X["ccr"] + CC_S + 2 * MIMP + CGAP
 X["tgr"] = X["csr"] + CS_S + MIMP + GG
 X["b6"] = X["tgr"] + len(TGS) * TGP
 HW = sn(max(X["b1"], X["b23"], X["b4"], X["b6"]) + EDGE)
-print("ota_layout: half widths " + " ".join("%s %.2f" % (k, X[k]) for k in ("b1", "b23", "b4", "b6"))
-      + " -> HW %.2f" % HW)
+VERBOSE = str(klay.rd("verbose", "0")) == "1"
+if VERBOSE:
+    print("ota_layout: half widths " + " ".join("%s %.2f" % (k, X[k]) for k in ("b1", "b23", "b4", "b6"))
+          + " -> HW %.2f" % HW)
 
 # ------------------------------------------------------------------ vertical plan (um, bottom up)
 GL = 0.55       # Activ edge to the far side of track 0's Metal2 gate line (klay gate contact)
@@ -470,7 +503,8 @@ Y["t1"] = Y["b1t"] + 0.55                         # n+ tie T1 (vdd rail)
 Y["top"] = sn(Y["t1"] + TIE + 1.0)
 if Y["tb"][-1] > Y["b3"] - max(mos_fw(NA["BB" + k]) for k in BOOST_IN) - GL - 0.3:
     raise LayoutError("ota_layout: no room for the tracks under B3")
-print("ota_layout: " + " ".join("%s %.2f" % (k, v) for k, v in Y.items() if not isinstance(v, list)))
+if VERBOSE:
+    print("ota_layout: " + " ".join("%s %.2f" % (k, v) for k, v in Y.items() if not isinstance(v, list)))
 
 
 # ------------------------------------------------------------------ routing: Metal3 verticals, Metal4 tracks
@@ -678,8 +712,8 @@ def route_center(C):
     fa, fb = DEV["M1A"]["nets"][0], DEV["M1B"]["nets"][0]
     # ---- tail and fa / fb share x positions (tail below the pair's fa / fb bars, fa / fb above):
     # within M4's fa bar and the pair's bars, 1.1 um apart
-    lo = max(pr.x0 + 0.3, -(X["m4r"] + big_w(NA["M4"])) + 0.3)
-    xs, x = [], sn(-X["m4r"] - 0.4)
+    lo = max(pr.x0 + 0.3, -X["m4b"] + 0.3)
+    xs, x = [], sn(-X["m4a"] - 0.4)
     while x - 0.25 > lo:
         xs.append(x)
         x = sn(x - 1.1)
@@ -688,21 +722,23 @@ def route_center(C):
     C["fax"] = xs
     yt0, yt1 = m0.bar["tail"]
     yp0, yp1 = pr.bar["tail"]
-    for x in xs:
+    txs, x = list(xs[:-1]), sn(xs[0] + 1.1)     # the outermost fa vertical runs on down (no tail)
+    while x < -3.9:                      # more tail verticals towards the bias trunks
+        txs.append(x)
+        x = sn(x + 1.1)
+    for x in txs:
         for xx in (x, -x):
             R.v("tail", xx, yt0 + 0.05, yp1 - 0.05, w=0.5)
             vias_in("Via2", xx - 0.25, xx + 0.25, yt0, yt1)
             vias_in("Via2", xx - 0.25, xx + 0.25, yp0, yp1)
     for xx, net in [(x, fa) for x in xs] + [(-x, fb) for x in xs]:
-        R.v(net, xx, pr.bar[net][0] + 0.05, B1BARS[0][1] - 0.05, w=0.5)
+        y_lo = Y["tb"][5] - 0.15 if abs(xx) == abs(xs[-1]) else pr.bar[net][0] + 0.05
+        R.v(net, xx, y_lo, B1BARS[0][1] - 0.05, w=0.5)
+        if abs(xx) == abs(xs[-1]):
+            R.via("Via3", xx, Y["tb"][5])
         for (ya, yb) in (pr.bar[net], M4BARS[0], B1BARS[0]):
             vias_in("Via2", xx - 0.25, xx + 0.25, ya, yb)
-    # fa / fb down to the fa track (the boosters' inputs), outside the tail verticals
-    C["fadown"] = xd = sn(pr.x0 + 0.35)
-    for xx, net in ((xd, fa), (-xd, fb)):
-        R.v(net, xx, Y["tb"][5] - 0.15, pr.bar[net][1] - 0.05)
-        vias_in("Via2", xx - 0.15, xx + 0.15, pr.bar[net][0], pr.bar[net][1])
-        R.via("Via3", xx, Y["tb"][5])
+    C["fadown"] = xs[-1]
     # ---- bias trunks: Metal3 verticals from the bias N rows (B6) up through M0 and the pair
     def trunk(net, xr, y0, y1, lands=(), v3=(), pref=None):
         x = R.pick(net, xr[0] + 0.15, xr[1] - 0.15, y0, y1, pref=pref)
@@ -858,7 +894,8 @@ def draw_half(t, fault):
     for dv in (m7, m3):
         tie_strips(dv, Y["t1"] + 0.05)
     # ---- B2 / B3: M4 (no dummies: its source is fa), boosters B then A (rows x-aligned)
-    G["M4"] = big_dev(N["M4"], -X["m4r"], Y["b2"], "bottom", +1, (f, out), bars=M4BARS)
+    G["M4"] = m4 = big_dev(N["M4"], -X["m4r"], Y["b2"], "bottom", +1, (f, out), bars=M4BARS, sep=True)
+    tie_strips(m4, Y["t2"] + TIE - 0.05)
     G["BB"] = booster(N, "BB", BPB, X["bb"], Y["b3"], "top", -1, Y["b2"], "bottom", +1)
     G["BA"] = booster(N, "BA", BPA, X["ba"], Y["b2"], "bottom", +1, Y["b3"], "top", -1)
     for key in ("BA", "BB"):
@@ -1035,6 +1072,12 @@ def draw_ties_half(t):
         L.tie(kind, x0, yt, 0.0, yt + TIE)
     # T3 up to the pair's ring, whose top side carries it on over the centre
     L.tie("p", x0, Y["t3"], CEN["ring"]["outer"].left, Y["t3"] + TIE)
+    # vertical ties at the cell's side close the rings: n+ (T2 .. T1) round the PMOS well, p+ (rail0 ..
+    # T4 .. T3) round the NMOS regions; the p+ one also carries vss up the edge vertical
+    L.tie("n", x0, Y["t2"] + TIE, x0 + TIE, Y["t1"], m2=False)
+    for ya, yb in ((Y["rail0"] + TIE, Y["t4"]), (Y["t4"] + TIE, Y["t3"])):
+        L.tie("p", x0, ya, x0 + TIE, yb)
+        L.cuts("Via2", x0 + 0.05, ya + 0.8, x0 + TIE - 0.05, yb - 0.8)
     # TG n-well island and its tie, its Metal2 out to the vdd edge vertical
     xa, xb = -(X["tgr"] + len(TGS) * TGP + 0.2), -(X["tgr"] - 0.2)
     L.rect("NWell", xa, Y["tgp"] - 0.62, xb, Y["tgt"] + TIE + 0.31)
@@ -1043,7 +1086,7 @@ def draw_ties_half(t):
     wire("Metal2", x0, Y["t4"] - 0.3, 0.0, Y["t4"] + TIE + 0.3, "vss")
     wire("Metal2", -HW, 0.0, 0.0, Y["rail0"] + TIE + 0.4, "vss")
     L.rect("Metal1", x0, Y["rail0"], 0.0, Y["rail0"] + TIE + 0.5)
-    L.cuts("Via1", x0 + 0.2, Y["rail0"] + TIE + 0.15, -0.2, Y["rail0"] + TIE + 0.4)
+    L.cuts("Via1", x0 + TIE + 0.3, Y["rail0"] + TIE + 0.15, -0.2, Y["rail0"] + TIE + 0.4)
     yt = Y["t1"]
     L.rect("Metal1", x0, yt, 0.0, Y["top"] - 0.1)
     wire("Metal2", x0, yt, 0.0, Y["top"] - 0.1, "vdd")
@@ -1102,8 +1145,8 @@ L.top.shapes(L.li(30, 0)).insert(pya.DText("cmfb", pya.DTrans(pya.DVector(0.0, Y
 
 L.boundary(-HW, 0.0, HW, Y["top"])
 bad = REG.check()
-for b_ in bad[:40]:
-    print("ota_layout: CHECK " + b_)
+if bad:
+    raise LayoutError("ota_layout: routing too close to another net:\n  " + "\n  ".join(bad[:20]))
 L.write(OUT)
 print("ota_layout: wrote %s fault=%s size %.2f x %.2f um (%.0f um2)" % (
     OUT, FAULT or "none", 2 * HW, Y["top"], 2 * HW * Y["top"]))
