@@ -13,7 +13,7 @@ REPORT = {"placeholder": {"placeholder": ("placeholder", "", float)}}
 
 # ------------------------------------------------------------------ planted faults, layout
 # name: (the check that must catch it, the layout generator's -rd arguments that plant it); see
-# blocks/ota/layout/README.md: missized M6A finger width -10 %, open a 0.6 um cut in the cmfb line
+# blocks/ota/layout/README.md: missized M6A finger width +10 %, open a 0.6 um cut in the cmfb line
 # (M7A/B gates lose the caps and TG4), short fa bridged to outn over M4A, spacing a 0.15 um Metal4
 # notch on the inp line (same net), nolabel the inp pin shape without its text
 LAYOUT_FAULTS = {name: (check, {"fault": name}) for name, check in (

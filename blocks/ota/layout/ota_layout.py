@@ -911,7 +911,7 @@ def draw_half(t, fault):
     bars4 = klay.bars_in(Y["b4"], fm, 2, hmax=WIDE)
     G["M5"] = m5 = big_dev(N["M5"], -X["m5r"], Y["b4"], "bottom", +1, (out, s_), bars=bars4)
     G["M6"] = m6 = big_dev(N["M6"], -X["m6r"], Y["b4"], "bottom", +1, ("vss", s_), bars=bars4,
-                           scale=(0.9 if fault == "missized" else None))
+                           scale=(1.1 if fault == "missized" else None))
     wire("Metal2", m6.x1, bars4[1][0], m5.x0, bars4[1][1], s_)
     tie_strips(m6, Y["t4"] + TIE - 0.05)
     # ---- B6: caps (CC towards the axis), transmission gates
@@ -1057,7 +1057,7 @@ def route_half(G, t):
             extra = [-HW + 0.15]
         R.track(net, y, xs, extra)
     if t == "a" and FAULT == "short":       # fa bridged to outn over M4's outer end (Metal2)
-        wire("Metal2", m4.x0, M4BARS[0][0], m4.x0 + 0.3, M4BARS[1][1], f)
+        L.rect("Metal2", m4.x0, M4BARS[0][0], m4.x0 + 0.3, M4BARS[1][1])
     L.pin(out, "Metal4", -HW, Y["out4"] - W3 / 2, -HW + 0.6, Y["out4"] + W3 / 2)
     return stubs
 
