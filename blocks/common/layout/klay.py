@@ -33,9 +33,12 @@ Kit
     rules() -> {name: float}       drc_rules of sg13g2_tech_mod.json;  rule(name) -> float
     LAYERS {name: (layer, datatype)}, PIN_LAYER {metal: layer}, METALS (Metal1..Metal5, TopMetal1)
     cut_rule(cut) -> (size, space, array space, array rows): Cont Via1..Via4 TopVia1
-    bars_in(y0, fw, n=2) -> [(ya, yb)]   n horizontal Metal2 bars inside a finger height fw
+    bars_in(y0, fw, n=2, hmax=0.4) -> [(ya, yb)]   n horizontal Metal2 bars inside a finger height fw
+                                   (hmax > 0.4: wide bars, 0.3 um apart, for large currents)
 Layout context: L = klay.Lay(top_name, grid=0.005)   (pya.Layout, technology sg13g2, dbu 0.001)
     L.ly, L.top, L.li(layer, purpose=0), L.sn(v)
+    with L.into(cell): ...                        draw into another cell of L.ly (e.g. a half placed
+                                   mirrored by the caller), the top cell again after the block
     L.rect(layer, x0, y0, x1, y1, s=1)            L.both(layer, x0, y0, x1, y1)  (s = +1 and -1)
     L.cuts(cut, x0, y0, x1, y1, s=1, maxn=None) -> n   centred cut array filling the box
     L.via_stack(x, y, lo, hi, s=1, w=0.7, h=0.7, n=2, top_pad=True)
@@ -53,7 +56,7 @@ MOS
     L.mos_template(kind, w, l, ng) -> Mos        kind nmos|pmos, w l in um (w total); Mos.cell .W
                                    (Activ width) .fw (finger width) .strips .polys (DBox, cell frame)
     L.mos(t, x0, y0, s=1, gate=-1, bars=None, sd=(0, 1), strap=0.26, gate_vias=2,
-          draw_bars=True, gate_line=True) -> Dev
+          draw_bars=True, gate_line=True, vias=1) -> Dev
                                    place t with its Activ lower-left at (x0, y0); widen every S/D
                                    strip to `strap` (full finger height), Via1 from strip i to
                                    Metal2 bar bars[sd[i % len(sd)]] (default bars_in(y0, fw, 2));
@@ -62,9 +65,10 @@ MOS
                                    Dev: x0 x1 y0 y1 (Activ), strips (x centres), polys, bars,
                                    gate (Metal2 gate-line y band), pad (Metal1 pad DBox), cell
     L.gate_contact(polys, ya, side, s=1, vias=2, pad="full"|"segment", line=None) -> (pad, band)
-    L.straps(xs, y0, fw, s=1, bars=None, sd=None, strap=0.26)   S/D straps + Via1 (used by mos)
+    L.straps(xs, y0, fw, s=1, bars=None, sd=None, strap=0.26, vias=1)   S/D straps + Via1 (used by
+                                   mos); vias > 1: up to that many Via1 per strip where the bar is tall
     L.mos_row(kind, w, l, pattern, x0, y0, s=1, nf=2, nets=None, gates=None, tie=(),
-              abut=True, gap=0.6, order=None, strap=0.26) -> Row
+              abut=True, gap=0.6, order=None, strap=0.26, bars=None, vias=1, hmax=0.4) -> Row
                                    unit devices (w, l per unit, nf fingers each) in a row in the order
                                    of `pattern` ("D A B B A D", one letter a unit). abut=True: one
                                    shared diffusion (one PCell with ng = nf x units; nf even, the
@@ -75,7 +79,9 @@ MOS
                                    default first use). gates {letter: -1|+1}: gate side; letters
                                    on one side get stacked Metal2 gate lines (first use nearest).
                                    tie: letters (dummies) whose gates are tied in Metal1 to their
-                                   own drain strips (no gate line).
+                                   own drain strips (no gate line). bars: explicit bar bands, one
+                                   per net in `order` (rows of one device side by side share them);
+                                   hmax: bars_in's (wide bars); vias: Via1 per strip and bar.
                                    Row: x0 x1 y0 y1, bar {net: (ya, yb)}, gate {letter: (ya, yb)},
                                    gate_x {letter: (xa, xb)}, units [(letter, xa, xb)], strip_net,
                                    devices {letter: (w total, ng total)}

@@ -46,17 +46,18 @@ stale one from an earlier run.
 | `sym_template(block)` | the `template="..."` pairs of `blocks/<block>/xschem/<block>.sym` (strings, `name` dropped) |
 | `params(block, keys=None, rd=None)` | the template with each of `keys` (default all) overridden by a non-empty -rd variable (or the dict `rd`) |
 | `rules()`, `rule(name)`, `cut_rule(cut)` | the kit's `drc_rules`; cut (size, space, large-array space, rows) for Cont, Via1-4, TopVia1 |
-| `bars_in(y0, fw, n=2)` | n Metal2 S/D bars inside a finger height fw (0.26-0.4 um, M2.b / M2.e kept; raises if they do not fit) |
+| `bars_in(y0, fw, n=2, hmax=0.4)` | n Metal2 S/D bars inside a finger height fw (0.26-0.4 um, M2.b / M2.e kept; raises if they do not fit); a larger `hmax` gives wide bars (0.3 um apart) for large currents |
 | `Lay(top, grid=None)` | the layout: `.ly`, `.top`, `.li(layer, purpose)`, `.sn(v)`, `.write(path)` |
+| `with L.into(cell):` | draw into another cell of `L.ly` (e.g. a half that the caller places mirrored and flattens); the top cell again after the block |
 | `L.rect(layer, x0, y0, x1, y1, s=1)`, `L.both(...)` | a rectangle (`both`: at s = +1 and -1) |
 | `L.cuts(cut, x0, y0, x1, y1, s=1, maxn=None)` | a centred cut array filling the box; at least one cut; the large-array space past its rows x columns |
 | `L.via_stack(x, y, lo, hi, s=1, w=0.7, h=0.7, n=2, top_pad=True)` | lo..hi among Metal1..Metal5, TopMetal1; n x n cuts (TopVia1 one), pads grown to the enclosures and min widths (TopMetal1 1.64); `top_pad=False`: the caller draws `hi` |
 | `L.pcell(name, params, x, y, s=1)`, `L.place(cell, x, y, s=1)`, `L.cell_boxes(cell, layer)` | SG13_dev PCells (parameters as strings) and their merged shapes |
 | `L.mos_template(kind, w, l, ng)` | an nmos/pmos PCell variant (w total, um): `.cell .W` (Activ width) `.fw` (finger width) `.strips .polys` |
-| `L.mos(t, x0, y0, s=1, gate=-1, bars=None, sd=(0, 1), strap=0.26, gate_vias=2, draw_bars=True, gate_line=True)` | one device, Activ lower-left at (x0, y0): straps, Via1 from strip i to `bars[sd[i % len(sd)]]`, Metal2 bars and gate line over the Activ width, gate contact below (-1) or above (+1). Returns `x0 x1 y0 y1 strips polys bars gate pad cell` |
+| `L.mos(t, x0, y0, s=1, gate=-1, bars=None, sd=(0, 1), strap=0.26, gate_vias=2, draw_bars=True, gate_line=True, vias=1)` | one device, Activ lower-left at (x0, y0): straps, Via1 from strip i to `bars[sd[i % len(sd)]]`, Metal2 bars and gate line over the Activ width, gate contact below (-1) or above (+1). Returns `x0 x1 y0 y1 strips polys bars gate pad cell` |
 | `L.gate_contact(polys, ya, side, s=1, vias=2, pad="full", line=None)` | GatPoly bar + Cont per finger + Metal1 pad + Via1 on every `vias`-th finger; `pad="segment"` for bars of different gates side by side |
-| `L.straps(xs, y0, fw, s=1, bars=None, sd=None, strap=0.26)` | widened S/D straps and their Via1 |
-| `L.mos_row(kind, w, l, pattern, x0, y0, s=1, nf=2, nets=None, gates=None, tie=(), abut=True, gap=0.6, order=None)` | interdigitated / common-centroid row of unit devices (below) |
+| `L.straps(xs, y0, fw, s=1, bars=None, sd=None, strap=0.26, vias=1)` | widened S/D straps and their Via1 (`vias` > 1: up to that many per strip where the bar is tall enough) |
+| `L.mos_row(kind, w, l, pattern, x0, y0, s=1, nf=2, nets=None, gates=None, tie=(), abut=True, gap=0.6, order=None, bars=None, vias=1, hmax=0.4)` | interdigitated / common-centroid row of unit devices (below); `bars`: explicit bar bands, one per net of `order` (several rows of one device share them), `hmax` / `vias`: wide bars, Via1 per strip |
 | `L.tie(kind, x0, y0, x1, y1, s=1, psd=0.15, cont_inset=0.1, m1_inset=0, via_pitch=1.0, via_start=0.3, m2=True, nwell=None)` | a p+ substrate tie (`"p"`: Activ + pSD) or n+ well tie (`"n"`; `nwell=e` also draws its NWell), Cont row, Metal1, Via1 row and Metal2 (`m2=False`: up to Metal1) |
 | `L.ring(kind, x0, y0, x1, y1, w=0.36, gap=None, s=1, psd=0.15, nwell=0.31, fill=True)` | a closed p+ ring (with its pSD ring) or n+ ring in an NWell (the whole inside if `fill`) around the region; returns `inner`, `outer` (Activ) and `extent` DBoxes |
 | `L.pin(text, layer, x0, y0, x1, y1, s=1, with_text=True)` | pin shape on `<metal>/2`, text on `<metal>/25`; `with_text=False` draws the shape alone (the `nolabel` fault) |
@@ -80,6 +81,10 @@ strip a Via1 onto its net's bar. Gates: each letter's fingers are contacted belo
 stacked Metal2 gate lines, the first-named nearest the row, the others reached by a Metal1 stub and
 Via1. Letters in `tie` (dummies) get no gate line: their gate pad is joined in Metal1 to their own
 drain strips (nf >= 2), so a dummy with nets `(tail, tail)` has gate = source = drain = tail.
+A dummy all of whose terminals are the bulk net (`nets` `(vss, vss)` in a p-substrate row, an abutted
+row whose sources are vss, or a dummy on its own diffusion) is no device to the LVS deck, which purges
+it, nor to `knitphase.pex`'s checks; a dummy sharing a source strip on another net (a tail) stays a
+device the schematic lacks, so such a row takes its dummies on their own diffusion (the OTA's input pair).
 The returned row has `x0 x1 y0 y1` (Activ), `bar[net]` and `gate[letter]` (Metal2 y bands),
 `gate_x[letter]`, `units` [(letter, xa, xb)], `strip_net`, and `devices[letter] = (w total, ng)`
 for the reference netlist (LVS joins each letter's fingers into one device). The caller routes the
