@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} 1100 210 0 0 {name=l57 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l58 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1060 240 0 0 {name=l59 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1100 240 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 240 0 0 {name=M3A l=0.2u w=115.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 240 0 0 {name=M3A l=0.2u w=147.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 210 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 270 0 0 {name=l62 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1280 240 0 0 {name=l63 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1320 240 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 240 0 0 {name=M3B l=0.2u w=115.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 240 0 0 {name=M3B l=0.2u w=147.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1540 210 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 270 0 0 {name=l66 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1500 240 0 0 {name=l67 sig_type=std_logic lab=vbp}
@@ -131,12 +131,12 @@ C {devices/lab_pin.sym} 660 450 0 0 {name=l89 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 660 510 0 0 {name=l90 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l91 sig_type=std_logic lab=g5b}
 C {devices/lab_pin.sym} 660 480 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 480 0 0 {name=M6A l=0.3u w=32.0u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 480 0 0 {name=M6A l=0.3u w=64.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 450 0 0 {name=l93 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 880 510 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 480 0 0 {name=l95 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 880 480 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 480 0 0 {name=M6B l=0.3u w=32.0u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 480 0 0 {name=M6B l=0.3u w=64.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 450 0 0 {name=l97 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1100 510 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 480 0 0 {name=l99 sig_type=std_logic lab=ibias}
