@@ -4,7 +4,13 @@
 #     klayout -zz -r blocks/ota/layout/ota_layout.py -rd out=build/ota/layout/ota.gds [-rd fault=NAME]
 #
 # Topology and every size come from blocks/ota/xschem/make_ota.py (`devices()`, which reads
-# sizes.yaml): nothing is retyped here. See README.md beside this file for the floorplan.
+# sizes.yaml): nothing is retyped here; rows are sized from the devices, finger widths are W / ng.
+# See README.md beside this file for the floorplan. In short: side a (inp -> fa -> outn) is drawn as
+# the left half and placed again mirrored for side b; the shared devices sit on the axis. Bands, top
+# down: vdd rail; M7 M3 (PMOS); bias P, M4, boosters' PMOS rows; n+ / p+ ties; the input pair
+# (common-centroid, tied dummies, own p+ ring), boosters' NMOS rows; M0, M5, M6; vss rail; bias N, CC,
+# CS, transmission gates; clock / vcm lines and the bottom pins. Metal2 in the rows, Metal3 vertical,
+# Metal4 horizontal, Metal5 / TopMetal1 only for the caps.
 
 import importlib.util
 import os

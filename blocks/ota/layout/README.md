@@ -1,0 +1,76 @@
+# ota layout
+
+Generator: `ota_layout.py` (KLayout Python; kit PCells `nmos`, `pmos`, `cmim` from `SG13_dev`, all
+else drawn with `blocks/common/layout/klay.py`). The topology and every size come from
+`../xschem/make_ota.py` (`devices()`, which reads `sizes.yaml`): no size is typed in the generator,
+rows are sized from the devices and finger widths are W / ng.
+
+    export PDK=ihp-sg13g2
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r blocks/ota/layout/ota_layout.py \
+        -rd out=build/ota/layout/ota.gds [-rd fault=NAME] [-rd verbose=1]
+
+At the sizes of 0193760: 68.32 x 50.11 um (3424 um2).
+
+## Floorplan
+
+Mirror symmetry about x = 0: side a (inp -> fa -> outn, the CMFB's N half) is drawn once as the left
+half and placed again mirrored for side b (a half cell, flattened), so every side device, its routing
+and its parasitics have an exact mirror image. The shared devices sit on the axis. Bands, top down:
+
+- **T1** n+ tie, vdd rail (Metal1-Metal3, the vdd pin along the top edge).
+- **B1** (PMOS, gates below, sources straight up into T1 in Metal1): M7 at the axis (its gate lines
+  meet there: cmfb), M3 outside it. Any device whose finger width W / ng is off the 5 nm grid (today M6: 32 / 6 =
+  5.333; M3 was, at 232 / 24) is drawn as two finger groups one grid step apart whose widths add up to
+  W exactly (LVS compares W to the nm). Dummies (all terminals vdd) at the devices' outer ends.
+- **B2** (PMOS, gates above, vdd sources down into T2): bias P (MS1 MB2 MB2C MS5 MS6) on the axis,
+  M4 with dummies on their own diffusion, booster B's fold row, booster A's input row.
+- **T2 / T3** n+ tie (bottom of the n-well), p+ tie (it runs on over the centre as the pair's ring).
+- **B3** (NMOS, gates below, vss sources up into T3): the input pair on the axis, booster B's input
+  row, booster A's fold row. The two rows of a booster are x-aligned (input M1 1 T 2 M2 over / under
+  fold C1 F1 F2 C2), so that its internal nets (f1, f2, out, bad) are straight Metal3 verticals.
+- **Input pair**: one common-centroid row A B B A ... A B B A of two-finger units (A = M1A gates below,
+  B = M1B gates above; tail, fa, fb on three wide Metal2 bars), dummies on their own diffusion at both
+  ends with all terminals on vss, inside its own p+ guard ring.
+- **B4** (NMOS, gates above, vss sources down into T4): M0 (tail) on the axis with vss dummies, M5,
+  M6 (vss dummies).
+- **T4** p+ tie, vss rail.
+- **B6**: bias N (MB0 MB1 MS4 MS3 over MB0C MB1C - MS2, column-wise) on the axis, CC and CS (cmim), the
+  four transmission gates (NMOS row, PMOS row in its own n-well island with an n+ tie).
+- Bottom: Metal4 lines p1 p1b p2 p2b vcm (pins on Metal3 at the bottom edge), a p+ tie with the vss
+  pin (Metal2) along the bottom edge.
+- Vertical n+ / p+ ties at the cell's sides close the tie rings round the n-well and the NMOS bands;
+  beside them the vss and vdd edge verticals (Metal3).
+
+Currents: M0's tail (about 1 mA) reaches the pair through 8 Metal3 verticals (0.5 um, Via2 arrays),
+each folding node through 3 (0.5 um) from the pair up to M4 and B1; the big devices have wide Metal2
+S/D bars (as tall as the finger allows) with up to four Via1 per strip; sources on vdd / vss go
+straight into the tie rails in Metal1.
+
+Routing: Metal2 stays in the rows (bars, gate lines); Metal3 runs vertical (stubs, trunks), Metal4
+horizontal (tracks above B2 for vbp vcpb sref sa / g4, under B3 for inp ibias vcna fref fa g5, and
+in B6 for csb cst cmfb outn vbp). Metal5 and TopMetal1 are the caps' only (top plates up through
+TopVia1 beside their MIM, bottom plates down through Via4 in their Metal5 margin). Bias trunks (ibias
+vbp vcpb sref vcna, cmfb on the axis) run from the bias N rows up the centre. The generator checks its
+own routing shapes for shorts and spacing before writing (an error names the nets and the place).
+
+Pins (12, on metal with pin shape and text): inp (Metal4, left edge), inn (Metal4, right edge),
+outn / outp (Metal4, left / right edge), vcm ibias p1 p1b p2 p2b (Metal3, bottom edge), vdd (Metal3,
+top edge), vss (Metal2, bottom edge). prBoundary covers the cell.
+
+Net names for the extraction: `cmfb` (on the axis trunk) and `vbp` (on its trunk) are text on the
+Metal3 drawing layer (30/0). Magic takes it as a plain label (not a port), so the extracted netlist
+has nodes `cmfb` and `vbp` (the benches probe x1.cmfb and x1.vbp). Pin-purpose text (30/25) would do
+the same in Magic, but the LVS deck turns every labelled net of the pin-less extracted top cell into
+a pin (`make_top_level_pins`), and the sign-off verdict fails on a layout pin the schematic lacks
+(`pin cmfb <-> -: missing side`); the deck reads no text on datatype 0.
+
+## Sign-off and faults
+
+    make BLOCK=ota drc | lvs | pex | lef
+    python -m knitphase.signoff faults --block ota
+
+Faults (side a): `missized` M6A's fingers 10 % taller (W 32 -> 35.2 um), `open` a 0.6 um cut in the
+cmfb trunk over the pair (M7A/B's gates lose the caps and TG4), `short` a Metal2 bridge from fa to
+outn over M4A's outer end, `spacing` a 0.15 um Metal4 notch on the inp line (same net: LVS still
+matches; DRC M4.b), `nolabel` the inp pin shape without its text. `spacing` must fail DRC, the others
+LVS; those stay DRC clean.
