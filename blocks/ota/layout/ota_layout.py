@@ -573,10 +573,18 @@ class Router(object):
 
     def v(self, net, x, ya, yb, w=W3):
         ya, yb = min(ya, yb), max(ya, yb)
+        amin = klay.rule("Mn_d") + 0.01          # Metal3 minimum area (a short stub)
+        if (yb - ya) * w < amin:
+            e = (amin / w - (yb - ya)) / 2
+            ya, yb = ya - e, yb + e
         wire("Metal3", x - w / 2, ya, x + w / 2, yb, net)
 
     def h(self, net, y, xa, xb, w=W3):
         xa, xb = min(xa, xb), max(xa, xb)
+        amin = klay.rule("Mn_d") + 0.01
+        if (xb - xa) * w < amin:
+            e = (amin / w - (xb - xa)) / 2
+            xa, xb = xa - e, xb + e
         wire("Metal4", xa, y - w / 2, xb, y + w / 2, net)
 
     def via(self, cut, x, y, nx=1, ny=1):
