@@ -9,7 +9,9 @@ rows are sized from the devices and finger widths are W / ng.
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r blocks/ota/layout/ota_layout.py \
         -rd out=build/ota/layout/ota.gds [-rd fault=NAME] [-rd verbose=1]
 
-At the sizes of 0193760: 68.32 x 50.11 um (3424 um2).
+At the sizes of cb9a9ea: 69.06 x 51.46 um (3554 um2); DRC 0 and LVS match also checked at the
+three sizings before it and at three made-up ones (pair, cascodes, tail, two-finger booster devices,
+caps and switches resized).
 
 ## Floorplan
 
