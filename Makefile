@@ -7,7 +7,7 @@
 SHELL  := /bin/bash
 VENV   := .venv
 PY     := $(VENV)/bin/python
-BLOCKS := tap
+BLOCKS := tap ota
 BLOCK  ?= $(firstword $(BLOCKS))
 FORM   ?= full
 export PDK_ROOT ?= /opt/pdk

@@ -26,9 +26,16 @@ Optional entries:
                       "mc": [(param, label)]: Monte Carlo figures (per seed, _mean, _sigma),
                       "fft": {"bench": coherent-FFT datasheet parameter, "fs_mhz": sample rate,
                               "stimulus": plot title text, "limit": row param drawn as a limit line,
-                              "heading": section heading}}
+                              "heading": section heading},
+                      "plots": [{"bench": datasheet parameter, "file": PNG name part, "heading":
+                                 section heading, "caption": image text, "draw": function}]}
                      (an FFT bench has conditions nfft and cycles and writes the sample record y, or
-                     its two parts yh yl, as the first columns of its .data file)
+                     its two parts yh yl, as the first columns of its .data file; a plot's
+                     draw(records, png, names) gets {source: {corner: (conditions, data)}} of the
+                     bench's newest CACE run per source (schematic, pex, ideal; data the numbers of
+                     its .data file) and names {source: printed name}, writes png and returns the
+                     number of curves drawn; the full form writes blocks/<block>/<block>_<file>.png
+                     beside the datasheet, the short one build/<block>/<block>_<file>_short.png)
 
 An upper-case public name that is none of these is an error (a misspelt entry must not pass as an
 absent optional one); helpers start with an underscore.
@@ -45,8 +52,9 @@ REQUIRED = ("CELL_PARAMS", "FORMS", "REPORT")
 OPTIONAL = {"SCHEMATIC_ONLY": (), "noise_dut": None, "SCHEMATIC_FAULTS": {}, "LAYOUT_FAULTS": {},
             "DATASHEET": {}}
 CHECKS = ("LVS", "DRC")
-DATASHEET_KEYS = {"conditions", "ideal", "fixture", "tables", "mc", "fft"}
+DATASHEET_KEYS = {"conditions", "ideal", "fixture", "tables", "mc", "fft", "plots"}
 FFT_KEYS = {"bench", "fs_mhz", "stimulus", "limit", "heading"}
+PLOT_KEYS = {"bench", "file", "heading", "caption", "draw"}
 
 
 class BlockError(SystemExit):
@@ -138,6 +146,12 @@ def _validate(name, path, e):
         bad("DATASHEET['mc'] must be [(param, label)]")
     if "fft" in ds and (not isinstance(ds["fft"], dict) or set(ds["fft"]) != FFT_KEYS):
         bad(f"DATASHEET['fft'] must be a dict with exactly the keys {', '.join(sorted(FFT_KEYS))}")
+    for pl in ds.get("plots", []):
+        if not (isinstance(pl, dict) and set(pl) == PLOT_KEYS and callable(pl["draw"])
+                and all(isinstance(pl[k], str) and pl[k] for k in PLOT_KEYS - {"draw"})
+                and re.fullmatch(r"[A-Za-z0-9_-]+", pl["file"])):
+            bad(f"DATASHEET['plots'] must be a list of dicts with exactly the keys {', '.join(sorted(PLOT_KEYS))} "
+                "(draw a function, file a plain name)")
 
 
 def load(name, root=None):

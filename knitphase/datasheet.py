@@ -12,8 +12,9 @@ Nothing is typed in by hand: a figure that was not measured shows as MISSING and
 
 What is the block's own comes from the DATASHEET entry of blocks/<block>/block.py (knitphase.blocks):
 the shared test conditions, what its ideal equivalent idealises, its tables of figures per corner,
-its Monte Carlo figures and its coherent-FFT plot; each is optional (a block with no FFT bench gets
-a datasheet with no spectrum).
+its Monte Carlo figures, its coherent-FFT plot and its own plots of bench records (Bode plots, step
+responses: DATASHEET["plots"], each drawn by the block's function); each is optional (a block with no
+FFT bench gets a datasheet with no spectrum).
 """
 import argparse
 import math
@@ -72,22 +73,45 @@ def step_lines(block):
     return out
 
 
-def fft_records(block, source, form, param="fft"):
-    """{corner: (samples, nfft, cycles)} from the newest CACE run of a coherent-FFT bench."""
-    runs = sorted((BUILD / block / f"cace_{source}_{form}").glob("RUN_*"))
+def bench_records(block, source, form, param):
+    """{corner: (conditions, data)} from the newest CACE run that ran datasheet parameter `param`:
+    the conditions of each corner's run and the numbers of its .data file (one row per line)."""
+    runs = [r for r in sorted((BUILD / block / f"cace_{source}_{form}").glob("RUN_*"))
+            if (r / "parameters" / param).is_dir()]
     out = {}
     for run in runs[-1:]:
         for d in sorted((run / "parameters" / param).glob("run_*")):
+            if not (d / "conditions.yaml").exists():
+                continue
             c = yaml.safe_load((d / "conditions.yaml").read_text())
             data = sorted(d.glob("*.data"))
-            if not data:
-                continue
-            d = np.loadtxt(data[0], ndmin=2)
-            # yh, yl: the benches' two-part samples (a one-column record is y itself)
-            y = two_part(d[:, 0], d[:, 1]) if d.shape[1] > 1 else d[:, 0]
-            n = int(float(c["nfft"]))
-            out[str(c["corner"])] = (y[-n:], n, int(float(c["cycles"])))
+            if data:
+                out[str(c["corner"])] = (c, np.loadtxt(data[0], ndmin=2))
     return out
+
+
+def fft_records(block, source, form, param="fft"):
+    """{corner: (samples, nfft, cycles)} from the newest CACE run of a coherent-FFT bench."""
+    out = {}
+    for corner, (c, d) in bench_records(block, source, form, param).items():
+        # yh, yl: the benches' two-part samples (a one-column record is y itself)
+        y = two_part(d[:, 0], d[:, 1]) if d.shape[1] > 1 else d[:, 0]
+        n = int(float(c["nfft"]))
+        out[corner] = (y[-n:], n, int(float(c["cycles"])))
+    return out
+
+
+def plot_bench(block, form, spec):
+    """A block's own plot (DATASHEET["plots"]): its draw(records, png, names) gets, per source
+    (schematic, pex, the floor), the bench records {corner: (conditions, data)}, writes png and
+    returns the number of curves drawn (0: no figure, no section)."""
+    png = (ROOT / "blocks" / block / f"{block}_{spec['file']}.png") if form == "full" else \
+        (BUILD / block / f"{block}_{spec['file']}_{form}.png")
+    recs = {s: bench_records(block, s, form, spec["bench"]) for s in SOURCES + (FLOOR,)}
+    if not any(recs.values()):
+        return None
+    png.parent.mkdir(parents=True, exist_ok=True)
+    return png if spec["draw"](recs, png, dict(SRC_NAME)) else None
 
 
 def plot_fft(block, form, png, spec):
@@ -145,7 +169,7 @@ def commit():
                            stdout=subprocess.PIPE, stderr=subprocess.DEVNULL).stdout.strip()
         # sources only: the datasheet and its plot are this program's own output
         dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "blocks", "knitphase", "specs",
-                                ":(exclude)blocks/*/README.md", ":(exclude)blocks/*/*_fft.png"],
+                                ":(exclude)blocks/*/README.md", ":(exclude)blocks/*/*.png"],
                                cwd=ROOT, stderr=subprocess.DEVNULL).returncode
         return h + ("+changes" if dirty else "")
     except OSError:
@@ -229,6 +253,9 @@ def write(block, form):
         for p, label in mcfig:
             v = by_corner(mc, p)
             vals = {k: x for k, x in v.items() if k != "mc"}
+            if not vals:
+                L.append(f"| {label} | MISSING | | | |")
+                continue
             w = max(vals, key=lambda k: abs(vals[k]))
             L.append(f"| {label} | {by_corner(mc, p + '_mean')['mc']:+.4g} | "
                      f"{by_corner(mc, p + '_sigma')['mc']:.4g} | {vals[w]:+.4g} | {w} |")
@@ -238,6 +265,11 @@ def write(block, form):
         rel = png.name if form == "full" else png
         L.append(f"## {sheet['fft']['heading']}\n")
         L.append(f"![coherent FFT, schematic, extracted and the bench floor, every corner]({rel})\n")
+    for spec in sheet.get("plots", []):
+        png = plot_bench(block, form, spec)
+        if png:
+            L.append(f"## {spec['heading']}\n")
+            L.append(f"![{spec['caption']}]({png.name if form == 'full' else png})\n")
     L.append("## Sign-off (extracted layout of the default cell)\n")
     L.append("```")
     for step, lines in step_lines(block).items():

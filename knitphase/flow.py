@@ -32,11 +32,12 @@ def steps(block, form):
     net = [PY, "-m", "knitphase.netlist", f"blocks/{block}/xschem/{block}.sch",
            f"blocks/{block}/xschem/{block}.sym", str(b / "lvs")]
     return {
-        # the floor first: every bench with the ideal equivalent in place of the cell
+        # the floor first: every bench with the ideal equivalent in place of the cell; the block's
+        # cross-checks after both runs (they may hold the cell's figures against each other too)
         "sim": [[PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "ideal"],
+                [PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "schematic"],
                 *([[PY, f"blocks/{block}/cace/crosscheck.py", "--form", form]]
                   if (ROOT / "blocks" / block / "cace" / "crosscheck.py").exists() else []),
-                [PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "schematic"],
                 [PY, "-m", "knitphase.specs", "check", "--block", block, "--form", form, "--source", "schematic"]],
         "drc": [lay, [PY, "-m", "knitphase.signoff", "drc", "--gds", str(gds), "--top", block,
                       "--rundir", str(b / "drc")]],

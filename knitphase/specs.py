@@ -55,6 +55,11 @@ def results_for(block, source, form):
 # fixture alone). A row's floor is, per corner (Monte Carlo: per seed), the same figure on that run,
 # or, for a row with `floor: {param: P, relative: power}`, the ideal run's P over the cell's P, as a
 # power ratio in % (the share of the measured noise that the fixture itself puts in).
+# A row whose figure cannot lie 20 dB or a factor of 10 beyond its limit (a phase margin, bounded by
+# the single pole's 90 degrees; an output range, bounded by the supply and the bench's sweep) names
+# its floor's own limit: `floor: {limit: {min|max|absmax: X, unit: U}[, param: P]}`: the ideal run's
+# P (default the row's own figure) is held against that limit instead, and no figure of the row is
+# called a bound (its floor is another quantity, or one that no cell can approach).
 LOG_UNITS = ("dB", "dBc")
 FLOOR_DB, FLOOR_X = 20.0, 10.0          # a floor must lie this far beyond the row's limit
 NEAR_DB, NEAR_X = 10.0, 3.0             # a figure this close to its floor is only a bound
@@ -75,12 +80,20 @@ def floors(row, cell, ideal):
     return iv
 
 
+def own_limit(row):
+    """The floor's own limit of a row (`floor: {limit: ...}`), or None."""
+    return (row.get("floor") or {}).get("limit")
+
+
 def floor_margin(row, fv, samples=None):
     """Signed margin of a floor against its row's limit: positive when the floor lies at least
-    20 dB (dB figures) or a factor of 10 (linear figures) beyond the limit."""
+    20 dB (dB figures) or a factor of 10 (linear figures) beyond the limit, or within the floor's
+    own limit when the row names one."""
     lim = row["limit"]
     if not math.isfinite(fv):
         return -math.inf
+    if own_limit(row):
+        return margin(own_limit(row), fv)
     if lim.get("from_samples"):
         return 30.0 * math.sqrt(2.0 / samples) - abs(fv)
     if "absmax" in lim:
@@ -104,6 +117,8 @@ def floor_margin(row, fv, samples=None):
 def near_floor(row, value, fv):
     """True when a figure lies within 10 dB (a factor of 3) of its floor: it is then a bound,
     not the cell's own value."""
+    if own_limit(row):
+        return False
     if relative(row):
         return fv >= 100.0 / 10 ** (NEAR_DB / 10)        # the fixture's noise within 10 dB of the cell's
     if row["limit"]["unit"] in LOG_UNITS:
@@ -197,7 +212,9 @@ def check(block, sources, form, out=sys.stdout, ids=None, floors_held=True):
                 line += (f"  | floor {floor_text(r, j)}" + (" (bound: at the floor)" if j["bound"] else "")
                          + (f"; floor vs limit ok (margin {f['margin']:.3g})" if j["floor_ok"] else
                             f"; FLOOR FAIL: {f['value']:.4g} at {f['corner']} is not "
-                            f"{'20 dB' if lim['unit'] in LOG_UNITS and not relative(r) else 'a factor of 10'} beyond the limit"))
+                            + (f"within the floor's own limit {fmt_limit(own_limit(r))}" if own_limit(r) else
+                               f"{'20 dB' if lim['unit'] in LOG_UNITS and not relative(r) else 'a factor of 10'} "
+                               "beyond the limit")))
             print(line, file=out)
             if r.get("kind") == "stretch":
                 print(f"  {r['id']:4} stretch row: printed, gates nothing", file=out)

@@ -1,4 +1,5 @@
-"""Every bench corner file, temperature table and supply equals the corner table in specs/.
+"""Every bench corner file, temperature table and supply equals the corner table in specs/ (the
+tap's and the OTA's benches: every block with corner files under blocks/<block>/cace/templates).
 
 The table (specs/corners.yaml) holds tt 27 C, ss 125 C, ff -40 C and mc at 1.2 V, and the supply
 corners ss_lv (ss at 1.2 V - 5 %) and ff_hv (ff at 1.2 V + 5 %). Each corner file sets the kit
@@ -116,14 +117,24 @@ def bench_problems(sch):
     return out
 
 
+CLOCK_READ = re.compile(r"\bV\(\s*p[12]\w*\s*[,)]", re.I)     # a behavioural element reading a clock pin
+
+
 def ideal_problems(text):
-    """The ideal cell's switches normalise their clock by {vdd}, not by a literal supply."""
-    bs = re.findall(r"^B\S*\s.*$", text, re.M | re.I)
-    out = [] if bs else ["no behavioural switch"]
-    for b in bs:
-        if "/vdd" not in b.replace(" ", "") or re.search(r"(?<![\w.])1\.2(?![\d])", b):
-            out.append(f"switch not normalised by vdd: {b}")
+    """The ideal cell follows the supply: no element holds a literal supply, and every behavioural
+    element that reads a clock (an ideal switch) normalises it by {vdd}. A cell with switches (the
+    tap) must have such elements; one that ignores its clocks (the OTA's ideal transconductor) has none."""
+    out = []
+    for line in re.findall(r"^[BEGV]\S*\s.*$", text, re.M | re.I):
+        if re.search(r"(?<![\w.])1\.2(?![\d])", line):
+            out.append(f"literal supply: {line}")
+        if line[0] in "bB" and CLOCK_READ.search(line) and "/vdd" not in line.replace(" ", ""):
+            out.append(f"switch not normalised by vdd: {line}")
     return out
+
+
+def switches(text):
+    return [b for b in re.findall(r"^B\S*\s.*$", text, re.M | re.I) if CLOCK_READ.search(b)]
 
 
 def script_temp_problems(temp, table):
@@ -203,8 +214,10 @@ def test_benches_drive_supply_and_clocks_from_the_corner(block):
 @pytest.mark.parametrize("block", BLOCKS)
 def test_ideal_cell_follows_the_supply(block):
     p = ROOT / "blocks" / block / "cace" / "ideal" / f"{block}_ideal.spice"
-    if p.is_file():
-        assert ideal_problems(p.read_text()) == []
+    assert p.is_file(), f"{block}: every bench runs on the ideal equivalent too"
+    assert ideal_problems(p.read_text()) == []
+    if block == "tap":
+        assert switches(p.read_text()), "the tap's ideal cell switches through behavioural elements"
 
 
 # ---- each checker rejects one changed value ---------------------------------------------------------
@@ -254,6 +267,10 @@ def test_ideal_check_rejects_a_literal_supply():
     text = (ROOT / "blocks" / "tap" / "cace" / "ideal" / "tap_ideal.spice").read_text()
     assert ideal_problems(text) == []
     assert ideal_problems(text.replace("gsw*V(p2)/vdd*V(xp,vcm)", "gsw*V(p2)/1.2*V(xp,vcm)"))
+    assert ideal_problems(text.replace("gsw*V(p2)/vdd*V(xp,vcm)", "gsw*V(p2)*V(xp,vcm)"))
+    ota = (ROOT / "blocks" / "ota" / "cace" / "ideal" / "ota_ideal.spice").read_text()
+    assert ideal_problems(ota) == [] and not switches(ota)
+    assert ideal_problems(ota.replace("Evbp vbp vss vdd vss 0.5", "Vvbp vbp vss 1.2"))
 
 
 def test_script_temperature_check_rejects_a_changed_value():

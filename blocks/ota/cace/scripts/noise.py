@@ -1,0 +1,18 @@
+"""CACE postprocess of ota_noise: the OTA in the ADB flip-around, CMFB held (display units; no print()).
+  noise_in      input-referred differential density at 10 MHz (log-interpolated), nV/rtHz
+  noise_out     differential output noise integrated 1 kHz .. 20 GHz, nV2 (1e-9 V^2, the noise
+                budget's unit: docs/hand-analysis.md, Noise)
+  noise_out_uv  the same in uVrms
+"""
+import numpy as np
+
+F_IN = 1e7
+
+
+def postprocess(results, conditions):
+    f = np.asarray(results["f"], float)
+    s_in = np.asarray(results["sin"], float)
+    tot = float(results["ot"][0])
+    d = float(np.exp(np.interp(np.log(F_IN), np.log(f), np.log(np.maximum(s_in, 1e-300)))))
+    return {"noise_in": [1e9 * d if d > 1e-290 else 0.0], "noise_out": [1e9 * tot ** 2],
+            "noise_out_uv": [1e6 * tot]}
