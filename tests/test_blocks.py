@@ -89,6 +89,10 @@ def test_misspelt_entry_is_an_error(tmp_path):
     ('noise_dut = "XCS"', "noise_dut must be a function"),
     ('DATASHEET = {"plot": {}}', "DATASHEET must be a dict with keys among"),
     ('DATASHEET = {"fft": {"bench": "fft"}}', "DATASHEET['fft'] must be a dict with exactly the keys"),
+    ('DATASHEET = {"plots": [{"bench": "x", "file": "bode", "heading": "h", "caption": "c"}]}',
+     "DATASHEET['plots'] must be a list of dicts"),
+    ('DATASHEET = {"plots": [{"bench": "x", "file": "a/b", "heading": "h", "caption": "c", "draw": len}]}',
+     "DATASHEET['plots'] must be a list of dicts"),
 ])
 def test_malformed_entry_is_an_error(tmp_path, extra, what):
     make_block(tmp_path, "mini", MINIMAL + extra + "\n")
@@ -219,3 +223,39 @@ def test_tap_layout_faults_and_their_checks():
         "cap20": "LVS", "switch": "LVS", "open": "LVS", "short": "LVS", "spacing": "DRC",
         "nolabel": "LVS", "vsscut": "LVS"}
     assert all(args == {"fault": n} for n, (_, args) in lf.items())
+
+
+PLOTTED = MINIMAL + '''
+def _draw(recs, png, names):
+    n = sum(len(v) for v in recs.values())
+    png.write_text(",".join(f"{names[s]}:{c}:{d.shape}" for s, v in sorted(recs.items()) for c, (_, d) in sorted(v.items())))
+    return n
+
+
+DATASHEET = {"plots": [{"bench": "gain", "file": "bode", "heading": "The loop", "caption": "a Bode plot",
+                        "draw": _draw}]}
+'''
+
+
+def test_datasheet_plots_hook(tmp_path, monkeypatch):
+    make_block(tmp_path, "plotted", PLOTTED)
+    (tmp_path / "specs").mkdir()
+    shutil.copy(ROOT / "specs" / "corners.yaml", tmp_path / "specs")
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    for mod in (datasheet, specs):
+        monkeypatch.setattr(mod, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    text, _ = datasheet.write("plotted", "short")
+    assert "The loop" not in text                         # no bench records: no section
+    # the newest CACE run that ran the bench: an older one with it, a newer one without it
+    for run, params in (("RUN_1", ("gain",)), ("RUN_2", ("other",))):
+        for p in params:
+            for k, corner in enumerate(("tt", "ss")):
+                d = tmp_path / "build" / "plotted" / "cace_schematic_short" / run / "parameters" / p / f"run_{k}"
+                d.mkdir(parents=True)
+                (d / "conditions.yaml").write_text(f"corner: {corner}\n")
+                (d / "gain_0.data").write_text("1 2 3\n4 5 6\n")
+    text, _ = datasheet.write("plotted", "short")
+    png = tmp_path / "build" / "plotted" / "plotted_bode_short.png"
+    assert "## The loop" in text and f"![a Bode plot]({png})" in text
+    assert png.read_text() == "schematic:ss:(2, 3),schematic:tt:(2, 3)"

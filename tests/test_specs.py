@@ -274,3 +274,41 @@ def test_model_rows_name_what_the_model_writes():
             continue
         v = next(x["value"] for x in res if x["param"] == r["param"])
         assert specs.margin(r["limit"], v) >= 0, (r["id"], v)
+
+
+# ------------------------------------------------------------------ a floor's own limit
+# a row whose figure has no 20 dB / 10x floor (a phase margin, a range) holds its floor (the ideal
+# run's figure, or another one) against the floor's own limit, and none of its figures is a bound
+OWN = {
+    "pm_min": ({"min": 60.0, "unit": "deg"}, {"min": 87.0, "unit": "deg"}, 87.0, None),
+    "range_min": ({"min": 0.6, "unit": "V"}, {"min": 0.75, "unit": "V"}, 0.75, None),
+    "other_param": ({"min": 0.6, "unit": "V"}, {"max": 0.6, "unit": "dB"}, 0.6, "spread"),
+}
+
+
+@pytest.mark.parametrize("kind", OWN)
+@pytest.mark.parametrize("rel,misses", [(REL, 1), (-REL, 0)])
+def test_floor_own_limit_just_past_and_just_inside(tmp_path, monkeypatch, kind, rel, misses):
+    lim, flim, at, fparam = OWN[kind]
+    floor = {"limit": flim, **({"param": fparam} if fparam else {})}
+    row = dict(id="G1", block="tap", what="gate case", brief="-", limit=lim, kind="binding",
+               param="fig", floor=floor, sources=["schematic"])
+    outward = -1.0 if "min" in flim else 1.0
+    fv = at + outward * rel * abs(at)
+    value = lim["min"] * 1.01                       # the figure itself meets its row, close to its floor
+    res = [dict(param="fig", corner="tt", value=value, unit=lim["unit"])]
+    ideal = [dict(param=fparam or "fig", corner="tt", value=fv, unit=flim["unit"])]
+    fake(tmp_path, monkeypatch, res, ideal, rows_table=[row])
+    out = io.StringIO()
+    assert specs.check("tap", ["schematic"], "short", out=out) == misses, out.getvalue()
+    assert ("within the floor's own limit" in out.getvalue()) == bool(misses)
+    assert not specs.near_floor(row, value, fv)
+
+
+def test_a_phase_margin_row_without_its_own_floor_limit_cannot_pass(tmp_path, monkeypatch):
+    """The reason for the hook: a 60 degree limit would need a 600 degree floor."""
+    row = dict(id="G1", block="tap", what="gate case", brief="-", limit={"min": 60.0, "unit": "deg"},
+               kind="binding", param="fig", sources=["schematic"])
+    fake(tmp_path, monkeypatch, [dict(param="fig", corner="tt", value=70.0, unit="deg")],
+         [dict(param="fig", corner="tt", value=90.0, unit="deg")], rows_table=[row])
+    assert specs.check("tap", ["schematic"], "short", out=io.StringIO()) == 1

@@ -14,13 +14,3 @@ def runs(results, key="it"):
     it = np.asarray(results[key], dtype=float)
     return {r: it == r for r in dict.fromkeys(it.tolist())}
 
-
-def crossing(x, y, level):
-    """x where y (sampled at x) first passes `level` going from y[0]'s side to the other, linearly
-    interpolated; None when it never does."""
-    s = np.sign(np.asarray(y) - level)
-    k = np.nonzero(s != s[0])[0]
-    if not len(k):
-        return None
-    i = k[0]
-    return x[i - 1] + (x[i] - x[i - 1]) * (level - y[i - 1]) / (y[i] - y[i - 1])

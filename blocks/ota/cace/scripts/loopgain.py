@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from _common import B
+from _common import B  # noqa: E402
 
 NETS = (("sub", 1), ("adb", 2))
 I_INJ = 0.5
@@ -56,7 +56,7 @@ def figures(f, t, a, net):
     return out
 
 
-def postprocess(results, conditions):
+def post(results, conditions):
     f = np.asarray(results["f"], float)
     res = {}
     for net, k in NETS:
@@ -65,3 +65,7 @@ def postprocess(results, conditions):
             res[f"{key}_{net}"] = [float(v)]
     res["pm"] = [min(res["pm_sub"][0], res["pm_adb"][0])]
     return res
+
+
+# CACE calls postprocess; the bench's own work is post() above (_dispatch.py says why)
+from _dispatch import postprocess  # noqa: E402,F401

@@ -4,15 +4,24 @@
                 budget's unit: docs/hand-analysis.md, Noise)
   noise_out_uv  the same in uVrms
 """
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 F_IN = 1e7
 
 
-def postprocess(results, conditions):
+def post(results, conditions):
     f = np.asarray(results["f"], float)
     s_in = np.asarray(results["sin"], float)
     tot = float(results["ot"][0])
     d = float(np.exp(np.interp(np.log(F_IN), np.log(f), np.log(np.maximum(s_in, 1e-300)))))
     return {"noise_in": [1e9 * d if d > 1e-290 else 0.0], "noise_out": [1e9 * tot ** 2],
             "noise_out_uv": [1e6 * tot]}
+
+
+# CACE calls postprocess; the bench's own work is post() above (_dispatch.py says why)
+from _dispatch import postprocess  # noqa: E402,F401

@@ -15,12 +15,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from _common import B, runs
+from _common import B, runs  # noqa: E402
 
 NS = 1e-9
 
 
-def one(t, vod, cm, idd, vsup):
+def _one(t, vod, cm, idd, vsup):
     T = B.T_NS * NS
     vdd = float(np.median(vsup))
     t_end_p2 = (B.NREG - 1) * T + B.P2_FALL * NS - 0.02 * NS
@@ -49,11 +49,15 @@ def one(t, vod, cm, idd, vsup):
     return dict(cm=cmv, err_p2=err, power=power, t_settle=(tx - t0) / NS, static_err=static)
 
 
-def postprocess(results, conditions):
+def post(results, conditions):
     t = np.asarray(results["t"], float)
     cols = {k: np.asarray(results["y_" + k], float) for k in ("vod", "cm", "idd", "vdd")}
     out = {k: [] for k in ("cm", "err_p2", "power", "t_settle", "static_err")}
     for _, m in runs(results).items():
-        for k, v in one(t[m], *(cols[c][m] for c in ("vod", "cm", "idd", "vdd"))).items():
+        for k, v in _one(t[m], *(cols[c][m] for c in ("vod", "cm", "idd", "vdd"))).items():
             out[k].append(float(v))
     return out
+
+
+# CACE calls postprocess; the bench's own work is post() above (_dispatch.py says why)
+from _dispatch import postprocess  # noqa: E402,F401

@@ -17,12 +17,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from _common import B, runs
+from _common import B, runs  # noqa: E402
 
 NAN = float("nan")
 
 
-def one(lv, vod, adb):
+def _one(lv, vod, adb):
     i0 = int(np.argmin(np.abs(lv)))
     a_lin = 10 ** (adb[i0] / 20)
     out = dict(a0=float(adb[i0]), offset=float(-1e3 * vod[i0] * (1 + a_lin) / a_lin))
@@ -53,12 +53,16 @@ def one(lv, vod, adb):
     return out
 
 
-def postprocess(results, conditions):
+def post(results, conditions):
     cols = {k: np.asarray(results[k], float) for k in ("lv", "vod", "adb")}
     keys = ("a0", "offset", "a0_min", "a0_peak", "a0_eff", "swing_range", "gain_spread")
     out = {k: [] for k in keys}
     for _, m in runs(results).items():
-        r = one(cols["lv"][m], cols["vod"][m], cols["adb"][m])
+        r = _one(cols["lv"][m], cols["vod"][m], cols["adb"][m])
         for k in keys:
             out[k].append(r[k])
     return out
+
+
+# CACE calls postprocess; the bench's own work is post() above (_dispatch.py says why)
+from _dispatch import postprocess  # noqa: E402,F401

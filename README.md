@@ -40,7 +40,7 @@ path (`knitphase/blocks.py` checks it and documents every entry) that holds what
 | `noise_dut(text)` | no | netlist text -> the bench-only noise variant of the cell, written for the datasheet condition `dut_noise` |
 | `SCHEMATIC_FAULTS` | no | `{name: (what, [rows that must miss], [datasheet parameters], plant(text) -> text)}` (`python -m knitphase.faults --block B`) |
 | `LAYOUT_FAULTS` | no | `{name: ("LVS" or "DRC", {layout generator argument: value})}` (`python -m knitphase.signoff faults --block B [--NAME VALUE]`) |
-| `DATASHEET` | no | the block's parts of its datasheet: shared test conditions, what the ideal equivalent idealises, tables per corner, Monte Carlo figures, the coherent-FFT plot |
+| `DATASHEET` | no | the block's parts of its datasheet: shared test conditions, what the ideal equivalent idealises, tables per corner, Monte Carlo figures, the coherent-FFT plot, the block's own plots of bench records (`plots`: Bode plots, step responses; PNG beside the datasheet) |
 
 A block with no faults passes the fault step with a line saying so, and one with no FFT bench gets a
 datasheet with no spectrum; an unknown block, a missing required entry or an upper-case name that is
