@@ -207,8 +207,8 @@ def write(block, form):
     L.append("|---|---|---|---|" + "---|---|---|---|" * len(SOURCES) + "---|---|")
     misses = 0
     for r in rows:
-        if r.get("unmet"):
-            continue
+        if r.get("unmet") and not r.get("param"):
+            continue                    # not measured by any bench yet: the unmet list names it
         cells, ok, fv = [], True, []
         for s in SOURCES:
             if s in r.get("sources", []):
@@ -218,10 +218,13 @@ def write(block, form):
                 fv.append(fverdict)
             else:
                 cells += [f"(held on {', '.join(SRC_NAME[x] for x in r['sources'])})", "", "", ""]
-        misses += not ok
+        # a row still in the unmet list is measured and printed, and gates nothing
+        verdict = ("unmet (in the list)" if r.get("unmet") else "met") if ok else \
+            ("miss, unmet (in the list)" if r.get("unmet") else "**MISS**")
+        misses += not ok and not r.get("unmet")
         fcell = next((x for x in fv if x != "ok"), "ok" if fv else "")
-        L.append(f"| {r['id']} | {r['what']} | {md(specs.fmt_limit(r['limit']))} | {r['brief']} | "
-                 + " | ".join(cells) + f" | {fcell} | {'met' if ok else '**MISS**'} |")
+        L.append(f"| {r['id']} | {md(r['what'])} | {md(specs.fmt_limit(r['limit']))} | {md(r['brief'])} | "
+                 + " | ".join(cells) + f" | {fcell} | {verdict} |")
     L.append("")
     for title, table in sheet.get("tables", []):
         L.append(f"## {title}\n")
@@ -236,7 +239,7 @@ def write(block, form):
                 v = by_corner(res[s], p).get(c)
                 cells.append("" if v is None else f.format(v))
             if any(cells):
-                L.append(f"| {label} | " + " | ".join(cells) + " |")
+                L.append(f"| {md(label)} | " + " | ".join(cells) + " |")
         L.append("")
     mcfig = sheet.get("mc", [])
     for s in SOURCES + (FLOOR,) if mcfig else ():
@@ -254,10 +257,10 @@ def write(block, form):
             v = by_corner(mc, p)
             vals = {k: x for k, x in v.items() if k != "mc"}
             if not vals:
-                L.append(f"| {label} | MISSING | | | |")
+                L.append(f"| {md(label)} | MISSING | | | |")
                 continue
             w = max(vals, key=lambda k: abs(vals[k]))
-            L.append(f"| {label} | {by_corner(mc, p + '_mean')['mc']:+.4g} | "
+            L.append(f"| {md(label)} | {by_corner(mc, p + '_mean')['mc']:+.4g} | "
                      f"{by_corner(mc, p + '_sigma')['mc']:.4g} | {vals[w]:+.4g} | {w} |")
         L.append("")
     png = (ROOT / "blocks" / block / f"{block}_fft.png") if form == "full" else (BUILD / block / f"{block}_fft_{form}.png")
@@ -275,8 +278,8 @@ def write(block, form):
     for step, lines in step_lines(block).items():
         L += lines or [f"{step}: no report (step not run)"]
     L.append("```\n")
-    L.append(f"Rows missed: {misses}. Rows of the filter not yet measured stand in the unmet list "
-             f"that `make test` prints.\n")
+    L.append(f"Rows missed: {misses}. Rows not yet met (measured above, marked unmet) and rows not yet "
+             f"measured stand in the unmet list that `make test` prints; they gate nothing.\n")
     return "\n".join(L), misses
 
 

@@ -123,6 +123,8 @@ def near_floor(row, value, fv):
         return fv >= 100.0 / 10 ** (NEAR_DB / 10)        # the fixture's noise within 10 dB of the cell's
     if row["limit"]["unit"] in LOG_UNITS:
         return abs(value - fv) < NEAR_DB
+    if "min" in row["limit"]:           # larger is better (a bandwidth): the floor is the bench's ceiling
+        return abs(value) > abs(fv) / NEAR_X
     return abs(value) < NEAR_X * abs(fv)
 
 
@@ -133,6 +135,8 @@ def bound_text(row, value, fv):
         return f"{value:.4g} (bound: fixture noise {fv:.3g} % of the cell's)"
     if u in LOG_UNITS:
         return (f"> {value:.4g}" if "min" in lim else f"< {value:.4g}") + f" {u}, at the bench floor {fv:.4g}"
+    if "min" in lim:
+        return f"> {value:.4g} {u}, at the bench floor {fv:.4g}"
     return f"|x| < {abs(value) + abs(fv):.4g} {u}, at the bench floor {fv:.4g}"
 
 

@@ -203,13 +203,16 @@ def test_monte_carlo_floor_per_seed(tmp_path, monkeypatch):
     ("max_dBc", -110.0, -120.0 - 1e-6, False), ("max_dBc", -110.0, -120.0 + 1e-6, True),
     ("absmax_pos", 0.3, 0.1 - 1e-9, False), ("absmax_pos", 0.3, 0.1 + 1e-9, True),
     ("absmax_neg", -0.3, -0.1 - 1e-9, True), ("absmax_neg", -0.3, 0.1 - 1e-9, False),
+    # a linear minimum (a bandwidth): the floor is the bench's ceiling, a figure within a third of it is a bound
+    ("min_lin", 3000.0, 9000.0 - 1e-6, True), ("min_lin", 3000.0, 9000.0 + 1e-6, False),
 ])
 def test_figure_near_its_floor_is_a_bound(kind, value, floor, bound):
-    row, _, _ = one_row(kind, value, floor)
+    lim = {"min": 670.0, "unit": "MHz"} if kind == "min_lin" else None
+    row, _, _ = one_row(kind, value, floor, lim=lim)
     assert specs.near_floor(row, value, floor) == bound
     text = specs.bound_text(row, value, floor)
     assert "at the bench floor" in text
-    if kind == "min_dB":
+    if kind in ("min_dB", "min_lin"):
         assert text.startswith("> ")
     elif kind == "max_dBc":
         assert text.startswith("< ")
