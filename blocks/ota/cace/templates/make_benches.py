@@ -333,6 +333,9 @@ def step():
 ** 40 ps loop time constant needs steps well under it; the 50 ps steps elsewhere would shorten its decay by 15 %)
 Vtg tgrid 0 PWL(0 0 {grid})
 Rtg tgrid 0 1e6
+** 1e12 Ohm from every node to ground: without it some Monte Carlo draws stop at the first time step
+** ("timestep too small", seed 30 of the full form); it moves under 1e-7 of the transferred charge in the hold
+.option rshunt=1e12
 .control
 setseed CACE{{iterations}}
 reset
