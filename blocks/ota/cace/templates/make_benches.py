@@ -12,11 +12,14 @@ block includes the netlist the `dut` condition names (CACE's schematic netlist, 
 or the ideal equivalent ../ideal/ota_ideal.spice for the floor runs) and instantiates `ota`.
 
 The CMFB node: the cell's switched-capacitor CMFB node x1.cmfb has no DC path of its own, so every
-bench puts a bench-only DC servo on it: an inductor of 1e9 H from x1.cmfb to a B-source
-V = v(x1.vbp) + (v(outp) + v(outn))/2 - v(vcm), the SC CMFB's own steady-state law (gain 1). The
-inductor is a short for .op, open for AC (6e12 Ohm at 1 kHz) and does nothing in a transient
-(1 mV for 100 ns moves 1e-19 A), so the operating point is the clocked CMFB's steady state and AC,
-noise and transient see the real CMFB. The servo's target is kept at or above vss (max(..., v(vss))):
+bench puts a bench-only DC servo on it, at the SC CMFB's own steady-state law
+v(x1.vbp) + (v(outp) + v(outn))/2 - v(vcm) (gain 1): in the AC, DC and noise benches an inductor of
+1e9 H from x1.cmfb to a B-source at that voltage (a short for .op, open for AC: 6e12 Ohm at 1 kHz);
+in the step bench a B-source current of 1 mS times the node's distance from that voltage while
+time = 0 (the operating point and the transient's initial solution) and nothing after. So the
+operating point is the clocked CMFB's steady state and AC, noise and transient see the real CMFB.
+(The step bench first used the inductor too: its branch equation carries 2L/h, 1e25 at the first
+time steps after t = 0, and about one Monte Carlo draw in 30 stopped there on "timestep too small".) The servo's target is kept at or above vss (max(..., v(vss))):
 a source that could pull the node below ground turns the CMFB's phase-1 switch to vbp on (its gate
 at 0 V, its terminals below it) and holds ngspice in a spurious operating point (seen at ss and
 ss_lv: vbp at -0.26 V, the amplifier off, the transient then stopping on "timestep too small"); the
@@ -81,6 +84,7 @@ HOLD_NS = 25.0         # the measured step's hold
 GRID_PS, GRID_NS = 10, 1.5   # time points forced every 10 ps over the measured step's first 1.5 ns
 VSTEP = 0.4            # the largest core step, V differential (docs/hand-analysis.md, Swing: 0.398 V)
 LBIG = "1e9"           # DC-only inductors (servo, DC loops)
+GSRV = "1e-3"          # the transient benches' operating-point-only servo conductance, S
 CBIG = "1"             # AC-only coupling capacitors (swing bench), F
 RON, ROFF = "10", "1e12"
 ACFREQ = "1e3"         # the open-loop gain's frequency (the dominant pole lies near 100 kHz)
@@ -194,7 +198,7 @@ def clocks(s, npulse):
                                  f"{EDGE_NS * 1e3:.0f}p {w2:.2f}n {T_NS}n {npulse})")
 
 
-def dut(instances):
+def dut(instances, transient=False):
     """The code block's head: corner, DUT netlist, instances and each one's CMFB servo, and the
     operating point's starting guess: every instance's inputs and outputs at vcm (without it ngspice
     can settle on a non-physical solution, seen at ss_lv: vbp below ground, the amplifier off).
@@ -204,11 +208,17 @@ def dut(instances):
              ".include CACE{root}/CACE{dut}"]
     for x, pins, op, on in instances:
         lines.append(f"{x} {pins} vdd vss ota")
-    lines.append("** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC and in a "
-                 "transient) to the SC CMFB's steady-state law, gain 1, kept at or above vss")
     for x, pins, op, on in instances:
-        lines.append(f"Lsrv_{x} {x}.cmfb srv_{x} {LBIG}")
-        lines.append(f"Bsrv_{x} srv_{x} 0 V = max(v({x}.vbp) + (v({op})+v({on}))/2 - v(vcm), v(vss))")
+        law = f"max(v({x}.vbp) + (v({op})+v({on}))/2 - v(vcm), v(vss))"
+        if transient:
+            lines.append("** the CMFB node's bench-only DC servo, for the operating point only: 1 mS to the SC "
+                         "CMFB's steady-state law (gain 1, kept at or above vss) while time = 0, nothing after")
+            lines.append(f"Bsrv_{x} {x}.cmfb 0 I = {GSRV}*(v({x}.cmfb) - {law})*(time > 0 ? 0 : 1)")
+        else:
+            lines.append("** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC) to the SC "
+                         "CMFB's steady-state law, gain 1, kept at or above vss")
+            lines.append(f"Lsrv_{x} {x}.cmfb srv_{x} {LBIG}")
+            lines.append(f"Bsrv_{x} srv_{x} 0 V = {law}")
     sig = dict.fromkeys(n for _, pins, _, _ in instances for n in pins.split()[:4])
     lines.append(".nodeset " + " ".join(f"v({n})={{vdd/2}}" for n in sig))
     return "\n".join(lines) + "\n"
@@ -327,15 +337,12 @@ def step():
     s.switch("Srb", "sb", "outp", "rst", "GND", "swr")
     _, _, _, _, t_step = step_waves()
     grid = " ".join(f"{t_step + k * GRID_PS * 1e-3:.6g}n {k % 2}" for k in range(int(GRID_NS * 1e3 / GRID_PS) + 1))
-    ctl = dut([("x1", "sa sb outp outn vcm ibias p1 p1b p2 p2b", "outp", "outn")]) + f"""** the bench's reset switches: ideal (Ron {RON} Ohm, Roff {ROFF} Ohm), closed while rst is high
+    ctl = dut([("x1", "sa sb outp outn vcm ibias p1 p1b p2 p2b", "outp", "outn")], transient=True) + f"""** the bench's reset switches: ideal (Ron {RON} Ohm, Roff {ROFF} Ohm), closed while rst is high
 .model swr sw vt=0.5 vh=0 ron={RON} roff={ROFF}
 ** a time grid: a breakpoint every {GRID_PS} ps over the measured step's first {GRID_NS} ns (the ideal equivalent's
 ** 40 ps loop time constant needs steps well under it; the 50 ps steps elsewhere would shorten its decay by 15 %)
 Vtg tgrid 0 PWL(0 0 {grid})
 Rtg tgrid 0 1e6
-** 1e12 Ohm from every node to ground: without it some Monte Carlo draws stop at the first time step
-** ("timestep too small", seed 30 of the full form); it moves under 1e-7 of the transferred charge in the hold
-.option rshunt=1e12
 .control
 setseed CACE{{iterations}}
 reset

@@ -69,9 +69,8 @@ C {devices/code_shown.sym} 0 -900 0 0 {name=bench only_toplevel=false value="** 
 .include CACE\{templates\}/corner_CACE\{corner\}.spice
 .include CACE\{root\}/CACE\{dut\}
 x1 sa sb outp outn vcm ibias p1 p1b p2 p2b vdd vss ota
-** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC and in a transient) to the SC CMFB's steady-state law, gain 1, kept at or above vss
-Lsrv_x1 x1.cmfb srv_x1 1e9
-Bsrv_x1 srv_x1 0 V = max(v(x1.vbp) + (v(outp)+v(outn))/2 - v(vcm), v(vss))
+** the CMFB node's bench-only DC servo, for the operating point only: 1 mS to the SC CMFB's steady-state law (gain 1, kept at or above vss) while time = 0, nothing after
+Bsrv_x1 x1.cmfb 0 I = 1e-3*(v(x1.cmfb) - max(v(x1.vbp) + (v(outp)+v(outn))/2 - v(vcm), v(vss)))*(time > 0 ? 0 : 1)
 .nodeset v(sa)=\{vdd/2\} v(sb)=\{vdd/2\} v(outp)=\{vdd/2\} v(outn)=\{vdd/2\}
 ** the bench's reset switches: ideal (Ron 10 Ohm, Roff 1e12 Ohm), closed while rst is high
 .model swr sw vt=0.5 vh=0 ron=10 roff=1e12
@@ -79,9 +78,6 @@ Bsrv_x1 srv_x1 0 V = max(v(x1.vbp) + (v(outp)+v(outn))/2 - v(vcm), v(vss))
 ** 40 ps loop time constant needs steps well under it; the 50 ps steps elsewhere would shorten its decay by 15 %)
 Vtg tgrid 0 PWL(0 0 106.18n 0 106.19n 1 106.2n 0 106.21n 1 106.22n 0 106.23n 1 106.24n 0 106.25n 1 106.26n 0 106.27n 1 106.28n 0 106.29n 1 106.3n 0 106.31n 1 106.32n 0 106.33n 1 106.34n 0 106.35n 1 106.36n 0 106.37n 1 106.38n 0 106.39n 1 106.4n 0 106.41n 1 106.42n 0 106.43n 1 106.44n 0 106.45n 1 106.46n 0 106.47n 1 106.48n 0 106.49n 1 106.5n 0 106.51n 1 106.52n 0 106.53n 1 106.54n 0 106.55n 1 106.56n 0 106.57n 1 106.58n 0 106.59n 1 106.6n 0 106.61n 1 106.62n 0 106.63n 1 106.64n 0 106.65n 1 106.66n 0 106.67n 1 106.68n 0 106.69n 1 106.7n 0 106.71n 1 106.72n 0 106.73n 1 106.74n 0 106.75n 1 106.76n 0 106.77n 1 106.78n 0 106.79n 1 106.8n 0 106.81n 1 106.82n 0 106.83n 1 106.84n 0 106.85n 1 106.86n 0 106.87n 1 106.88n 0 106.89n 1 106.9n 0 106.91n 1 106.92n 0 106.93n 1 106.94n 0 106.95n 1 106.96n 0 106.97n 1 106.98n 0 106.99n 1 107n 0 107.01n 1 107.02n 0 107.03n 1 107.04n 0 107.05n 1 107.06n 0 107.07n 1 107.08n 0 107.09n 1 107.1n 0 107.11n 1 107.12n 0 107.13n 1 107.14n 0 107.15n 1 107.16n 0 107.17n 1 107.18n 0 107.19n 1 107.2n 0 107.21n 1 107.22n 0 107.23n 1 107.24n 0 107.25n 1 107.26n 0 107.27n 1 107.28n 0 107.29n 1 107.3n 0 107.31n 1 107.32n 0 107.33n 1 107.34n 0 107.35n 1 107.36n 0 107.37n 1 107.38n 0 107.39n 1 107.4n 0 107.41n 1 107.42n 0 107.43n 1 107.44n 0 107.45n 1 107.46n 0 107.47n 1 107.48n 0 107.49n 1 107.5n 0 107.51n 1 107.52n 0 107.53n 1 107.54n 0 107.55n 1 107.56n 0 107.57n 1 107.58n 0 107.59n 1 107.6n 0 107.61n 1 107.62n 0 107.63n 1 107.64n 0 107.65n 1 107.66n 0 107.67n 1 107.68n 0)
 Rtg tgrid 0 1e6
-** 1e12 Ohm from every node to ground: without it some Monte Carlo draws stop at the first time step
-** (\\"timestep too small\\", seed 30 of the full form); it moves under 1e-7 of the transferred charge in the hold
-.option rshunt=1e12
 .control
 setseed CACE\{iterations\}
 reset
