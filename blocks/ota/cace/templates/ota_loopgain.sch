@@ -96,9 +96,10 @@ C {devices/code_shown.sym} 0 -900 0 0 {name=bench only_toplevel=false value="** 
 .include CACE\{root\}/CACE\{dut\}
 x1 s1a s1b x1op x1on vcm ib1 lo hi hi lo vdd vss ota
 x2 s2a s2b x2op x2on vcm ib2 lo hi hi lo vdd vss ota
-** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC and in a transient) to the SC CMFB's steady-state law, gain 1, kept at or above vss
+** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC) to the SC CMFB's steady-state law, gain 1, kept at or above vss
 Lsrv_x1 x1.cmfb srv_x1 1e9
 Bsrv_x1 srv_x1 0 V = max(v(x1.vbp) + (v(x1op)+v(x1on))/2 - v(vcm), v(vss))
+** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC) to the SC CMFB's steady-state law, gain 1, kept at or above vss
 Lsrv_x2 x2.cmfb srv_x2 1e9
 Bsrv_x2 srv_x2 0 V = max(v(x2.vbp) + (v(x2op)+v(x2on))/2 - v(vcm), v(vss))
 .nodeset v(s1a)=\{vdd/2\} v(s1b)=\{vdd/2\} v(x1op)=\{vdd/2\} v(x1on)=\{vdd/2\} v(s2a)=\{vdd/2\} v(s2b)=\{vdd/2\} v(x2op)=\{vdd/2\} v(x2on)=\{vdd/2\}

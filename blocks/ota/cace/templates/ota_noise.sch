@@ -72,9 +72,10 @@ C {devices/code_shown.sym} 0 -900 0 0 {name=bench only_toplevel=false value="** 
 .include CACE\{root\}/CACE\{dut\}
 x1 i1p s1b o1p o1n vcm ib1 lo hi hi lo vdd vss ota
 x2 i2p i2n o2p o2n vcm ib2 lo hi hi lo vdd vss ota
-** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC and in a transient) to the SC CMFB's steady-state law, gain 1, kept at or above vss
+** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC) to the SC CMFB's steady-state law, gain 1, kept at or above vss
 Lsrv_x1 x1.cmfb srv_x1 1e9
 Bsrv_x1 srv_x1 0 V = max(v(x1.vbp) + (v(o1p)+v(o1n))/2 - v(vcm), v(vss))
+** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC) to the SC CMFB's steady-state law, gain 1, kept at or above vss
 Lsrv_x2 x2.cmfb srv_x2 1e9
 Bsrv_x2 srv_x2 0 V = max(v(x2.vbp) + (v(o2p)+v(o2n))/2 - v(vcm), v(vss))
 .nodeset v(i1p)=\{vdd/2\} v(s1b)=\{vdd/2\} v(o1p)=\{vdd/2\} v(o1n)=\{vdd/2\} v(i2p)=\{vdd/2\} v(i2n)=\{vdd/2\} v(o2p)=\{vdd/2\} v(o2n)=\{vdd/2\}

@@ -56,7 +56,7 @@ C {devices/code_shown.sym} 0 -900 0 0 {name=bench only_toplevel=false value="** 
 .include CACE\{templates\}/corner_CACE\{corner\}.spice
 .include CACE\{root\}/CACE\{dut\}
 x1 inp inn outp outn vcm ibias lo hi hi lo vdd vss ota
-** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC and in a transient) to the SC CMFB's steady-state law, gain 1, kept at or above vss
+** the CMFB node's bench-only DC servo: 1e9 H (a short for .op, open for AC) to the SC CMFB's steady-state law, gain 1, kept at or above vss
 Lsrv_x1 x1.cmfb srv_x1 1e9
 Bsrv_x1 srv_x1 0 V = max(v(x1.vbp) + (v(outp)+v(outn))/2 - v(vcm), v(vss))
 .nodeset v(inp)=\{vdd/2\} v(inn)=\{vdd/2\} v(outp)=\{vdd/2\} v(outn)=\{vdd/2\}
