@@ -27,12 +27,11 @@ def test_agree_both_sides_just_past_and_just_inside(tol, hand):
 
 
 @pytest.mark.parametrize("kind,inside,outside", [
-    ("lower", 1 - 0.35 * (1 - REL), 1 - 0.35 * (1 + REL)),
     ("above", 1 - 0.2 * (1 - REL), 1 - 0.2 * (1 + REL)),
     ("below", 1 + 0.1 * (1 - REL), 1 + 0.1 * (1 + REL)),
 ])
 def test_one_sided_checks(kind, inside, outside):
-    tol = {"lower": 0.35, "above": 0.2, "below": 0.1}[kind]
+    tol = {"above": 0.2, "below": 0.1}[kind]
     for hand in (-3.7e-2, 4.04):
         assert cc.agree(hand * inside, hand, tol, kind)
         assert not cc.agree(hand * outside, hand, tol, kind)
@@ -70,7 +69,7 @@ def test_floor_checks_fail_a_spoilt_figure(param, factor):
 
 def schematic_results(**over):
     fig = dict(a0=79.0, a0_loop=79.0, beta_sub=0.324, a0_eff=78.3, a0_min=76.3, a0_peak=79.0,
-               static_err=-100 / (10 ** (78.3 / 20) * 0.324), fc_sub=272.0, t_settle=9.8)
+               static_err=-100 / (10 ** (78.3 / 20) * 0.324), fc_sub=233.0, t_settle=4.0)
     fig.update(over)
     return [dict(param=k, corner="tt", value=v) for k, v in fig.items()]
 
@@ -87,7 +86,8 @@ def test_schematic_checks_pass_on_consistent_figures():
     {"a0_min": 79.0, "a0_eff": 77.0,                              # OA1's minimum reported as the maximum
      "static_err": -100 / (10 ** (77.0 / 20) * 0.324)},
     {"a0_loop": 79.0 - 6.02},                                     # the two benches' A0 a factor 2 apart
-    {"t_settle": 1.5},                                            # settling faster than the single pole
+    {"t_settle": 4.7 / 2},                                        # settling 2x faster than the single pole
+    {"t_settle": 4.7 * 2},                                        # 2x slower
 ])
 def test_schematic_checks_fail_an_inconsistent_figure(over):
     cs = cc.schematic_checks(schematic_results(**over))

@@ -18,9 +18,10 @@ On the schematic (results_schematic_<form>.json), bench against bench:
   and bracketed by -1/(A_peak beta) (at least 0.8 of it) and -1/(A_min beta) (at most 1.1 of it),
   A_min the row OA1's smallest gain over |vod| <= 0.4 V: reported as the largest, it falls outside
   wherever the gain drops by more than 10 % over the transfer's swing;
-- 0.1 % settling against the single pole 6.9/(2 pi f_c): at least 0.65 of it (a real loop settles no
-  faster than its small-signal single pole; slewing, the boosters' doublets and ringing only slow it, so
-  the upper side is printed, not held).
+- 0.1 % settling against the single pole 6.9/(2 pi f_c) of the loop bench's crossover (40 %: the
+  measured step also carries the bench's 80 ps ramp, the second pole's damping and any slewing; at
+  the sizing of cb9a9ea the ratio is 0.78-0.99 over the corners, at the earlier sizings that slewed
+  or rang 2.1-2.9, which this check fails as OA6 does).
 
     python blocks/ota/cace/crosscheck.py --form short|full [--source ideal --source schematic]
 exit 1 on a disagreement or a missing figure.
@@ -92,7 +93,7 @@ def ideal_checks(res, gm, a0, vdd):
 
 def schematic_checks(res):
     """[(what, measured, hand, tolerance, kind)] on the cell's results; kind 'both' holds the ratio
-    on both sides, 'lower' only measured >= (1 - tol) hand."""
+    on both sides, 'above' and 'below' one side of a bracket."""
     out = []
     a0, a0l = by(res, "a0"), by(res, "a0_loop")
     for c in a0:
@@ -111,18 +112,17 @@ def schematic_checks(res):
     for c, v in by(res, "t_settle").items():
         if c in fc:
             out.append((f"0.1 % settling vs the single pole 6.9/(2 pi f_c) {c} (ns)", v,
-                        1e9 * LN1000 / (2 * math.pi * fc[c] * 1e6), 0.35, "lower"))
+                        1e9 * LN1000 / (2 * math.pi * fc[c] * 1e6), 0.4, "both"))
     return out
 
 
 def agree(meas, hand, tol, kind="both"):
-    """Same sign and the ratio within its tolerance: 'both' |meas/hand - 1| <= tol; 'lower'
-    meas/hand >= 1 - tol; 'above' |meas| >= (1 - tol)|hand|; 'below' |meas| <= (1 + tol)|hand|."""
+    """Same sign and the ratio within its tolerance: 'both' |meas/hand - 1| <= tol; 'above'
+    |meas| >= (1 - tol)|hand|; 'below' |meas| <= (1 + tol)|hand|."""
     if not (math.isfinite(meas) and math.isfinite(hand)) or hand == 0 or meas / hand <= 0:
         return False
     r = meas / hand
-    return {"both": abs(r - 1.0) <= tol, "lower": r >= 1.0 - tol, "above": r >= 1.0 - tol,
-            "below": r <= 1.0 + tol}[kind]
+    return {"both": abs(r - 1.0) <= tol, "above": r >= 1.0 - tol, "below": r <= 1.0 + tol}[kind]
 
 
 def vdd_table():
@@ -155,8 +155,7 @@ def main(argv=None):
             ok = agree(meas, hand, tol, kind)
             n += 1
             bad += not ok
-            allowed = {"both": f"1 +- {tol:g}", "lower": f">= {1 - tol:g}", "above": f">= {1 - tol:g}",
-                       "below": f"<= {1 + tol:g}"}[kind]
+            allowed = {"both": f"1 +- {tol:g}", "above": f">= {1 - tol:g}", "below": f"<= {1 + tol:g}"}[kind]
             ratio = meas / hand if hand else math.nan
             print(f"CROSS ota {src if src != 'ideal' else 'floor'} {what.replace('ideal ', '')}: measured {meas:.4g}, "
                   f"hand {hand:.4g}, ratio {ratio:.3f} (allowed {allowed}) {'ok' if ok else 'DISAGREE'}")

@@ -20,9 +20,11 @@ bench; `tests/test_ota_benches.py` holds the committed files equal to its output
 What each bench does (the cell's pins: inp inn outp outn vcm ibias p1 p1b p2 p2b vdd vss; 20 uA into ibias
 from vdd; inp rising makes outn fall, so feedback runs outn -> inp side, outp -> inn side):
 
-- **The CMFB node.** `x1.cmfb` has no DC path of its own; every bench ties it through 1e9 H to a B-source at
-  the SC CMFB's steady-state law `v(x1.vbp) + (v(outp)+v(outn))/2 - v(vcm)`, kept at or above vss: a short for
-  `.op`, open for AC, noise and the transient. AC, DC and noise benches hold the CMFB (p1 = 0, p2 = vdd).
+- **The CMFB node.** `x1.cmfb` has no DC path of its own; every bench sets its DC at the SC CMFB's
+  steady-state law `v(x1.vbp) + (v(outp)+v(outn))/2 - v(vcm)`, kept at or above vss: the AC, DC and noise
+  benches through 1e9 H to a B-source at that voltage (a short for `.op`, open for AC and noise), the step
+  bench through 1 mS for the operating point only (time = 0; a 1e9 H inductor's 2L/h stopped one Monte
+  Carlo transient in about 30 at its first step). AC, DC and noise benches hold the CMFB (p1 = 0, p2 = vdd).
   Every bench starts the operating point from its inputs and outputs at vcm (`.nodeset`).
 - **loopgain**: x1 in the worst subfilter accumulator (C_F 55 units = 1.355 pF per side output -> summing node,
   C_sum 93 units = 2.29 pF summing node -> ground, 1 pF load), x2 in the ADB flip-around (1 pF, 2 pF load),
@@ -60,6 +62,6 @@ gm beta/(2 pi C), 90 degrees, the static error -1/(1 + A0 beta), the single pole
 bench's 80 ps ramp with its feedthrough zero, the bias's power) within 2-5 %, then holds the cell's
 figures against each other: the swing and loop benches' A0 (10 %), the static error against
 -1/(A_eff beta) (20 %) and between -1/(A_peak beta) and -1/(A_min beta) (OA1's A0: a minimum reported as
-a maximum falls outside), the settling time at least 0.65 of the single pole's 6.9/(2 pi f_c).
+a maximum falls outside), the settling time against the single pole's 6.9/(2 pi f_c) (40 %).
 Rows with no 20 dB / 10x floor name their floor's own limit (specs/specs.yaml: OA3's phase margin >= 87
 degrees on the floor, OA4's range >= 0.75 V).
