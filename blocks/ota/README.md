@@ -1,6 +1,6 @@
 # ota: datasheet
 
-Written by `python -m knitphase.datasheet --block ota --form full` from the full benches (`make` runs the full form, `make test` the short one) at commit 152759e+changes; figures are measured, none typed in. Limits and their reasons: `specs/specs.yaml`, derived in `docs/hand-analysis.md`.
+Written by `python -m knitphase.datasheet --block ota --form full` from the full benches (`make` runs the full form, `make test` the short one) at commit f4d453e+changes; figures are measured, none typed in. Limits and their reasons: `specs/specs.yaml`, derived in `docs/hand-analysis.md`.
 
 Corners (`specs/corners.yaml`): tt = mos_tt, cap_typ, 27 C, 1.2 V; ss = mos_ss, cap_wcs, 125 C, 1.2 V; ff = mos_ff, cap_bcs, -40 C, 1.2 V; mc<k> = mos_tt_mismatch, cap_typ_mismatch, 27 C, 1.2 V, seed k; ss_lv = mos_ss, cap_wcs, 125 C, 1.14 V; ff_hv = mos_ff, cap_bcs, -40 C, 1.26 V. 20 uA into ibias from vdd, vcm = vdd/2; CMFB clocked at 80 MS/s in the step benches, held (p1 = 0, p2 = vdd) in AC, DC and noise benches; the CMFB node's DC set by a bench-only 1e9 H servo to the SC CMFB's steady-state law.
 
@@ -16,10 +16,10 @@ Pins: inp (in), inn (in), outp (out), outn (out), vcm (in), ibias (in), p1 (in),
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | OA1 | Core opamp DC gain, every corner (the smallest over \|vod\| <= 0.4 V, the model's largest swing) | >= 66 dB | derived from F1 and F4 (model, opamp_req.py) | 60.71 | -5.29 | ss_lv | 100 | MISSING |  |  |  |  | miss, unmet (in the list) |
 | OA2 | Core opamp unity-gain frequency into its subfilter load, every corner | >= 670 MHz | derived from F1 and F4 (model, opamp_req.py) | 486 | -184 | ss_lv | 1.104e+04 | MISSING |  |  |  |  | miss, unmet (in the list) |
-| OA3 | Core opamp phase margin in the subfilter and ADB loops (the smaller), every corner | >= 60 deg | derived: the model's single-pole settling | 60.02 | 0.0198 | ff_hv | 90 | MISSING |  |  |  |  | miss, unmet (in the list) |
+| OA3 | Core opamp phase margin in the subfilter and ADB loops (the smaller), every corner | >= 60 deg | derived: the model's single-pole settling | 60.02 | 0.0198 | ff_hv | 90 | MISSING |  |  |  |  | **MISS** |
 | OA4 | Core opamp output range, differential peak with gain within 6 dB of its peak | >= 0.6 V | derived from F5 (0.6 Vpp) | 0.4534 | -0.147 | ss_lv | 0.8 | MISSING |  |  |  |  | miss, unmet (in the list) |
 | OA5 | Core opamp power, with its CMFB and bias | <= 4 mW | derived from F6 (<= 60 mW) | 2.843 | 1.16 | ff_hv | 0.0252 | MISSING |  |  |  |  | **MISS** |
-| OA6 | Core opamp 0.1 % settling time of the largest core step (0.4 V differential) in the subfilter accumulator, from the start of p2, every corner | <= 5.5 ns | derived from F1 and F4 (model: 1e-3 settling in the core's window) | 5.281 | 0.219 | ss_lv | 0.3314 | MISSING |  |  |  |  | miss, unmet (in the list) |
+| OA6 | Core opamp 0.1 % settling time of the largest core step (0.4 V differential) in the subfilter accumulator, from the start of p2, every corner | <= 5.5 ns | derived from F1 and F4 (model: 1e-3 settling in the core's window) | 5.281 | 0.219 | ss_lv | 0.3314 | MISSING |  |  |  |  | **MISS** |
 | OA7 | Core opamp systematic input-referred offset (mismatch-free netlist, DC unity loop), every corner | \|x\| <= 1 mV | the issue: mean \|x\| <= 1 mV systematic | -1.4e-09 | 1 | ss | -1.11e-13 | MISSING |  |  |  |  | **MISS** |
 | OA8 | Core opamp input-referred offset, Monte Carlo every run (mismatch sections, fixed seed) | \|x\| <= 7.5 mV | derived from kit-notes' offset sigma | 4.819 | 2.68 | mc7 | -1.11e-13 | (held on schematic) |  |  |  | ok | met |
 | OA9 | Core opamp output common mode minus vcm one phase after a full-scale step (SC CMFB clocked), Monte Carlo every run | \|x\| <= 20 mV | the issue: within +-20 mV of vcm every Monte Carlo run | -66.94 | -46.9 | mc3 | 0 | (held on schematic) |  |  |  | ok | miss, unmet (in the list) |
@@ -101,4 +101,4 @@ FAULT sch-m1wide (one input device (XM1A) 20 % wider in the schematic): caught b
 FAULT sch-noboost (gain boosting disabled: cascode gates on the fixed bias nets vcpb/vcna): caught by spec OA1: OA1 a0_min 33.82 dB at tt (limit >= 66 dB, schematic 68.7 there; 3 of 5 miss)
 ```
 
-Rows missed: 2. Rows not yet met (measured above, marked unmet) and rows not yet measured stand in the unmet list that `make test` prints; they gate nothing.
+Rows missed: 4. Rows not yet met (measured above, marked unmet) and rows not yet measured stand in the unmet list that `make test` prints; they gate nothing.
