@@ -11,7 +11,7 @@ Nets (per side a/b; a carries inp's drain current and drives outn):
   main:     tail (M0), fa/fb folding nodes (M1 drains, M3/M7 sources' drains), sa/sb NMOS-cascode
             sources (M6 drains), g4a/g4b and g5a/g5b the boosted cascode gates, cmfb the CMFB node
             (gate of M7a/b).
-  bias:     ibias (pin; MB0 through its cascode MB0C) = vbn; vbp (PMOS MB2 through MB2C); NMOS stack MS1-MS3: vcna (top diode
+  bias:     start-up MSU1-MSU3 (node su); ibias (pin; MB0 through its cascode MB0C) = vbn; vbp (PMOS MB2 through MB2C); NMOS stack MS1-MS3: vcna (top diode
             gate = booster A cascode gate) and sref (level of sa/sb); PMOS stack MS4-MS6: vcpb and fref
             (level of fa/fb).
   booster A (x2, tag a/b): PMOS-input folded cascode, single ended, out = g5 = A (sref - s).
@@ -56,6 +56,12 @@ def devices(s=None):
     p("MS1", "vcna", "vbp", "vdd", "MS1", "bias")
     n("MS2", "vcna", "vcna", "sref", "MS2", "bias")
     n("MS3", "sref", "vcna", "vss", "MS3", "bias")
+    # start-up: the bias loop vbp -> MS1 -> vcna -> MB1C -> vbp has a zero-current state (vcna = 0 holds
+    # MB1C off and vbp at vdd); a skewed inverter on vcna (MSU1 weak and long) drives MSU3, which pulls vbp
+    # down until vcna rises past the inverter's threshold; in operation su sits at vss and MSU3 is off
+    p("MSU1", "su", "vcna", "vdd", "MSU1", "bias")
+    n("MSU2", "su", "vcna", "vss", "MSU2", "bias")
+    n("MSU3", "vbp", "su", "vss", "MSU3", "bias")
     n("MS4", "vcpb", "ibias", "vss", "MS4", "bias")
     p("MS5", "vcpb", "vcpb", "fref", "MS5", "bias")
     p("MS6", "fref", "vcpb", "vdd", "MS6", "bias")

@@ -42,6 +42,16 @@ Filter With 320-MS/s Output for DDFS System in 0.35-um CMOS", JSSC 2004
 | bodies | - | nMOS to vss, pMOS to vdd, hand-drawn substrate and n-well ties | no tap devices in LVS; every body tied |
 
 
+## Core opamp (blocks/ota)
+
+| item | paper | port | reason |
+|---|---|---|---|
+| topology | single-stage telescopic cascode, 67 dB (sigma 1.3 dB), 1.05 GHz into 2.5 pF, 63 deg, 12 mW at 2.5 V, equal I/O common mode 0.95 V | single-stage folded cascode, NMOS input pair, both cascodes gain-boosted, fully differential, 81 devices (make_ota.py, sizes.yaml) | at 1.2 V a telescopic stack (tail, input, two cascodes, load) needs about 5 x 0.15 V plus the swing: with the autozero's equal input and output common mode (unity feedback during the reset) it leaves about +-0.15 V a side (kit-notes; measured here), against the model's 0.2 V a side and OA4's 0.3 V. The folded cascode's input sits on its own branch; only four devices stack under the output. A second stage (kit-notes' two-stage, +-0.4 V) would need its second pole above the ADB loop's crossover (beta about 0.7 into 2 pF): about 2 mA a side, over the 4 mW row |
+| gain enhancement | none (telescopic, 2.5 V) | a single-ended folded-cascode booster on every cascode: booster A (PMOS input, 9 devices) holds the NMOS cascode's source at sref, booster B (NMOS input) holds the folding node at fref | the sg13_lv devices' intrinsic gain is 11-16 (nMOS) at the 0.2-0.3 V a cascode gets here; an unboosted folded cascode gives about 45 dB. Single-ended boosters need no CMFB of their own: each compares its node with a reference. Booster B is in the signal path (the input pair's current passes the PMOS cascode it drives), booster A is not; booster B is therefore biased fast (1.5 units, a short-L mirror) and booster A small |
+| bias | wide-swing internal cascode biasing from a bias line | one input current pin (ibias, 20 uA in); every mirror a whole number of NMOS or PMOS units; the reference devices cascoded by copies of the stacks' top devices so that each runs at the Vds of the devices it mirrors (sref for the sinks, vdd - fref for the folding sources); two Sooch stacks give the boosters' references sref / fref and their cascode gates | the SC CMFB corrects a current imbalance only by moving its gate as far as it moves the output common mode (its steady-state law is out_cm - vcm = cmfb - vbp): every mirror must carry its ratio at every corner, or the common-mode error eats the 0.3 V a side |
+| common-mode feedback | double-sampled SC CMFB (MUX) / SC CMFB | SC CMFB: CC = 8 x 8 um cap_cmim from each output to the CMFB node, CS = 5.8 x 5.8 um switched between (vcm, vbp) in p1 and (output, CMFB node) in p2, transmission gates; it drives a quarter of the folding sources (M7) | the brief's filter phases clock it; a fraction of the folding current keeps the CMFB node's load (M7's gate) small against CC |
+| supply current | 12 mW at 2.5 V | about 2.6 mW at 1.2 V (tail 1.06 mA, 0.32 mA a side in the cascodes, boosters and bias about 0.2 mA) | OA5 4 mW (eight core opamps in F6's 60 mW). The sink current is set by the output's slew: the 0.4 V step sinks through the NMOS cascode branch, 2.3 pF at 0.3 mA settles the step without slewing past the 5.5 ns window (at half that current it took 6-7 ns) |
+
 ## Bench methods that differ from the brief's wording
 
 | brief | bench | reason |
