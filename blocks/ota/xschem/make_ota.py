@@ -46,12 +46,14 @@ def devices(s=None):
     # the reference devices run at the folding nodes' Vds: each is cascoded by a copy of a stack's top
     # device (MB0C/MB1C = MS2 at vcna, MB2C = MS5 at vcpb), so MB0/MB1 sit at Vds = sref like the sinks
     # M6 (held there by booster A) and MB2 at vdd - fref like M3/M7 (held there by booster B): every
-    # mirror carries its unit ratio at every corner
+    # mirror carries its unit ratio at every corner. MB1/MB2 (the NMOS-to-PMOS transfer) are 8 units: the
+    # PMOS folding current over the NMOS tail and sinks is set by their matching alone (MB0 is common to
+    # both), and the SC CMFB turns that ratio's error into output common mode (its law has gain 1)
     n("MB0C", "ibias", "vcna", "x0", "MS2", "bias")
     n("MB0", "x0", "ibias", "vss", "MB0", "bias")
-    n("MB1C", "vbp", "vcna", "x1", "MS2", "bias")
+    n("MB1C", "vbp", "vcna", "x1", "MB1C", "bias")
     n("MB1", "x1", "ibias", "vss", "MB1", "bias")
-    p("MB2C", "vbp", "vcpb", "y2", "MS5", "bias")
+    p("MB2C", "vbp", "vcpb", "y2", "MB2C", "bias")
     p("MB2", "y2", "vbp", "vdd", "MB2", "bias")
     p("MS1", "vcna", "vbp", "vdd", "MS1", "bias")
     n("MS2", "vcna", "vcna", "sref", "MS2", "bias")

@@ -26,22 +26,22 @@ C {devices/lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=x0}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MB1C l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MB1C l=0.3u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l10 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l11 sig_type=std_logic lab=vcna}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=MB1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=MB1 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 -30 0 0 {name=l13 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 880 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 0 0 0 {name=l15 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MB2C l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MB2C l=0.3u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l17 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l19 sig_type=std_logic lab=vcpb}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MB2 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MB2 l=0.2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vbp}
@@ -106,22 +106,22 @@ C {devices/lab_pin.sym} 1760 210 0 0 {name=l69 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1760 270 0 0 {name=l70 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1720 240 0 0 {name=l71 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1760 240 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 240 0 0 {name=M3A l=0.2u w=111.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 240 0 0 {name=M3A l=0.2u w=87.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 210 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 270 0 0 {name=l74 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1940 240 0 0 {name=l75 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1980 240 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 240 0 0 {name=M3B l=0.2u w=111.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 240 0 0 {name=M3B l=0.2u w=87.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2200 210 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2200 270 0 0 {name=l78 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2160 240 0 0 {name=l79 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2200 240 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=M7A l=0.2u w=72.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=M7A l=0.2u w=96.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 510 0 0 {name=l82 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l83 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 220 480 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 480 0 0 {name=M7B l=0.2u w=72.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 480 0 0 {name=M7B l=0.2u w=96.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 450 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 510 0 0 {name=l86 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 400 480 0 0 {name=l87 sig_type=std_logic lab=cmfb}
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 880 1410 0 0 {name=l253 sig_type=std_logic lab=bbdb}
 C {devices/lab_pin.sym} 880 1470 0 0 {name=l254 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 1440 0 0 {name=l255 sig_type=std_logic lab=bbdb}
 C {devices/lab_pin.sym} 880 1440 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 1440 0 0 {name=CCP model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 1440 0 0 {name=CCP model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1410 0 0 {name=l257 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1080 1470 0 0 {name=l258 sig_type=std_logic lab=cmfb}
 C {sg13g2_pr/cap_cmim.sym} 1300 1440 0 0 {name=CSP model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
@@ -382,7 +382,7 @@ C {devices/lab_pin.sym} 880 1650 0 0 {name=l289 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 880 1710 0 0 {name=l290 sig_type=std_logic lab=csbp}
 C {devices/lab_pin.sym} 840 1680 0 0 {name=l291 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 880 1680 0 0 {name=l292 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1080 1680 0 0 {name=CCN model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 1680 0 0 {name=CCN model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1650 0 0 {name=l293 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1080 1710 0 0 {name=l294 sig_type=std_logic lab=cmfb}
 C {sg13g2_pr/cap_cmim.sym} 1300 1680 0 0 {name=CSN model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
