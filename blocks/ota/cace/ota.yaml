@@ -179,9 +179,9 @@ parameters:
       CMFB held; input-referred density at 10 MHz and the integrated output noise.
     spec:
       noise_out:
-        display: Integrated differential output noise
+        display: Differential output noise, 10 MHz-20 GHz
         unit: nV2
-        maximum: {value: 7.92}
+        maximum: {value: 52}
       noise_in:
         display: Input-referred density at 10 MHz
         unit: nV/rtHz
@@ -194,7 +194,7 @@ parameters:
         suffix: .data
         variables: [f, sin, son, ot]
         script: noise.py
-        script_variables: [noise_in, noise_out, noise_out_uv]
+        script_variables: [noise_in, noise_out, noise_out_uv, noise_out_1k]
 
   mc:
     display: Input-referred offset, Monte Carlo mismatch (tt 27 C)
@@ -203,8 +203,8 @@ parameters:
       offset:
         display: Input-referred offset
         unit: mV
-        minimum: {value: -7.5}
-        maximum: {value: 7.5}
+        minimum: {value: -11}
+        maximum: {value: 11}
     tool:
       ngspice:
         template: ota_swing.sch

@@ -106,22 +106,22 @@ C {devices/lab_pin.sym} 1760 210 0 0 {name=l69 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1760 270 0 0 {name=l70 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1720 240 0 0 {name=l71 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1760 240 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 240 0 0 {name=M3A l=0.2u w=87.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 240 0 0 {name=M3A l=0.2u w=74.0u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 210 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 270 0 0 {name=l74 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1940 240 0 0 {name=l75 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1980 240 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 240 0 0 {name=M3B l=0.2u w=87.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 240 0 0 {name=M3B l=0.2u w=74.0u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2200 210 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2200 270 0 0 {name=l78 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2160 240 0 0 {name=l79 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2200 240 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=M7A l=0.2u w=96.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=M7A l=0.2u w=128.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 510 0 0 {name=l82 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l83 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 220 480 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 480 0 0 {name=M7B l=0.2u w=96.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 480 0 0 {name=M7B l=0.2u w=128.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 450 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 510 0 0 {name=l86 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 400 480 0 0 {name=l87 sig_type=std_logic lab=cmfb}
@@ -146,12 +146,12 @@ C {devices/lab_pin.sym} 1320 450 0 0 {name=l101 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1320 510 0 0 {name=l102 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1280 480 0 0 {name=l103 sig_type=std_logic lab=g5b}
 C {devices/lab_pin.sym} 1320 480 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 480 0 0 {name=M6A l=0.3u w=64.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 480 0 0 {name=M6A l=0.3u w=70.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1540 450 0 0 {name=l105 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1540 510 0 0 {name=l106 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1500 480 0 0 {name=l107 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1540 480 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 480 0 0 {name=M6B l=0.3u w=64.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 480 0 0 {name=M6B l=0.3u w=70.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1760 450 0 0 {name=l109 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1760 510 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 480 0 0 {name=l111 sig_type=std_logic lab=ibias}
