@@ -7,10 +7,12 @@
 # sizes.yaml): nothing is retyped here; rows are sized from the devices, finger widths are W / ng.
 # See README.md beside this file for the floorplan. In short: side a (inp -> fa -> outn) is drawn as
 # the left half and placed again mirrored for side b; the shared devices sit on the axis. Bands, top
-# down: vdd rail; M7 M3 (PMOS); bias P, M4, boosters' PMOS rows; n+ / p+ ties; the input pair
-# (common-centroid, tied dummies, own p+ ring), boosters' NMOS rows; M0, M5, M6; vss rail; bias N, CC,
-# CS, transmission gates; clock / vcm lines and the bottom pins. Metal2 in the rows, Metal3 vertical,
-# Metal4 horizontal, Metal5 / TopMetal1 only for the caps.
+# down: vdd rail; M7 M3 (PMOS); bias P (start-up MSU1 over it), M4, boosters' PMOS rows; n+ / p+ ties;
+# the input pair (common-centroid, tied dummies, own p+ ring), boosters' NMOS rows; M0, M5, M6; vss rail;
+# bias N (start-up MSU2 / MSU3 in its lower row), CC, CS, transmission gates; clock / vcm lines and the
+# bottom pins. Metal2 in the rows, Metal3 vertical, Metal4 horizontal, Metal5 / TopMetal1 only for the
+# caps. -rd sizes=PATH draws another sizes.yaml (a scratch sizing; LVS it against a schematic written
+# from the same table).
 
 import importlib.util
 import os
@@ -32,8 +34,11 @@ _spec = importlib.util.spec_from_file_location(
     "make_ota", os.path.normpath(os.path.join(_HERE, "..", "xschem", "make_ota.py")))
 make_ota = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(make_ota)
+# -rd sizes=PATH: another sizes.yaml (a scratch sizing to try the floorplan on; LVS then needs the
+# schematic written from the same table)
+SIZES = klay.rd("sizes", "")
 DEV = {}
-for _name, _kind, _nets, _sz, _grp in make_ota.devices():
+for _name, _kind, _nets, _sz, _grp in make_ota.devices(make_ota.sizes(SIZES) if SIZES else None):
     DEV[_name] = {"kind": _kind, "nets": _nets, "size": _sz, "grp": _grp}
 PINS = [p for p, _ in make_ota.PINS]
 
@@ -253,13 +258,39 @@ def small_dev(name, x0, y0, gate, bars, lo, barmap, vias=1):
                 barmap=barmap, nets=DEV[name]["nets"], bulk=bulk_of(kind), W=t.W, fw=t.fw, g=g)
 
 
+def tiny_dev(name, x0, y0, gate, vias=(0, 1)):
+    """A single-finger device whose finger may be too short for Metal2 bars (the start-up devices), its
+    Activ lower-left at (x0, y0): gate contact below (-1) / above (+1) with its Metal2 line over the Activ;
+    the S/D straps (left: source, right: drain) grown SU_EXT past the Activ on the side away from the
+    gate, a Via1 near the end of strap i for i in `vias` (the caller draws the Metal2 pads, in the row
+    `pad`)."""
+    kind, w, l, ng = mos_size(name)
+    d, g, s, b = DEV[name]["nets"]
+    t = L.mos_template(kind, w, l, ng)
+    dv = L.mos(t, x0, y0, gate=gate, bars=[(0.0, 0.0)], sd=(None,), draw_bars=False)
+    y1 = y0 + t.fw
+    ya, yb = (y1, y1 + SU_EXT) if gate < 0 else (y0 - SU_EXT, y0)
+    e = klay.rule("V1_c1")
+    pad = (yb - klay.rule("V1_a") - 2 * e - 0.01, yb - e - 0.005) if gate < 0 else \
+          (ya + e + 0.005, ya + klay.rule("V1_a") + 2 * e + 0.01)
+    for i, x in enumerate(dv.strips):
+        L.rect("Metal1", x - klay.STRAP / 2, ya, x + klay.STRAP / 2, yb)
+        if i in vias:
+            yc = (pad[0] + pad[1]) / 2
+            L.cuts("Via1", x - 0.1, yc - 0.1, x + 0.1, yc + 0.1, maxn=1)
+    reg("Metal2", (dv.x0, dv.gate[0], dv.x1, dv.gate[1]), g)
+    return Info(name=name, kind=kind, x0=dv.x0, x1=dv.x1, y0=y0, y1=y1, gate=dv.gate,
+                strips=list(zip(dv.strips, (s, d))), pad=pad, g=g, nets=DEV[name]["nets"], bulk=bulk_of(kind))
+
+
 def srow(specs, xr, yref, align, gate, bars, gap=None):
-    """Small devices right to left from xr (Activ right edge), `gap` apart: specs [(name, lo, barmap)]
-    (see small_dev). align "bottom" / "top": Activ bottom / top at yref. Returns their Infos in the
-    order of specs."""
+    """Small devices right to left from xr (Activ right edge), `gap` apart (or a list: the gaps after
+    each but the last): specs [(name, lo, barmap)] (see small_dev). align "bottom" / "top": Activ
+    bottom / top at yref. Returns their Infos in the order of specs."""
     gap = SG if gap is None else gap
+    gaps = list(gap) if isinstance(gap, (list, tuple)) else [gap] * len(specs)
     out, x = [], xr
-    for name, lo, bm in specs:
+    for (name, lo, bm), gap in zip(specs, gaps + [0.0]):
         w_ = mos_w(name)
         y0 = yref if align == "bottom" else sn(yref - mos_fw(name))
         out.append(small_dev(name, sn(x - w_), y0, gate, bars, lo, bm))
@@ -382,6 +413,34 @@ BIAS_P = ["MS1", "MB2", "MB2C", "MS5", "MS6"]    # left to right, B2 centre
 BIAS_NU = ["MB0", "MB1", "MS4", "MS3"]           # B6 centre, upper row (vss sources up to T4)
 BIAS_NL = ["MB0C", "MB1C", "MS2"]                 # B6 centre, lower row (gates on vcna), under MB0 MB1 MS3
 TGS = ["2", "4", "3", "1"]                        # transmission gates, inner to outer
+STARTUP = ["MSU1", "MSU2", "MSU3"]               # start-up: MSU1 above bias P (B2), MSU2 / MSU3 in bias N
+SU_EXT = 0.35   # start-up devices: S/D straps grown past the Activ (Via1 and a Metal2 pad row there)
+
+
+def startup_nets():
+    """The start-up circuit's nets, checked against the floorplan's assumptions: MSU1 (pmos, source on
+    vdd) and MSU2 (nmos, source on vss) an inverter from `inp` (MS1's drain, the bias N lower row's gate
+    line) to `out`; MSU3 (nmos, gate on out, source on vss) pulls `pull` (on the Metal4 vbp line at B6)
+    down. Each a single finger."""
+    n1, n2, n3 = (DEV[n]["nets"] for n in STARTUP)
+    kinds = tuple(DEV[n]["kind"] for n in STARTUP)
+    nets = {"inp": n1[1], "out": n1[0], "pull": n3[0], "vdd": n1[2], "vss": n2[2]}
+    ok = (kinds == ("pmos", "nmos", "nmos") and n2[1] == nets["inp"] and n2[0] == nets["out"]
+          and n3[1] == nets["out"] and n3[2] == nets["vss"] and nets["vdd"] == "vdd" and nets["vss"] == "vss"
+          and nets["pull"] == "vbp" and DEV["MS1"]["nets"][0] == nets["inp"]
+          and all(DEV[n]["nets"][1] == nets["inp"] for n in ("MB0C", "MB1C", "MS2")))
+    if not ok:
+        raise LayoutError("ota_layout: the start-up devices %s are not the inverter + pull-down on vbp the "
+                          "floorplan draws" % ", ".join("%s %s %s" % (n, DEV[n]["kind"], DEV[n]["nets"])
+                                                        for n in STARTUP))
+    for n in STARTUP:
+        if mos_size(n)[3] != 1:
+            raise LayoutError("ota_layout: start-up device %s has ng = %d; the floorplan draws one finger"
+                              % (n, mos_size(n)[3]))
+    return nets
+
+
+SUN = startup_nets()
 
 
 def boost_plan(pre):
@@ -429,7 +488,25 @@ M0_W = big_w("M0")
 RING_W, RING_GAP = 0.36, 0.35      # p+ guard ring around the pair: Activ width, gap to its content
 
 BIASP_W = w_of(BIAS_P)
-BIASN_W = max(w_of(BIAS_NU, SGB), w_of(BIAS_NL, SGB))
+SGU = 1.1       # bias N upper row: the MS4 - MS3 gap, the su vertical at its centre (start-up under MS4)
+
+
+def nu_gaps():
+    """The bias N upper row's gaps, left to right: SGB, SGU after MS4 (the su vertical), the MB1 - MS4
+    gap grown when the start-up pair (right edge 0.25 um past the su vertical) needs more room."""
+    if BIAS_NU[-2:] != ["MS4", "MS3"] or BIAS_NL[-1] != "MS2":
+        raise LayoutError("ota_layout: the start-up pair's place (under MS4, left of MS2) needs the bias N "
+                          "rows ... MS4 MS3 / ... MS2")
+    g = [SGB] * (len(BIAS_NU) - 1)
+    g[-1] = SGU
+    wmax = max(mos_w("MSU2"), mos_w("MSU3"))
+    g[-2] = max(SGB, sn(wmax + 0.4 - (mos_w("MS4") + SGU / 2 + 0.25)))
+    return g
+
+
+NU_GAPS = nu_gaps()
+BIASNU_W = sum(mos_w(n) for n in BIAS_NU) + sum(NU_GAPS)
+BIASN_W = max(BIASNU_W, w_of(BIAS_NL, SGB))
 CC_S = float(DEV["CCN"]["size"]["w"])
 CS_S = float(DEV["CSN"]["size"]["w"])
 MIMP = klay.rule("Mim_c")          # Metal5 plate past the MIM (the PCell's)
@@ -456,8 +533,41 @@ X["csr"] = X["ccr"] + CC_S + 2 * MIMP + CGAP
 X["tgr"] = X["csr"] + CS_S + MIMP + GG
 X["b6"] = X["tgr"] + len(TGS) * TGP
 HW = sn(max(X["b1"], X["b23"], X["b4"], X["b6"]) + EDGE)
+# the fa / fb and tail verticals (route_center): 1.1 um apart "in" the overlap of M4's fa bar and the
+# pair (M4 over the pair), outside the bias trunks and drops (|x| < CX); when a wide bias P row pushes M4
+# beyond the pair, "out" beyond the pair's guard ring over M4 and M0 (the pair's tail and fa / fb bars
+# run out to them; the pair's dummies take their vss bar on the band that stays in)
+CX = max(3.9, BIASN_W / 2 + 0.62, BIASP_W / 2 + 0.62)
+
+
+def fa_plan():
+    """(ext, xs): the side-a x positions of the fa / tail verticals, inner to outer, 1.1 um apart from
+    M4's inner edge outwards over M4's fa bar, outside the bias trunks and drops (|x| < CX): all of
+    them within the pair when there are three or more, else up to four running on beyond the pair's row
+    (over its dummy and ring; ext: the pair's tail and fa / fb bars then run out to them in Metal2).
+    All but the outermost (which runs down to the fa track instead of a tail) over M0's tail bar too."""
+    inpair = lambda v: v - 0.25 > -PAIR_T.W / 2 + 0.3                               # noqa: E731
+    on_m0 = lambda v: v - 0.25 > -M0_W / 2 + 0.3                                    # noqa: E731
+    lim = max(-X["m4b"] + 0.3, -X["bb"] + 0.6)
+    xs, x = [], sn(-X["m4a"] - 0.4)
+    while x - 0.25 > lim and (inpair(x) or len(xs) < 4) and all(map(on_m0, xs[-1:])):
+        if x < -CX:
+            if not inpair(x) and len(xs) >= 3 and all(map(inpair, xs)):
+                break
+            xs.append(x)
+        x = sn(x - 1.1)
+    if len(xs) < 3:
+        raise LayoutError("ota_layout: room for %d fa verticals only (M4 %.2f..%.2f, pair %.2f, M0 %.2f)"
+                          % (len(xs), X["m4a"], X["m4b"], PAIR_T.W / 2, M0_W / 2))
+    return not all(map(inpair, xs)), xs
+
+
+FA = fa_plan()
 VERBOSE = str(klay.rd("verbose", "0")) == "1"
 if VERBOSE:
+    print("ota_layout: X " + " ".join("%s %.2f" % (k, v) for k, v in X.items())
+          + " pair %.2f biasP %.2f biasN %.2f fa %s %s" % (PAIR_T.W / 2, BIASP_W / 2, BIASN_W / 2,
+                                                           "out" if FA[0] else "in", FA[1]))
     print("ota_layout: half widths " + " ".join("%s %.2f" % (k, X[k]) for k in ("b1", "b23", "b4", "b6"))
           + " -> HW %.2f" % HW)
 
@@ -476,6 +586,10 @@ Y["tgp"] = Y["tgn"] + mos_fw(NA["SN1"]) + 1.45    # TG pmos Activ bottom (own n-
 Y["tgt"] = Y["tgp"] + mos_fw(NA["SP1"]) + GL + 0.55   # TG n-well tie
 Y["bnl"] = Y["b6"] + 0.75                         # bias N lower row (gates below)
 Y["bnu"] = Y["bnl"] + max(mos_fw(n) for n in BIAS_NL) + 0.5 + GL   # bias N upper row
+# start-up MSU2 (on the lower row, gate below on its vcna line) and MSU3 over it (gate above): their pad
+# rows (straps grown SU_EXT towards each other) 0.25 um apart; the upper row's gate lines above MSU3's
+Y["su3"] = sn(Y["bnl"] + mos_fw("MSU2") + 2 * SU_EXT + 0.25)
+Y["bnu"] = sn(max(Y["bnu"], Y["su3"] + mos_fw("MSU3") + GL + 0.25 + GL))
 Y["cap"] = Y["b6"] + MIMP                         # MIM bottom
 Y["csb4"] = Y["tgp"] + 0.6                        # Metal4: csb (CS bottom plate to TG4 / TG2)
 Y["cst4"] = sn(Y["cap"] + CS_S + MIMP + 0.6)      # Metal4: cst at the CS top-plate stack
@@ -484,7 +598,14 @@ Y["t4"] = sn(max(Y["bnu"] + max(mos_fw(n) for n in BIAS_NU), Y["cap"] + CC_S + M
                  Y["tgt"] + TIE + 0.3, Y["cmfb4"] + 0.3) + 0.55)     # p+ tie T4 (vss rail)
 Y["out4"] = Y["t4"] + TIE / 2                     # Metal4: outn (CC top stack, TG3, M5, pin)
 Y["b4"] = Y["t4"] + TIE + 0.45                    # M0, M5, M6 Activ bottom (gates above)
-Y["pair"] = sn(Y["b4"] + M0FW + GL + 0.3 + RING_W + RING_GAP + GL)   # pair Activ bottom
+# tracks below B3 (between B4's gate lines and B3's) and above B2
+Y["tb"] = [sn(Y["b4"] + M0FW + GL + 0.55 + TP * k) for k in range(8)]
+B3FW = max([mos_fw(NA["BB" + k]) for k in BOOST_IN] +
+           [mos_fw(NA["BA" + k]) for k in ("C1", "F1", "F2", "C2")])
+# pair Activ bottom: over B4's gate lines and its ring, or higher when B3's rows (gates below, their
+# Activ top a fixed step under the ring's top) reach down to the tracks
+Y["pair"] = sn(max(Y["b4"] + M0FW + GL + 0.3 + RING_W + RING_GAP + GL,
+                   Y["tb"][-1] + B3FW + GL + 0.3 + 0.5 + TIE - (M1FW + GL + RING_GAP + RING_W)))
 Y["ringt"] = Y["pair"] + M1FW + GL + RING_GAP + RING_W               # ring outer top (Activ)
 Y["t3"] = Y["ringt"] - TIE                        # p+ tie T3 (vss), merges with the ring's top
 Y["b3"] = Y["t3"] - 0.5                           # B3 rows' Activ top (gates below)
@@ -492,14 +613,16 @@ Y["nw"] = Y["ringt"] + PSD + 0.6                  # n-well bottom
 Y["t2"] = Y["nw"] + 0.31                          # n+ tie T2 (vdd)
 Y["b2"] = Y["t2"] + TIE + 0.55                    # B2 Activ bottom (gates above)
 Y["inn4"] = Y["ringt"] - 0.2                      # Metal4: inn to the right edge
-# tracks below B3 (between B4's gate lines and B3's) and above B2
-Y["tb"] = [sn(Y["b4"] + M0FW + GL + 0.55 + TP * k) for k in range(8)]
+
+
+# start-up MSU1 above bias P (gate below, 0.25 um of Metal2 over bias P's gate lines), its pad row above
+Y["su1"] = sn(Y["b2"] + max(mos_fw(n) for n in BIAS_P) + GL + 0.25 + GL)
 
 
 def b2_top():
     fws = [mos_fw(NA["M4"])] + [mos_fw(NA["BA" + k]) for k in BOOST_IN] + \
           [mos_fw(NA["BB" + k]) for k in ("C1", "F1", "F2", "C2")] + [mos_fw(n) for n in BIAS_P]
-    return Y["b2"] + max(fws) + GL
+    return max(Y["b2"] + max(fws) + GL, Y["su1"] + mos_fw("MSU1") + SU_EXT)
 
 
 Y["ta"] = [sn(b2_top() + 0.35 + TP * k) for k in range(5)]
@@ -507,7 +630,7 @@ B1FW = [fw for n in (NA["M7"], NA["M3"]) for fw, _ in fgroups(mos_size(n)[1], mo
 Y["b1t"] = sn(b2_top() + 0.45 + GL + max(B1FW))  # B1 Activ top (gates below)
 Y["t1"] = Y["b1t"] + 0.55                         # n+ tie T1 (vdd rail)
 Y["top"] = sn(Y["t1"] + TIE + 1.0)
-if Y["tb"][-1] > Y["b3"] - max(mos_fw(NA["BB" + k]) for k in BOOST_IN) - GL - 0.3:
+if Y["tb"][-1] > Y["b3"] - B3FW - GL - 0.3 + 1e-6:
     raise LayoutError("ota_layout: no room for the tracks under B3")
 if VERBOSE:
     print("ota_layout: " + " ".join("%s %.2f" % (k, v) for k, v in Y.items() if not isinstance(v, list)))
@@ -516,6 +639,7 @@ if VERBOSE:
 # ------------------------------------------------------------------ routing: Metal3 verticals, Metal4 tracks
 W3 = 0.3        # Metal3 / Metal4 routing width
 SP3 = klay.rule("Mn_b")
+SP3E = klay.rule("Mn_e")   # ... next to a line wider than Mn_e_w (0.39 um: the 0.5 um fa / tail verticals)
 VIA = klay.rule("Vn_a")
 
 
@@ -530,9 +654,11 @@ class Router(object):
         self.i = 0
 
     def _clear(self, x, ya, yb, net, w, layer="Metal3"):
-        box = pya.DBox(x - w / 2 - SP3 + 0.001, min(ya, yb) - SP3 + 0.001, x + w / 2 + SP3 - 0.001,
-                       max(ya, yb) + SP3 - 0.001)
+        wide = klay.rule("Mn_e_w")
         for b, n in REG.shapes.get(layer, []):
+            sp = SP3E if max(w, min(b.width(), b.height())) > wide else SP3
+            box = pya.DBox(x - w / 2 - sp + 0.001, min(ya, yb) - sp + 0.001, x + w / 2 + sp - 0.001,
+                           max(ya, yb) + sp - 0.001)
             if not b.overlaps(box):
                 continue
             if n != net:
@@ -568,8 +694,10 @@ class Router(object):
                 if self.mode == "a":
                     self.rec.append(x)
                 return x
-        raise LayoutError("ota_layout: no free Metal3 position for %s in x [%.2f, %.2f], y [%.2f, %.2f]"
-                          % (net, xlo, xhi, ya, yb))
+        near = ["%s %.2f..%.2f" % (n, b.left, b.right) for b, n in REG.shapes.get("Metal3", [])
+                if b.left < xhi + 0.6 and b.right > xlo - 0.6 and b.bottom < yb + 0.3 and b.top > ya - 0.3]
+        raise LayoutError("ota_layout: no free Metal3 position for %s in x [%.2f, %.2f], y [%.2f, %.2f] "
+                          "(near: %s)" % (net, xlo, xhi, ya, yb, ", ".join(near[:8])))
 
     def v(self, net, x, ya, yb, w=W3):
         ya, yb = min(ya, yb), max(ya, yb)
@@ -634,6 +762,11 @@ def sbar(d, net):
     return (d.x0, d.x1, b[0], b[1])
 
 
+def yc_(b):
+    """The snapped centre of a y band (y0, y1)."""
+    return sn((b[0] + b[1]) / 2)
+
+
 def vias_in(cut, x0, x1, y0, y1):
     """A via array in the overlap box (x0..x1, y0..y1) less the end enclosure."""
     e = klay.rule("Vn_c1")
@@ -669,9 +802,14 @@ def draw_center():
     reg("Metal2", (pr.gate_x["A"][0], pr.gate["A"][0], pr.gate_x["A"][1], pr.gate["A"][1]), "inp")
     reg("Metal2", (pr.gate_x["B"][0], pr.gate["B"][0], pr.gate_x["B"][1], pr.gate["B"][1]), "inn")
     C["pdum"] = []
-    for xd in (sn(pr.x0 - GD - PAIR_D.W), sn(pr.x1 + GD)):
+    for xd, keep in ((sn(pr.x0 - GD - PAIR_D.W), fb), (sn(pr.x1 + GD), fa)):
+        # FA "out": the tail and this side's fa / fb bar run out over the dummy: its bar on the other one
+        bars = None
+        if FA[0]:
+            c = yc_(pr.bar[keep])
+            bars = [(c - 0.2, c + 0.2)]
         C["pdum"].append(L.mos_row("nmos", M1FW * 2, M1L, "D", xd, Y["pair"], nf=2,
-                                   nets={"D": ("vss", "vss")}, gates={"D": -1}, tie=("D",)))
+                                   nets={"D": ("vss", "vss")}, gates={"D": -1}, tie=("D",), bars=bars))
     C["ring"] = ring = L.ring("p", C["pdum"][0].x0, pr.gate["A"][0], C["pdum"][1].x1, pr.gate["B"][1],
                               w=RING_W, gap=RING_GAP)
     for dm, side in zip(C["pdum"], (-1, 1)):
@@ -702,7 +840,7 @@ def draw_center():
     fm = min(mos_fw(n) for n in BIAS_NU)
     bar = klay.bars_in(Y["bnu"], fm, 1)[0]
     specs = [(n, DEV[n]["nets"][0], {DEV[n]["nets"][0]: 0}) for n in reversed(BIAS_NU)]
-    bu = srow(specs, sn(w_of(BIAS_NU, SGB) / 2), Y["bnu"], "bottom", -1, [bar, bar], gap=SGB)
+    bu = srow(specs, sn(BIASNU_W / 2), Y["bnu"], "bottom", -1, [bar, bar], gap=NU_GAPS[::-1])
     C["bnu"] = u = {d.name: d for d in bu}
     bridge_gate(u["MB0"], u["MB1"])
     bridge_gate(u["MB1"], u["MS4"])
@@ -724,30 +862,34 @@ def route_center(C):
     """Tail, fa / fb, inputs and the bias trunks (Metal3 verticals near the axis)."""
     pr, m0, b, u, lw = C["pair"], C["M0"], C["bp"], C["bnu"], C["bnl"]
     fa, fb = DEV["M1A"]["nets"][0], DEV["M1B"]["nets"][0]
-    # ---- tail and fa / fb share x positions (tail below the pair's fa / fb bars, fa / fb above):
-    # within M4's fa bar and the pair's bars, 1.1 um apart
-    lo = max(pr.x0 + 0.3, -X["m4b"] + 0.3)
-    xs, x = [], sn(-X["m4a"] - 0.4)
-    while x - 0.25 > lo:
-        xs.append(x)
-        x = sn(x - 1.1)
-    if len(xs) < 3:
-        raise LayoutError("ota_layout: room for %d fa verticals only" % len(xs))
+    # ---- tail and fa / fb share x positions (tail below the pair's fa / fb bars, fa / fb above),
+    # 1.1 um apart (FA: in the pair's and M4's overlap, or out beyond the pair's ring)
+    ext, xs = FA
     C["fax"] = xs
     yt0, yt1 = m0.bar["tail"]
     yp0, yp1 = pr.bar["tail"]
-    txs, x = list(xs[:-1]), sn(xs[0] + 1.1)     # the outermost fa vertical runs on down (no tail)
-    while x < -3.9:                      # more tail verticals towards the bias trunks
-        txs.append(x)
-        x = sn(x + 1.1)
+    txs = list(xs[:-1])                  # the outermost fa vertical runs on down (no tail)
+    if xs[0] - 0.25 > -PAIR_T.W / 2 + 0.3:
+        x = sn(xs[0] + 1.1)
+        while x < -CX:                   # more tail verticals towards the bias trunks
+            txs.append(x)
+            x = sn(x + 1.1)
+    if ext:
+        # the pair's tail bar (both sides) and fa / fb bar (its side) run out over the dummies and the
+        # ring to the verticals
+        for sg, net in ((-1, fa), (1, fb)):
+            for bnet, xe in (("tail", min(txs + [pr.x0])), (net, xs[-1])):
+                ya, yb = pr.bar[bnet]
+                xa, xb = sorted((sg * (-pr.x0), sg * (-xe + 0.3)))
+                wire("Metal2", xa, ya, xb, yb, bnet)
     for x in txs:
         for xx in (x, -x):
-            R.v("tail", xx, yt0 + 0.05, yp1 - 0.05, w=0.5)
+            R.v("tail", xx, yt0, yp1, w=0.5)
             vias_in("Via2", xx - 0.25, xx + 0.25, yt0, yt1)
             vias_in("Via2", xx - 0.25, xx + 0.25, yp0, yp1)
     for xx, net in [(x, fa) for x in xs] + [(-x, fb) for x in xs]:
-        y_lo = Y["tb"][5] - 0.15 if abs(xx) == abs(xs[-1]) else pr.bar[net][0] + 0.05
-        R.v(net, xx, y_lo, B1BARS[0][1] - 0.05, w=0.5)
+        y_lo = Y["tb"][5] - 0.15 if abs(xx) == abs(xs[-1]) else pr.bar[net][0]
+        R.v(net, xx, y_lo, B1BARS[0][1], w=0.5)
         if abs(xx) == abs(xs[-1]):
             R.via("Via3", xx, Y["tb"][5])
         for (ya, yb) in (pr.bar[net], M4BARS[0], B1BARS[0]):
@@ -786,33 +928,50 @@ def route_center(C):
         yb1 = sbar(m, net)
         trunk(net, (d.x0, d.x1), (yb0[2] + yb0[3]) / 2 - 0.15, (yb1[2] + yb1[3]) / 2 + 0.15,
               lands=[yb0, yb1], pref=d.x1)
-    # vbp: MB1C's drain, MB2C's drain (its bar stretched over the gap to the trunk), Metal4 vbp lines
-    # at B6 (TG2) and above B2 (M3 gates, boosters)
+    # vbp: MB1C's drain, MB2C's drain (its bar stretched over the gap to the trunk, or, when the trunk
+    # is right of MB2C, a vertical of its own up to the line), Metal4 vbp lines at B6 (TG2) and above
+    # B2 (M3 gates, boosters)
     d = lw["MB1C"]
     xv = R.pick("vbp", d.x0 + 0.15, d.x1 - 0.15, Y["vbp6"] - 0.15, Y["ta"][0] + 0.15, pref=d.x0)
     mb2c = b["MB2C"]
     bb = mb2c.bars[1]
-    wire("Metal2", min(xv - 0.25, mb2c.x0), bb[0], mb2c.x1, bb[1], "vbp")
     R.v("vbp", xv, Y["vbp6"] - 0.15, Y["ta"][0] + 0.15)
-    for bd in (sbar(d, "vbp"), (0, 0, bb[0], bb[1])):
-        R.via("Via2", xv, sn((bd[2] + bd[3]) / 2))
+    R.via("Via2", xv, yc_(sbar(d, "vbp")[2:]))
+    if xv + 0.25 <= mb2c.x1:
+        wire("Metal2", min(xv - 0.25, mb2c.x0), bb[0], mb2c.x1, bb[1], "vbp")
+        R.via("Via2", xv, yc_(bb))
+    else:
+        vert("vbp", [sbar(mb2c, "vbp")], ys=[Y["ta"][0]], pref=mb2c.x1)
     for y in (Y["vbp6"], Y["ta"][0]):
         R.via("Via3", xv, y)
     L.top.shapes(L.li(30, 0)).insert(pya.DText("vbp", pya.DTrans(pya.DVector(xv, Y["vbp6"] + 1.0))))
     C["vbpx"] = xv
-    # vcpb: MS4's drain up to the bias P gate line, MS5's drain (stretched), the Metal4 vcpb line
+    # vcpb: MS4's drain up to the Metal4 vcpb line; MS5 (diode) on the trunk (its drain bar stretched
+    # to it) when the trunk can run right of MB2C, else on a vertical of its own up to the line
     d = u["MS4"]
     ms5 = b["MS5"]
-    xc = R.pick("vcpb", max(d.x0 + 0.15, b["MB2C"].x1 + SP3 + 0.25), d.x1 - 0.15,
-                (d.bars[0][0] + d.bars[0][1]) / 2 - 0.15, Y["ta"][1] + 0.15, pref=d.x0)
-    bb = ms5.bars[1]
-    wire("Metal2", min(xc - 0.25, ms5.x0), bb[0], ms5.x1, bb[1], "vcpb")
-    R.v("vcpb", xc, (d.bars[0][0] + d.bars[0][1]) / 2 - 0.15, Y["ta"][1] + 0.15)
-    for bd in (sbar(d, "vcpb"), (0, 0, bb[0], bb[1]), band(ms5, "gate")):
-        R.via("Via2", xc, sn((bd[2] + bd[3]) / 2))
+    y0 = (d.bars[0][0] + d.bars[0][1]) / 2 - 0.15
+    xc = None
+    if max(d.x0 + 0.15, mb2c.x1 + SP3 + 0.25) <= d.x1 - 0.15:
+        try:
+            xc = R.pick("vcpb", max(d.x0 + 0.15, mb2c.x1 + SP3 + 0.25), d.x1 - 0.15, y0, Y["ta"][1] + 0.15,
+                        pref=d.x0)
+        except LayoutError:
+            xc = None
+    if xc is not None:
+        bb = ms5.bars[1]
+        wire("Metal2", min(xc - 0.25, ms5.x0), bb[0], ms5.x1, bb[1], "vcpb")
+        R.v("vcpb", xc, y0, Y["ta"][1] + 0.15)
+        for bd in (sbar(d, "vcpb"), (0, 0, bb[0], bb[1]), band(ms5, "gate")):
+            R.via("Via2", xc, sn((bd[2] + bd[3]) / 2))
+        if not (ms5.gate_x[0] - 0.5 < xc < ms5.gate_x[1]):
+            wire("Metal2", xc - 0.25, ms5.gate[0], ms5.x0, ms5.gate[1], "vcpb")
+    else:
+        xc = R.pick("vcpb", d.x0 + 0.15, d.x1 - 0.15, y0, Y["ta"][1] + 0.15, pref=d.x0)
+        R.v("vcpb", xc, y0, Y["ta"][1] + 0.15)
+        R.via("Via2", xc, yc_(sbar(d, "vcpb")[2:]))
+        vert("vcpb", [sbar(ms5, "vcpb"), band(ms5, "gate")], ys=[Y["ta"][1]])
     R.via("Via3", xc, Y["ta"][1])
-    if not (ms5.gate_x[0] - 0.5 < xc < ms5.gate_x[1]):
-        wire("Metal2", xc - 0.25, ms5.gate[0], ms5.x0, ms5.gate[1], "vcpb")
     # sref: MS2's source / MS3's drain up to the Metal4 sref line; vcna: MS2's drain and the gate
     # lines down there up to the vcna line under B3
     d, m = lw["MS2"], u["MS3"]
@@ -850,6 +1009,98 @@ def route_center(C):
     R.via("Via3", x, Y["inn4"])
     R.h("inn", Y["inn4"], x - 0.15, HW)
     L.pin("inn", "Metal4", HW - 0.6, Y["inn4"] - W3 / 2, HW, Y["inn4"] + W3 / 2)
+
+# ------------------------------------------------------------------ start-up (centre, not mirrored)
+def draw_startup(C):
+    """MSU1 above bias P, left-aligned with MS1 (the gate line over MS1's vcna bar); MSU2 in the bias N
+    lower row's widest gap (under MS4; its gate on the row's vcna line) with MSU3 over it, both
+    left-aligned so that their source straps (vss) join in Metal1."""
+    b, lw = C["bp"], C["bnl"]
+    ms1 = b["MS1"]
+    s1 = tiny_dev("MSU1", ms1.x0, Y["su1"], -1)
+    if s1.x1 > X["m4r"] - GG / 2:
+        raise LayoutError("ota_layout: MSU1 (%.2f um) does not fit over bias P (right edge %.2f, M4 at %.2f)"
+                          % (s1.x1 - s1.x0, s1.x1, X["m4r"]))
+    # the su vertical up through the MS4 - MS3 gap's centre; the pair's wider device ends 0.25 um past it
+    lo, hi = lw["MB1C"].x1, lw["MS2"].x0
+    xe = sn(C["bnu"]["MS4"].x1 + SGU / 2)
+    wmax = max(mos_w("MSU2"), mos_w("MSU3"))
+    x0 = sn(xe + 0.25 - wmax)
+    if x0 < lo + 0.4 - 1e-6 or x0 + wmax > hi - 0.3 + 1e-6:
+        raise LayoutError("ota_layout: MSU2 / MSU3 (%.2f um) do not fit between MB1C and MS2 (%.2f .. %.2f)"
+                          % (wmax, lo, hi))
+    s2 = tiny_dev("MSU2", x0, Y["bnl"], -1)
+    s3 = tiny_dev("MSU3", x0, Y["su3"], +1, vias=(1,))
+    if s3.x1 < xe + 0.15:
+        # MSU3's gate line on to the su vertical
+        wire("Metal2", s3.x1 - 0.1, s3.gate[0], xe + 0.2, s3.gate[1], s3.g)
+    xs = s2.strips[0][0]
+    L.rect("Metal1", xs - klay.STRAP / 2, s2.y1, xs + klay.STRAP / 2, s3.y0)     # vss: MSU2 to MSU3
+    C["su"] = {"MSU1": s1, "MSU2": s2, "MSU3": s3, "gap": (lo, hi), "xe": xe}
+
+
+def route_startup(C):
+    """MSU1's gate up from MS1's vcna bar, its source up to B1's vdd bar; su from MSU1's drain down a
+    Metal3 vertical to B6, a Metal2 jog over the bias N upper row, down to MSU3's gate and MSU2's drain;
+    MSU3's drain down to the Metal4 vbp line at B6, the sources down to the bottom vss rail."""
+    S = C["su"]
+    s1, s2, s3 = S["MSU1"], S["MSU2"], S["MSU3"]
+    e = VIA / 2 + klay.rule("Vn_c1")
+    yc = lambda band: sn((band[0] + band[1]) / 2)                          # noqa: E731
+
+    def pad(d, i, x, net):
+        """Metal2 from strap i's Via1 to x (at least 0.6 um long: Metal2 minimum area)."""
+        xs = d.strips[i][0]
+        xa, xb = min(xs, x) - e, max(xs, x) + e
+        if xb - xa < 0.6:          # grown towards the device's middle
+            if xs < (d.x0 + d.x1) / 2:
+                xb = xa + 0.6
+            else:
+                xa = xb - 0.6
+        wire("Metal2", xa, d.pad[0], xb, d.pad[1], net)
+
+    def lane(net, lo, hi, ya, yb, pref, lands=(), v3=()):
+        x = R.pick(net, lo, hi, min(ya, yb) - 0.15, max(ya, yb) + 0.15, pref=pref)
+        R.v(net, x, min(ya, yb) - 0.15, max(ya, yb) + 0.15)
+        for y in lands:
+            R.via("Via2", x, y)
+        for y in v3:
+            R.via("Via3", x, y)
+        return x
+
+    inp, out, vb = SUN["inp"], SUN["out"], SUN["pull"]
+    # MSU1's gate: from MS1's drain bar (inp = vcna) up to the gate line
+    bb = sbar(C["bp"]["MS1"], inp)
+    lane(inp, max(bb[0], s1.x0) + e, min(bb[1], s1.x1) - e, yc(bb[2:]), yc(s1.gate), None,
+         lands=[yc(bb[2:]), yc(s1.gate)])
+    # MSU1's source up to B1's vdd bar (side a's, which ends at -AX)
+    yp = yc(s1.pad)
+    x = lane("vdd", s1.x0 - 1.0, -AX - e, yp, yc(B1BARS[1]), s1.strips[0][0], lands=[yp, yc(B1BARS[1])])
+    pad(s1, 0, x, "vdd")
+    # su: the long vertical from MSU1's drain down to a Metal2 jog over the bias N upper row
+    yj = sn(max(d.bars[0][1] for d in C["bnu"].values()) + 0.5)
+    if yj + 0.15 + 0.21 > Y["t4"] - 0.3:
+        raise LayoutError("ota_layout: no room for the su jog over the bias N upper row")
+    # (its lower part first: from MSU2's drain pad up through MSU3's gate line and the bias N upper
+    # row's MS4 - MS3 gap to the jog; the long part at the same x when free)
+    y2 = yc(s2.pad)
+    xl = lane(out, S["xe"], S["xe"], y2, yj, None, lands=[y2, yc(s3.gate), yj])
+    pad(s2, 1, xl, out)
+    xu = lane(out, -X["m4r"] + 0.3, X["m4r"] - 0.3, yj, yp, xl, lands=[yj, yp])
+    pad(s1, 1, xu, out)
+    wire("Metal2", min(xl, xu) - e, yj - 0.15, max(xl, xu) + e, yj + 0.15, out)
+    lo, hi = S["gap"]
+    lo, hi = lo + 0.3, hi - 0.3
+    # MSU3's drain (vbp) down to the Metal4 vbp line at B6
+    y3 = yc(s3.pad)
+    x = lane(vb, lo, hi, Y["vbp6"], y3, s3.strips[1][0], lands=[y3], v3=[Y["vbp6"]])
+    R.h(vb, Y["vbp6"], x - 0.15, x + 0.15)
+    pad(s3, 1, x, vb)
+    # the sources (vss, MSU2's strap joined to MSU3's) down to the bottom vss rail (Metal2)
+    yr = sn((Y["rail0"] + TIE + 0.4) / 2)
+    x = lane("vss", lo, xl - 0.51, yr, y2, s2.strips[0][0], lands=[yr, y2])
+    pad(s2, 0, x, "vss")
+
 
 # ------------------------------------------------------------------ one half (side a at x < 0)
 def booster(N, pre, plan, xin, y_in, al_in, g_in, y_fold, al_fold, g_fold):
@@ -1027,7 +1278,8 @@ def route_half(G, t):
     R.via("Via3", x, TA[3])
     onto(s_, TA[3], x)
     # ---- outn: M4's and M5's drain bars, TG3, the CC top plate, the pin: one Metal4 line over T4
-    xo = vert(out, [band(m4, out)], ys=[Y["out4"]], xr=(m4.x0, CEN["fadown"] - 0.6), pref=m4.x0)
+    xo = vert(out, [band(m4, out)], ys=[Y["out4"]], xr=(m4.x0, max(CEN["fadown"] - 0.6, m4.x0 + 0.9)),
+              pref=m4.x0)
     onto(out, Y["out4"], xo)
     stub(out, band(m5, out), Y["out4"])
     # ---- transmission gates
@@ -1124,6 +1376,8 @@ def draw_ties_half(t):
 # ------------------------------------------------------------------ build
 CEN = draw_center()
 route_center(CEN)
+draw_startup(CEN)
+route_startup(CEN)
 halves, routes = {}, {}
 for t in ("a", "b"):
     c = L.ly.create_cell("ota_half_" + t)

@@ -7,11 +7,21 @@ rows are sized from the devices and finger widths are W / ng.
 
     export PDK=ihp-sg13g2
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r blocks/ota/layout/ota_layout.py \
-        -rd out=build/ota/layout/ota.gds [-rd fault=NAME] [-rd verbose=1]
+        -rd out=build/ota/layout/ota.gds [-rd fault=NAME] [-rd verbose=1] [-rd sizes=PATH]
 
-At the sizes of cb9a9ea: 69.06 x 51.46 um (3554 um2); DRC 0 and LVS match also checked at the
-three sizings before it and at three made-up ones (pair, cascodes, tail, two-finger booster devices,
-caps and switches resized).
+`-rd sizes=PATH` draws another sizes.yaml (a scratch sizing; LVS it against a schematic written from
+the same table: a copy of `make_ota.py` beside that sizes.yaml writes one). `verbose=1` prints the
+horizontal and vertical plans (which band sets the width, where the fa verticals went).
+
+At the sizes of 16869dd: 77.38 x 55.31 um (4280 um2). The width is set by B6 (bias N with the 8-unit
+MB1 / MB1C, the 10 um CC squares, CS, the transmission gates) and B2 / B3 (bias P with the 8-unit
+MB2 / MB2C pushes M4 and the boosters out); B1 and B4 have a few um to spare each side. At 7f531e9
+(unit bias devices, CC 8 um) the same generator gives 69.06 x 49.96 um (3450 um2): the start-up
+devices cost no area there. DRC 0 and LVS match checked at 16869dd, f081011 and 7f531e9, and on
+scratch sizings: the PMOS mirrors (MB2 MS1 M3 M7 BAt BBf) at L 0.3 um and 1.5x wide; booster B 1.5x
+wide; the input pair 200 um / 20 fingers; all three at once (on 16869dd and on 7f531e9); the start-up
+devices at 0.5/6, 2/1, 1/1 um. Earlier: the sizings up to cb9a9ea and three made-up ones (pair,
+cascodes, tail, two-finger booster devices, caps and switches resized).
 
 ## Floorplan
 
@@ -21,11 +31,13 @@ and its parasitics have an exact mirror image. The shared devices sit on the axi
 
 - **T1** n+ tie, vdd rail (Metal1-Metal3, the vdd pin along the top edge).
 - **B1** (PMOS, gates below, sources straight up into T1 in Metal1): M7 at the axis (its gate lines
-  meet there: cmfb), M3 outside it. Any device whose finger width W / ng is off the 5 nm grid (today M6: 32 / 6 =
-  5.333; M3 was, at 232 / 24) is drawn as two finger groups one grid step apart whose widths add up to
-  W exactly (LVS compares W to the nm). Dummies (all terminals vdd) at the devices' outer ends.
+  meet there: cmfb), M3 outside it. Any device whose finger width W / ng is off the 5 nm grid (none
+  at 16869dd; M6 was, at 32 / 6, and M3 at 232 / 24) is drawn as two finger groups one grid step apart
+  whose widths add up to W exactly (LVS compares W to the nm). Dummies (all terminals vdd) at the
+  devices' outer ends.
 - **B2** (PMOS, gates above, vdd sources down into T2): bias P (MS1 MB2 MB2C MS5 MS6) on the axis,
-  M4 with dummies on their own diffusion, booster B's fold row, booster A's input row.
+  the start-up PMOS MSU1 over it (left-aligned with MS1; B2 grows when it does not fit under the
+  tracks), M4 with dummies on their own diffusion, booster B's fold row, booster A's input row.
 - **T2 / T3** n+ tie (bottom of the n-well), p+ tie (it runs on over the centre as the pair's ring).
 - **B3** (NMOS, gates below, vss sources up into T3): the input pair on the axis, booster B's input
   row, booster A's fold row. The two rows of a booster are x-aligned (input M1 1 T 2 M2 over / under
@@ -36,15 +48,24 @@ and its parasitics have an exact mirror image. The shared devices sit on the axi
 - **B4** (NMOS, gates above, vss sources down into T4): M0 (tail) on the axis with vss dummies, M5,
   M6 (vss dummies).
 - **T4** p+ tie, vss rail.
-- **B6**: bias N (MB0 MB1 MS4 MS3 over MB0C MB1C - MS2, column-wise) on the axis, CC and CS (cmim), the
-  four transmission gates (NMOS row, PMOS row in its own n-well island with an n+ tie).
+- **B6**: bias N (MB0 MB1 MS4 MS3 over MB0C MB1C - MS2, column-wise) on the axis, the start-up NMOS
+  MSU2 (on the lower row, under MS4) with MSU3 stacked over it, CC and CS (cmim), the four
+  transmission gates (NMOS row, PMOS row in its own n-well island with an n+ tie). The upper row's
+  MS4 - MS3 gap is 1.1 um (the su vertical runs up its middle), its MB1 - MS4 gap grows when the
+  start-up pair needs the room; the upper row moves up when the stack needs the height.
 - Bottom: Metal4 lines p1 p1b p2 p2b vcm (pins on Metal3 at the bottom edge), a p+ tie with the vss
   pin (Metal2) along the bottom edge.
 - Vertical n+ / p+ ties at the cell's sides close the tie rings round the n-well and the NMOS bands;
   beside them the vss and vdd edge verticals (Metal3).
 
-Currents: M0's tail (about 1 mA) reaches the pair through 8 Metal3 verticals (0.5 um, Via2 arrays),
-each folding node through 3 (0.5 um) from the pair up to M4 and B1; the big devices have wide Metal2
+Currents: M0's tail (about 1 mA) reaches the pair through Metal3 verticals (0.5 um, Via2 arrays),
+each folding node through 3 or 4 (0.5 um) from the pair up to M4 and B1, 1.1 um apart and sharing
+x (tail below the pair's fa / fb bars, fa / fb above). Where M4 lies over the pair (a narrow bias P
+row: 7f531e9) they sit in that overlap outside the bias trunks (8 tail verticals there); where a
+wide bias P row pushes M4 past the pair (f081011 on), up to four per side run on over the pair's
+dummy and ring, the pair's tail bar and its fa / fb bar (that side's) continue out to them in
+Metal2 (the dummies then take their vss bar on the other band), 6 tail verticals. The outermost fa
+vertical runs down to booster B's fa track instead. The big devices have wide Metal2
 S/D bars (as tall as the finger allows) with up to four Via1 per strip; sources on vdd / vss go
 straight into the tie rails in Metal1.
 
@@ -52,8 +73,19 @@ Routing: Metal2 stays in the rows (bars, gate lines); Metal3 runs vertical (stub
 horizontal (tracks above B2 for vbp vcpb sref sa / g4, under B3 for inp ibias vcna fref fa g5, and
 in B6 for csb cst cmfb outn vbp). Metal5 and TopMetal1 are the caps' only (top plates up through
 TopVia1 beside their MIM, bottom plates down through Via4 in their Metal5 margin). Bias trunks (ibias
-vbp vcpb sref vcna, cmfb on the axis) run from the bias N rows up the centre. The generator checks its
-own routing shapes for shorts and spacing before writing (an error names the nets and the place).
+vbp vcpb sref vcna, cmfb on the axis) run from the bias N rows up the centre; MB2C and MS5 land on
+the vbp / vcpb trunks when those run over them, else on verticals of their own up to the Metal4 vbp /
+vcpb lines. Metal3 keeps 0.24 um (M3.e) from the 0.5 um verticals, 0.21 um elsewhere. The generator
+checks its own routing shapes for shorts and spacing before writing (an error names the nets and the
+place).
+
+Start-up (MSU1 MSU2 MSU3: an inverter on vcna driving a pull-down on vbp; single-finger devices whose
+fingers may be too short for Metal2 bars: their S/D straps grow 0.35 um out of the Activ, away from
+the gate, to a Via1 and a Metal2 pad): MSU1's gate line over MS1's vcna bar (one Metal3 piece), its
+source up to B1's vdd bar; su from MSU1's drain down one Metal3 vertical through the centre to a
+Metal2 jog over the bias N upper row, then down the MS4 - MS3 gap through MSU3's gate line to MSU2's
+drain; MSU2's gate on the lower row's vcna line; MSU2's and MSU3's sources joined in Metal1 and down
+to the bottom vss rail; MSU3's drain down to the Metal4 vbp line at B6.
 
 Pins (12, on metal with pin shape and text): inp (Metal4, left edge), inn (Metal4, right edge),
 outn / outp (Metal4, left / right edge), vcm ibias p1 p1b p2 p2b (Metal3, bottom edge), vdd (Metal3,
@@ -71,7 +103,7 @@ a pin (`make_top_level_pins`), and the sign-off verdict fails on a layout pin th
     make BLOCK=ota drc | lvs | pex | lef
     python -m knitphase.signoff faults --block ota
 
-Faults (side a): `missized` M6A's fingers 10 % taller (W 32 -> 35.2 um), `open` a 0.6 um cut in the
+Faults (side a): `missized` M6A's fingers 10 % taller (W x 1.1), `open` a 0.6 um cut in the
 cmfb trunk over the pair (M7A/B's gates lose the caps and TG4), `short` a Metal2 bridge from fa to
 outn over M4A's outer end, `spacing` a 0.15 um Metal4 notch on the inp line (same net: LVS still
 matches; DRC M4.b), `nolabel` the inp pin shape without its text. `spacing` must fail DRC, the others
