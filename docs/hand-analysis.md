@@ -339,6 +339,182 @@ TH test T/H, BF test buffer: in the unmet list until the block is built; T: the 
 The corner table (specs/corners.yaml) holds tt 27 C, ss 125 C and ff -40 C at 1.2 V, and ss 125 C at
 1.14 V and ff -40 C at 1.26 V (the supply's +-5 %); every bench's corner files follow it.
 
+## Core opamp (blocks/ota)
+
+The numbers of this part are printed by `taskset -c 3,4,5 .venv/bin/python docs/hand/ota_design.py`
+(about 20 s on three cores: the project's schematic `blocks/ota/xschem/ota.sch` netlisted by xschem, the
+kit's corner sections of specs/corners.yaml, the benches' CMFB servo, Monte Carlo seeds 1..16), except
+the rows' measured values, which are the benches' (`taskset -c 3,4,5 make -o .venv/.stamp BLOCK=ota sim
+FORM=short`, build/ota/results_schematic_short.json: short form, 8 Monte Carlo draws).
+
+The cell: a fully differential folded cascode with an NMOS input pair (M1, 158.4/0.2 um each, tail M0),
+PMOS folding sources M3 (on vbp) and M7 (on the CMFB node), PMOS cascodes M4 driven by booster B, NMOS
+cascodes M5 driven by booster A, NMOS sinks M6; both boosters single-ended folded cascodes that hold
+their cascode's source at a reference (booster B: the folding node fa at fref; booster A: sa at sref);
+a switched-capacitor CMFB on M7; every bias from the 20 uA pin.
+
+### The rows and where their limits come from
+
+| row | figure | limit | where the limit comes from (specs/specs.yaml) | schematic worst (short form) | status |
+|---|---|---|---|---|---|
+| OA1 | DC gain, the smallest over \|vod\| <= 0.4 V | >= 66 dB | opamp_req.py: eight core opamps with sigma 1.3 dB of A0 between them; 66 dB keeps the path tones at -69.5 dBc and the rejection within 0.3 dB | 59.0 dB ss_lv (ss 62.4, tt 67.6) | unmet |
+| OA2 | unity-gain frequency into the subfilter load (crossover / the model's beta) | >= 670 MHz | settling to 1e-3 in the 5.5 ns window with 5 % spread between opamps; 666 MHz together with OA1 (320 MS/s) | 474 MHz ss_lv (ss 489, tt 614) | unmet |
+| OA3 | phase margin, the smaller of the subfilter and ADB loops | >= 60 deg | the single-pole settling the model and OA2 assume (overshoot under 10 %) | 61.3 deg ff_hv (ADB loop) | met |
+| OA4 | output range, differential peak within 6 dB of the peak gain | >= 0.6 V | 1.5 x the largest subfilter output, 0.40 V (model swings) | 0.422 V ss_lv (ss 0.470, tt 0.539) | unmet |
+| OA5 | power with CMFB and bias | <= 4 mW | eight core opamps, 32 mW of F6's 60 mW | 3.19 mW ff_hv | met |
+| OA6 | 0.1 % settling of the 0.4 V step | <= 5.5 ns | the core's half period less the gaps, 6.25 - 0.75 ns | 5.34 ns ss_lv | met |
+| OA7 | systematic offset | \|x\| <= 1 mV | half the kit's random sigma, so that an asymmetry shows | 7.7e-10 mV | met |
+| OA8 | Monte Carlo offset | \|x\| <= 11 mV | a third of the 0.1 V a side OA4 leaves over the model's swing, over the noise gain 2.69 | 5.65 mV mc8 (sigma 3.2 mV) | met |
+| OA9 | Monte Carlo output CM one phase after the step | \|x\| <= 20 mV | 20 mV of the 0.2 V a side around the step; the switches' overdrive | 11.2 mV mc6 (sigma 6.6 mV) | met |
+| OA10 | ADB network output noise, 10 MHz-20 GHz | <= 52 nV2 | F5 with 3 dB kept: 126.6 + 11.0 (x - 1) <= 225 nV2 at ss, x <= 9.98 times the budget's 3.96 nV2 (x 398/300) | 82.2 nV2 ss_lv (ss 78.9, tt 53.5) | unmet |
+
+### Why a folded cascode: the headroom
+
+At tt the output stack sits at (Vds against the kit's PSP Vdsat): sink M6 0.146 / 0.156 V, NMOS cascode
+M5 0.453 / 0.165 V, PMOS cascode M4 0.416 / 0.173 V, folding sources M3 and M7 0.186 / 0.192 V; the tail
+M0 0.211 / 0.152 V. The levels: sref 0.147 V (the sinks' Vds, held by booster A: v(sa) 0.146 V), fref at
+vdd - 0.185 V (booster B: v(fa) at vdd - 0.186 V), vcna 0.599 V, vcpb 0.391 V, vbp 0.640 V. The sinks
+and the folding sources are set at the edge of their Vdsat (-10 and -6 mV at tt, -18 and -27 mV at
+ss_lv), because every millivolt they keep is taken from the output: the output may rise to v(fa) -
+Vdsat4 = 0.840 V and fall to v(sa) + Vdsat5 = 0.311 V, +0.242 / -0.288 V a side about its 0.598 V common
+mode at tt, and +0.161 / -0.216 V at ss_lv (1.14 V). The bench's 6-dB range (OA4) reads 0.539 V
+differential peak at tt and 0.422 V at ss_lv: the same window, with the 6-dB criterion
+a little looser than Vds = Vdsat.
+
+A telescopic stack of the same devices (tail + input + two cascodes + load) sums 0.810 V of Vdsat at tt
+and 0.961 V at ss_lv: with its input common mode free (0.539 V in, 0.640 V out) it would leave 0.195 V a
+side at tt and 0.090 V at ss_lv. A switched-capacitor stage resets its summing node to the output's level
+(the autozero's unity feedback), and with equal input and output common mode the output can fall only
+Vgs1 - Vdsat1 - Vdsat5 below it, whatever that common mode: 0.094 V at tt, 0.030 V at ss_lv (kit-notes'
+measured gain-boosted telescopic, 6-dB criterion: +-0.14-0.18 V). Against the model's 0.2 V a side the
+telescopic is out; the folded cascode's pair stands beside the output stack, not under it. Its price is
+the folding current: 1007 uA a side in M3 + M7 at tt, for 413 uA in the output branch and 594 uA of
+the pair's.
+
+The mirrors are whole numbers of a unit, but a unit's current follows its finger width in the kit's
+model: M6 (7 um fingers) carries 23.6 uA per unit, 18 % more than MB0's 4 um unit at the same Vds (413
+uA where sizes.yaml's 17.5 units say 0.35 mA), M0 (4.6 um) 12 % more (1188 uA for 52.9 units); MB1 and
+the PMOS M3 (4 and 3.7 um fingers) are within 1.6 %. The CMFB's M7 takes the difference up (637 uA a
+side for 32 units), and M3's 18.5 units were tuned for the tt common mode; the error is systematic,
+common to every draw, and costs neither OA8 nor OA9, but the currents in sizes.yaml's comments are the
+unit counts', not the circuit's.
+
+### Booster B is in the signal path
+
+The folding node's resistance ro_f = 1/(gds1 + gds3 + gds7) is 566 Ohm at tt (601 at ss_lv, 530 at ff_hv):
+gds1 0.442 + gds3 0.484 + gds7 0.842 mS at tt, the folding sources at their Vdsat giving most of it. With
+gm4 5.16 mS, gm4 ro_f = 2.92 (2.63-3.10): an unboosted PMOS cascode would lose 23 % (22-25 %) of the
+pair's signal current into ro_f. Booster B keeps it out where it has gain, and its gain in the loop is
+33.0 dB at 1 kHz (35.5 at ff_hv), 17.2 dB at 10 MHz and 1.7 dB at 100 MHz, 1.5 dB at the ADB loop's
+crossover (booster A: 34.6, 17.5, 3.4, 2.1 dB). Around the crossover the folding node therefore carries
+signal voltage, and M1's gate-drain capacitance returns it to the input. In the ADB network (1 pF
+flip-around, 2 pF load, Middlebrook's double injection as the loop-gain bench), real against booster B replaced
+by an ideal inverting VCVS (gain 300, at the real circuit's gate level):
+
+| corner | booster B | A0 (dB) | crossover (MHz) | phase margin (deg) | C_in 10 MHz / crossover (fF) | G_in at crossover (uS) |
+|---|---|---|---|---|---|---|
+| tt | schematic | 69.3 | 402 | 63.7 | 356 / 423 | -290 |
+| tt | ideal, gain 300 | 78.2 | 538 | 87.0 | 208 / 208 | +1 |
+| ff_hv | schematic | 73.5 | 471 | 61.3 | 393 / 471 | -409 |
+| ff_hv | ideal, gain 300 | 82.0 | 626 | 86.6 | 226 / 226 | +1 |
+
+With the real booster B the loop keeps 63.7 degrees instead of 87.0 at tt (61.3 instead of 86.6 at ff_hv),
+crosses at 402 MHz instead of 538, and its input admittance at the crossover is 423 fF with a negative
+conductance of -290 uS instead of 208 fF; the DC gain is 69.3 dB instead of 78.2. The phase margin in the
+benches, 61.3 degrees at ff_hv (OA3, 1.3 degrees over its limit), is this; booster B is therefore biased
+for speed (1.5 units, a short-L mirror), and the margin it leaves is what holds OA2 back (below).
+
+### The SC CMFB and the reference transfer at 8 units
+
+The SC CMFB's steady state obeys out CM - vcm = v(cmfb) - v(vbp) (gain 1): a current imbalance dI
+between the PMOS folding sources and the NMOS tail and sinks leaves dI / gm7 of common-mode error (gm7
+12.30 mS for both sides at tt: 1 % of the 2015 uA folding current costs 1.6 mV). The PMOS side is
+mirrored from MB2, fed by MB1 from the NMOS reference, so MB1/MB2's mismatch is an error no loop
+corrects. Over 16 mismatch draws (mos_tt_mismatch, setseed 1..16; the static common mode of the CMFB's
+steady state, the DC unity loop):
+
+| reference transfer | mean (mV) | sigma (mV) | worst (mV) |
+|---|---|---|---|
+| MB1, MB2, MB1C, MB2C at 8 units (the schematic) | -0.47 | 4.92 | -10.53 |
+| the same at 1 unit each | -1.39 | 10.89 | -20.19 |
+
+At one unit the worst draw reaches OA9's 20 mV with nothing left for the step; at 8 units it takes half.
+The offset is not touched (2.7 / 2.8 mV sigma). The bench's OA9 (one phase after a step, the CMFB
+clocked) reads sigma 6.6 mV, worst 11.2 mV over its 8 draws.
+
+### Noise
+
+At 10 MHz (tt) the input-referred density is 7.02 nV/rtHz (49.3 nV2/Hz, the devices' squares summed to
+the same). Per block, each device's PSP sources squared and summed (thermal: idid, igig (the channel
+noise's part correlated with the induced gate noise, which PSP carries on its own node into the drain
+current) and the gate resistance; flicker):
+
+| block | share (%) | of it flicker (nV2/Hz of the total) |
+|---|---|---|
+| booster B (both, 18 devices) | 53.8 | 9.86 of 26.52 |
+| booster A (both) | 19.9 | 2.67 of 9.80 |
+| folding sources M7 (cmfb) | 9.9 | 1.76 of 4.90 |
+| input pair M1 | 6.6 | 0.64 of 3.26 |
+| folding sources M3 (vbp) | 5.8 | 1.04 of 2.87 |
+| sinks M6 | 4.0 | 0.50 of 1.95 |
+| tail, cascodes, bias, CMFB | 0.0 | |
+
+The top devices are booster B's PMOS folding sources (16.3 % and 15.0 %, both sides together) and its NMOS
+input pair (7.7 % and 7.6 %). A third of the density (16.5 of 49.3 nV2/Hz) is flicker, even at 10 MHz: the
+boosters' devices are a few um wide. The total is 18.8 times the pair's own channel noise (itself 0.82 x 2
+4kT/gm1, gm1 10.35 mS), where the budget's telescopic assumed 1.5. The reason is the folding node again: a
+booster's input noise moves its source node, booster B's through 1/ro_f, so referred to the input it is
+divided by gm1 ro_f = 5.9 only (booster A's by gm1/gds6 = 15.0). In the ADB network the output noise from
+10 MHz to 20 GHz is 53.2 nV2 (231 uVrms; the bench: 53.5 nV2), 13.4 times the budget's opamp term of 3.96
+nV2 (4/3 kT gamma / C_eff with gamma 1.5, C_pi 100 fF, beta 0.91).
+
+The input capacitance: the loop's beta at 1 kHz is 0.674 (the model's 0.909), C_F/beta - C_F = 483 fF a
+side (the loop-gain bench's cin); from the input current it is 356 fF at 10 MHz and 423 fF at the
+crossover, and 208 fF at both with booster B ideal: the difference is booster B's (the folding node's
+signal through M1's gate-drain capacitance), the rest the pair's, all against the model's C_pi of 100 fF,
+with a noise gain 1/beta to match.
+
+### Slewing and the sink current
+
+The 0.4 V differential step moves each output 0.2 V into C_eff = 2.55 pF a side at tt (the 1 pF load,
+C_F in series with C_sum and C_in, and the OTA's own 642 fF at 300 MHz: CMFB capacitors, cascode
+drains). The falling side is sunk by M6 (413 uA; half the tail, 594 uA, is more), the rising side sourced
+by half the tail: 1.23 ns falling, 0.86 ns rising at tt, 1.27 / 0.91 ns at ss_lv. The first input step
+(133 mV differential) asks gm1 v_id/2 = 689 uA a side at tt (550 uA at ss_lv), more than the sink gives:
+the falling output slews for about 1.2 ns of the 5.5 ns window, and the bench settles in 3.89 ns (tt) and
+5.34 ns (ss_lv). At half the sink current the slewing alone would take twice as long, which is why M6 is
+17.5 units and why the sink, not the tail, sets the output branch's current.
+
+### The rows that stand unmet, and what it would take
+
+- **OA1 (59.0 dB at ss_lv, 62.4 at ss, 67.6 at tt; >= 66 dB).** The gain at vod = 0 is 63.7 dB at ss_lv,
+  59.0 dB the smallest over the swing: the upper side has 0.161 V of range at ss_lv, less than the 0.2 V a
+  side the swing asks, so M4 nears its Vdsat. Booster B's 33 dB sets the gain at vod = 0: with it ideal
+  the gain is 78.2 dB at tt instead of 69.3. It would take booster B gain without losing its speed (its
+  gain is already down to 1.7 dB at 100 MHz and 1.5 dB at the crossover), or a higher folding-node
+  resistance (folding sources with more Vds, taken from the output range, or longer, with more capacitance
+  at the folding node), and range at ss_lv (OA4).
+- **OA2 (474 MHz at ss_lv, 489 at ss, 614 at tt; >= 670 MHz).** The subfilter loop's crossover at ss over
+  beta_model. More input gm at ss would raise it (power: 3.19 mW of 4 mW at ff_hv), but it raises the ADB
+  loop's crossover at ff_hv too, where the phase margin is 61.3 degrees against OA3's 60: the margin
+  booster B takes (87 degrees with it ideal) is in the way, and so is its share of the input capacitance.
+  The circuit itself settles within OA6 at every corner (5.34 ns at ss_lv): OA2 is the model's single-pole
+  requirement with 5 % spread between opamps; the row is kept as derived.
+- **OA4 (0.422 V at ss_lv, 0.470 at ss, 0.539 at tt; >= 0.6 V).** At 1.14 V the four-device output stack
+  leaves the output 0.360 .. 0.736 V (+0.161 / -0.216 V about its 0.576 V common mode); 0.3 V a side needs
+  lower Vdsat in all four (wider devices: capacitance at the folding node and the output, which OA2/OA3
+  pay) or a second stage (kit-notes: +-0.4 V, 3.8 mW, its pole in the ADB loop). The measured range covers
+  the model's own largest swing, 0.40 V, without OA4's 1.5 x margin.
+- **OA10 (82.2 nV2 at ss_lv, 78.9 at ss, 53.5 at tt; <= 52 nV2).** Booster B makes 53.8 % of the input
+  noise at tt and booster A 19.9 %; a third of the density is flicker. A higher folding-node resistance
+  divides booster B's noise power by (gm1 ro_f)^2 (now 5.9^2); larger booster devices cut their flicker,
+  more booster current their thermal noise; less input capacitance (booster B's Miller half) raises beta.
+  Each of these is the same booster-B and folding-node trade as OA1-OA3.
+
+`tests/test_ota_design.py` (2 s) holds the script's mechanics: its netlist edits change exactly the four
+reference devices and exactly booster B's 18 devices, and its per-device noise split adds up to ngspice's
+own input-referred density (every PSP source counted once).
+
 ## Before the milestone
 
 The numbers of this part are printed by `python3 docs/hand/tap_limits.py` (fixed seed, counted
