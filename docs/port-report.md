@@ -44,13 +44,17 @@ Filter With 320-MS/s Output for DDFS System in 0.35-um CMOS", JSSC 2004
 
 ## Core opamp (blocks/ota)
 
+The numbers are the hand analysis's (`docs/hand/ota_design.py`, docs/hand-analysis.md "Core opamp") and the
+benches' (blocks/ota/README.md).
+
 | item | paper | port | reason |
 |---|---|---|---|
-| topology | single-stage telescopic cascode, 67 dB (sigma 1.3 dB), 1.05 GHz into 2.5 pF, 63 deg, 12 mW at 2.5 V, equal I/O common mode 0.95 V | single-stage folded cascode, NMOS input pair, both cascodes gain-boosted, fully differential, 81 devices (make_ota.py, sizes.yaml) | at 1.2 V a telescopic stack (tail, input, two cascodes, load) needs about 5 x 0.15 V plus the swing: with the autozero's equal input and output common mode (unity feedback during the reset) it leaves about +-0.15 V a side (kit-notes; measured here), against the model's 0.2 V a side and OA4's 0.3 V. The folded cascode's input sits on its own branch; only four devices stack under the output. A second stage (kit-notes' two-stage, +-0.4 V) would need its second pole above the ADB loop's crossover (beta about 0.7 into 2 pF): about 2 mA a side, over the 4 mW row |
-| gain enhancement | none (telescopic, 2.5 V) | a single-ended folded-cascode booster on every cascode: booster A (PMOS input, 9 devices) holds the NMOS cascode's source at sref, booster B (NMOS input) holds the folding node at fref | the sg13_lv devices' intrinsic gain is 11-16 (nMOS) at the 0.2-0.3 V a cascode gets here; an unboosted folded cascode gives about 45 dB. Single-ended boosters need no CMFB of their own: each compares its node with a reference. Booster B is in the signal path (the input pair's current passes the PMOS cascode it drives), booster A is not; booster B is therefore biased fast (1.5 units, a short-L mirror) and booster A small |
-| bias | wide-swing internal cascode biasing from a bias line | one input current pin (ibias, 20 uA in); every mirror a whole number of NMOS or PMOS units; the reference devices cascoded by copies of the stacks' top devices so that each runs at the Vds of the devices it mirrors (sref for the sinks, vdd - fref for the folding sources); two Sooch stacks give the boosters' references sref / fref and their cascode gates | the SC CMFB corrects a current imbalance only by moving its gate as far as it moves the output common mode (its steady-state law is out_cm - vcm = cmfb - vbp): every mirror must carry its ratio at every corner, or the common-mode error eats the 0.3 V a side |
-| common-mode feedback | double-sampled SC CMFB (MUX) / SC CMFB | SC CMFB: CC = 8 x 8 um cap_cmim from each output to the CMFB node, CS = 5.8 x 5.8 um switched between (vcm, vbp) in p1 and (output, CMFB node) in p2, transmission gates; it drives a quarter of the folding sources (M7) | the brief's filter phases clock it; a fraction of the folding current keeps the CMFB node's load (M7's gate) small against CC |
-| supply current | 12 mW at 2.5 V | about 2.6 mW at 1.2 V (tail 1.06 mA, 0.32 mA a side in the cascodes, boosters and bias about 0.2 mA) | OA5 4 mW (eight core opamps in F6's 60 mW). The sink current is set by the output's slew: the 0.4 V step sinks through the NMOS cascode branch, 2.3 pF at 0.3 mA settles the step without slewing past the 5.5 ns window (at half that current it took 6-7 ns) |
+| topology | single-stage telescopic cascode, 67 dB (sigma 1.3 dB), 1.05 GHz into 2.5 pF, 63 deg, 12 mW at 2.5 V, equal I/O common mode 0.95 V | single-stage folded cascode, NMOS input pair, both cascodes gain-boosted, fully differential, 84 devices (make_ota.py, sizes.yaml) | a switched-capacitor stage resets its summing node to the output's level (the autozero's unity feedback): with equal input and output common mode a telescopic's output can fall only Vgs1 - Vdsat1 - Vdsat(cascode) below it, 0.094 V at tt and 0.030 V at ss_lv (measured device figures), against the model's 0.2 V a side and OA4's 0.3 V. The folded cascode's pair stands beside its output stack: +0.242 / -0.288 V a side at tt, +0.161 / -0.216 V at ss_lv. A second stage (kit-notes' two-stage, +-0.4 V) would need its second pole above the ADB loop's crossover (beta about 0.7 into 2 pF): about 2 mA a side, over the 4 mW row |
+| gain enhancement | none (telescopic, 2.5 V) | a single-ended folded-cascode booster on every cascode: booster A (PMOS input, 9 devices) holds the NMOS cascode's source at sref, booster B (NMOS input) holds the folding node at fref | the sg13_lv devices' intrinsic gain is 11-16 (nMOS) at the 0.15-0.45 V a device gets here; the unboosted cascode gives about 45 dB (the planted `noboost` fault: 34 dB). Single-ended boosters need no CMFB of their own. Booster B is in the signal path: the folding node's resistance is only 566 Ohm (gm4 ro_f = 2.9), so around the crossover booster B carries part of the signal; it is biased fast (1.5 units, a short-L mirror) and still costs the ADB loop 23 degrees of phase margin against an ideal booster (63.7 against 87.0 at tt) |
+| bias | wide-swing internal cascode biasing from a bias line | one input current pin (ibias, 20 uA in); every mirror a whole number of NMOS or PMOS units; the reference devices cascoded by copies of the stacks' top devices so that each runs at the Vds of the devices it mirrors (sref for the sinks, vdd - fref for the folding sources); two Sooch stacks give the boosters' references sref / fref and their cascode gates; a start-up (skewed inverter on vcna pulling vbp down) | the SC CMFB corrects a current imbalance only by moving its gate as far as it moves the output common mode (its steady-state law is out_cm - vcm = cmfb - vbp): the PMOS/NMOS current ratio must hold at every corner and draw. The ratio's random part is set by the NMOS-to-PMOS transfer alone (MB0 is common to both), so MB1/MB2 and their cascodes are 8 units (static CM sigma 4.9 mV over 16 draws; 10.9 mV at one unit). The bias loop has a zero-current state (vcna = 0 holds MB1C off): the start-up leaves it, drawing 0.1-0.8 uA in operation. A unit's current follows its finger width in the kit's model (M6's 7 um fingers carry 18 % more per unit than MB0's 4 um): the CMFB takes the systematic part up |
+| common-mode feedback | double-sampled SC CMFB (MUX) / SC CMFB | SC CMFB: CC = 10 x 10 um cap_cmim (150 fF) from each output to the CMFB node, CS = 5.8 x 5.8 um (50 fF) switched between (vcm, vbp) in p1 and (output, CMFB node) in p2, transmission gates; it drives M7, 32 of the 50.5 units of folding source | the brief's filter phases clock it; its law has gain 1, so its transconductance (M7's) divides the current-ratio error into output CM: with 9 units the Monte Carlo CM reached -67 mV, with 32 units sigma 6.6 mV, worst 11 mV (OA9 20 mV) |
+| supply current | 12 mW at 2.5 V | 2.7-3.2 mW at 1.14-1.26 V (tail about 1.19 mA, output branch 0.41 mA a side, boosters and bias about 0.3 mA) | OA5 4 mW (eight core opamps in F6's 60 mW). The output branch's current is the sinking slew current: the 0.4 V step's first input kick asks about 0.69 mA, the sink gives 0.41 mA and the 0.2 V fall takes 1.2-1.3 ns of the 5.5 ns window (at half that current the step took 6-7 ns and overshot 17 %) |
+| rows not met (unmet list) | - | OA1 (A0 over the swing 59.0 dB at ss_lv, limit 66), OA2 (UGB 474 MHz at ss_lv, limit 670), OA4 (range 0.42 V at ss_lv, limit 0.6), OA10 (ADB-network noise 82 nV2 at ss_lv, limit 52) | the slow corner at 1.14 V: booster B's limited gain-bandwidth (the folding node's low resistance) costs both gain and bandwidth, and the stack leaves 0.16-0.22 V a side; raising the pair's gm for OA2 takes the ADB loop's phase margin at ff_hv (61.3 deg) under OA3. The noise is the boosters' (booster B 54 %, booster A 20 %, M7 10 %, the pair 7 % at 10 MHz): the budget's 3.96 nV2 assumed a telescopic (gamma 1.5, C_pi 100 fF); this cell's input capacitance is 0.42-0.56 pF |
 
 ## Bench methods that differ from the brief's wording
 
