@@ -21,9 +21,10 @@ FORMS = {
              "mc": {"iterations": 32}, "mc_step": {"iterations": 32}},
 }
 
-# Monte Carlo and noise run on the schematic (and the ideal equivalent) only: the extracted netlist
-# reruns the loop gain, the step and the swing (the rows OA1-OA7 hold on both)
-SCHEMATIC_ONLY = ("noise", "mc", "mc_step")
+# Monte Carlo, noise and the DC swing run on the schematic (and the ideal equivalent) only: the extracted
+# netlist reruns benches 1 and 2, the loop gain and the step (the post-layout set; rows OA2, OA3,
+# OA5-OA7 hold on both, OA1 and OA4 on the schematic's swing bench, with the extracted loop's A0 printed)
+SCHEMATIC_ONLY = ("noise", "mc", "mc_step", "swing")
 
 # figures reported: CACE parameter -> {CACE result: (JSON param, display unit, transform)}; the scripts
 # convert to display units. The names are the ones specs/specs.yaml holds.
