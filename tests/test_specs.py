@@ -101,6 +101,7 @@ KINDS = {
     "min_dB": ({"min": 56.0, "unit": "dB"}, 56.0, 200.0),
     "max_dBc": ({"max": -60.0, "unit": "dBc"}, -60.0, -200.0),
     "max_pos": ({"max": 2.0, "unit": "mW"}, 2.0, 0.0),
+    "min_lin": ({"min": 670.0, "unit": "MHz"}, 670.0, 11000.0),     # a bandwidth (OA2)
     "absmax_pos": ({"absmax": 0.5, "unit": "%"}, 0.5, 0.0),
     "absmax_neg": ({"absmax": 0.5, "unit": "%"}, -0.5, 0.0),
     "from_samples_pos": ({"from_samples": True, "absmax": None, "unit": "%"},
@@ -141,6 +142,7 @@ FLOOR_KINDS = {
     "min_dB": ({"min": 56.0, "unit": "dB"}, 60.0, 76.0),            # floor >= 56 + 20
     "max_dBc": ({"max": -60.0, "unit": "dBc"}, -70.0, -80.0),        # floor <= -60 - 20
     "max_pos": ({"max": 2.0, "unit": "mW"}, 1.0, 0.2),               # |floor| <= 2 / 10
+    "min_lin": ({"min": 670.0, "unit": "MHz"}, 700.0, 6700.0),        # floor >= 10 x 670 (a bandwidth)
     "absmax_pos": ({"absmax": 0.5, "unit": "%"}, 0.1, 0.05),          # |floor| <= 0.5 / 10
     "absmax_neg": ({"absmax": 0.5, "unit": "%"}, 0.1, -0.05),
     "from_samples_pos": ({"from_samples": True, "absmax": None, "unit": "%"}, 1.0,
@@ -155,9 +157,11 @@ FLOOR_KINDS = {
 def test_floor_gate_just_past_and_just_inside(tmp_path, monkeypatch, kind, rel, misses):
     lim, value, fat = FLOOR_KINDS[kind]
     # past the floor's own limit = toward the row's limit: a dB floor moves toward it, a linear
-    # floor grows in size
+    # floor of a max / |x| row grows in size, a linear floor of a min row (a bandwidth) shrinks
     if lim["unit"] in specs.LOG_UNITS:
         floor = fat + (-1.0 if "min" in lim else 1.0) * rel * abs(fat)
+    elif "min" in lim:
+        floor = fat * (1.0 - rel)
     else:
         floor = fat * (1.0 + rel)
     row, res, ideal = one_row(kind, value, floor, lim=lim)
