@@ -11,7 +11,8 @@ Required entries:
     REPORT           {datasheet parameter: {CACE result: (JSON param, display unit, transform)}}:
                      the figures reported, under the names specs/specs.yaml holds
 Optional entries:
-    SCHEMATIC_ONLY   datasheet parameters that run on the schematic (and ideal equivalent) only
+    SCHEMATIC_ONLY   datasheet parameters that do not run on the extracted layout (the schematic, the ideal
+                     equivalent and a planted fault's netlist run them)
     noise_dut        function netlist text -> text: the bench-only noise variant of the cell, which
                      knitphase.cace_run writes for the datasheet's `dut_noise` condition
     SCHEMATIC_FAULTS {name: (what, [rows that must miss], [datasheet parameters to run], plant)},

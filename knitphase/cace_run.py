@@ -149,8 +149,10 @@ def build_manager(block, form, source, netlist, jobs, params, tag=None):
     pm.set_runtime_options("noplot", True)
     pm.set_runtime_options("sequential", False)
     pm.set_runtime_options("parallel_parameters", 4)
+    # SCHEMATIC_ONLY benches do not run on the extracted layout; a netlist given by path (a planted
+    # schematic fault, run as source pex) runs them
     names = [p for p in pm.get_all_pnames() if (not params or p in params)
-             and not (source == "pex" and p in blocks.load(block).SCHEMATIC_ONLY)]
+             and not (source == "pex" and not netlist and p in blocks.load(block).SCHEMATIC_ONLY)]
     return pm, names
 
 
