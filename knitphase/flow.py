@@ -43,7 +43,11 @@ def steps(block, form):
                       "--rundir", str(b / "drc")]],
         "lvs": [lay, net, [PY, "-m", "knitphase.signoff", "lvs", "--gds", str(gds), "--netlist",
                            str(b / "lvs" / f"{block}_lvs.spice"), "--top", block, "--rundir", str(b / "lvs")]],
-        "pex": [lay, [PY, "-m", "knitphase.pex", "--block", block, "--gds", str(gds), "--check"]],
+        # a block's own parasitics check after the extraction, when it has one (blocks/<block>/layout/
+        # parasitics.py: reads build/<block>/pex, exits 1 on a miss)
+        "pex": [lay, [PY, "-m", "knitphase.pex", "--block", block, "--gds", str(gds), "--check"],
+                *([[PY, f"blocks/{block}/layout/parasitics.py"]]
+                  if (ROOT / "blocks" / block / "layout" / "parasitics.py").exists() else [])],
         "postsim": [[PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "ideal",
                      "--if-missing"],
                     [PY, "-m", "knitphase.cace_run", "--block", block, "--form", form, "--source", "pex"],

@@ -56,7 +56,7 @@ MOS
     L.mos_template(kind, w, l, ng) -> Mos        kind nmos|pmos, w l in um (w total); Mos.cell .W
                                    (Activ width) .fw (finger width) .strips .polys (DBox, cell frame)
     L.mos(t, x0, y0, s=1, gate=-1, bars=None, sd=(0, 1), strap=0.26, gate_vias=2,
-          draw_bars=True, gate_line=True, vias=1) -> Dev
+          draw_bars=True, gate_line=True, vias=1, narrow=False) -> Dev
                                    place t with its Activ lower-left at (x0, y0); widen every S/D
                                    strip to `strap` (full finger height), Via1 from strip i to
                                    Metal2 bar bars[sd[i % len(sd)]] (default bars_in(y0, fw, 2));
@@ -65,10 +65,13 @@ MOS
                                    Dev: x0 x1 y0 y1 (Activ), strips (x centres), polys, bars,
                                    gate (Metal2 gate-line y band), pad (Metal1 pad DBox), cell
     L.gate_contact(polys, ya, side, s=1, vias=2, pad="full"|"segment", line=None) -> (pad, band)
-    L.straps(xs, y0, fw, s=1, bars=None, sd=None, strap=0.26, vias=1)   S/D straps + Via1 (used by
-                                   mos); vias > 1: up to that many Via1 per strip where the bar is tall
+    L.straps(xs, y0, fw, s=1, bars=None, sd=None, strap=0.26, vias=1, narrow=False)   S/D straps +
+                                   Via1 (used by mos); vias > 1: up to that many Via1 per strip where
+                                   the bar is tall; narrow: the PCell's 0.16 um strips kept, widened
+                                   only under each Via1 (less S-D sidewall capacitance)
     L.mos_row(kind, w, l, pattern, x0, y0, s=1, nf=2, nets=None, gates=None, tie=(),
-              abut=True, gap=0.6, order=None, strap=0.26, bars=None, vias=1, hmax=0.4) -> Row
+              abut=True, gap=0.6, order=None, strap=0.26, bars=None, vias=1, hmax=0.4, narrow=False,
+              nobar=()) -> Row
                                    unit devices (w, l per unit, nf fingers each) in a row in the order
                                    of `pattern` ("D A B B A D", one letter a unit). abut=True: one
                                    shared diffusion (one PCell with ng = nf x units; nf even, the
@@ -81,7 +84,9 @@ MOS
                                    tie: letters (dummies) whose gates are tied in Metal1 to their
                                    own drain strips (no gate line). bars: explicit bar bands, one
                                    per net in `order` (rows of one device side by side share them);
-                                   hmax: bars_in's (wide bars); vias: Via1 per strip and bar.
+                                   hmax: bars_in's (wide bars); vias: Via1 per strip and bar;
+                                   narrow: see straps; nobar: S/D nets left without bar and Via1
+                                   (e.g. sources the caller ties to a rail in Metal1).
                                    Row: x0 x1 y0 y1, bar {net: (ya, yb)}, gate {letter: (ya, yb)},
                                    gate_x {letter: (xa, xb)}, units [(letter, xa, xb)], strip_net,
                                    devices {letter: (w total, ng total)}
@@ -450,14 +455,23 @@ class Lay(object):
             raise LayoutError("klay: mos kind %r" % kind)
         return Mos(self, kind, w, l, ng)
 
-    def straps(self, xs, y0, fw, s=1, bars=None, sd=None, strap=STRAP, vias=1):
+    def straps(self, xs, y0, fw, s=1, bars=None, sd=None, strap=STRAP, vias=1, narrow=False):
         """Widen S/D strips (x centres xs) to `strap` over the finger height; Via1 from strip i to
         bar bars[sd[i]] (sd: a list as long as xs; None entries get no via). vias > 1: up to that
-        many Via1 in a column where the bar is tall enough (M2 end enclosure kept)."""
+        many Via1 in a column where the bar is tall enough (M2 end enclosure kept). narrow: the
+        PCell's own strips stay as they are (0.16 um) and only a `strap`-wide Metal1 pad under each
+        Via1 (the bar's height) is added: less sidewall capacitance between S and D strips."""
         for i, cx in enumerate(xs):
-            self.rect("Metal1", cx - strap / 2, y0, cx + strap / 2, y0 + fw, s)
+            if not narrow:
+                self.rect("Metal1", cx - strap / 2, y0, cx + strap / 2, y0 + fw, s)
             if bars is not None and sd is not None and sd[i] is not None:
                 b = bars[sd[i]]
+                if narrow:
+                    # the pad runs V1_c1 past the bar, so that a cut centred in a short bar keeps its
+                    # end enclosure (within the finger)
+                    e1 = rule("V1_c1")
+                    self.rect("Metal1", cx - strap / 2, max(y0, b[0] - e1), cx + strap / 2,
+                              min(y0 + fw, b[1] + e1), s)
                 if vias > 1:
                     e = rule("V1_c1")
                     self.cuts("Via1", cx - strap / 2, b[0] + e, cx + strap / 2, b[1] - e, s, maxn=vias)
@@ -508,7 +522,7 @@ class Lay(object):
         return pb, band
 
     def mos(self, t, x0, y0, s=1, gate=-1, bars=None, sd=(0, 1), strap=STRAP, gate_vias=2,
-            draw_bars=True, gate_line=True, vias=1):
+            draw_bars=True, gate_line=True, vias=1, narrow=False):
         """Place Mos t with its Activ lower-left at (x0, y0) (upper-half frame; s=-1 mirrors):
         widened S/D straps, Via1 from strip i to bars[sd[i % len(sd)]] (default two bars
         bars_in(y0, fw)), Metal2 bars over the Activ width (draw_bars), gate contact below
@@ -522,7 +536,7 @@ class Lay(object):
             sdl = list(sd)
         else:
             sdl = [sd[i % len(sd)] for i in range(len(xs))]
-        self.straps(xs, y0, fw, s, bars, sdl, strap, vias)
+        self.straps(xs, y0, fw, s, bars, sdl, strap, vias, narrow)
         x1 = x0 + t.W
         if draw_bars:
             for b in sorted(set(i for i in sdl if i is not None)):
@@ -536,10 +550,13 @@ class Lay(object):
                    gate=band, pad=pad, cell=t.cell, t=t)
 
     def mos_row(self, kind, w, l, pattern, x0, y0, s=1, nf=2, nets=None, gates=None, tie=(),
-                abut=True, gap=0.6, order=None, strap=STRAP, bars=None, vias=1, hmax=0.4):
+                abut=True, gap=0.6, order=None, strap=STRAP, bars=None, vias=1, hmax=0.4, narrow=False,
+                nobar=()):
         """A row of unit devices (w, l per unit, nf fingers each) in the order of `pattern`
         ("D A B B A D" or "DABBAD"): common-centroid / interdigitated placement. See the module
-        docstring. Raises on a net plan the row cannot draw (shared strips of different nets)."""
+        docstring. Raises on a net plan the row cannot draw (shared strips of different nets).
+        narrow: see straps; nobar: S/D nets that get no Metal2 bar and no Via1 (strips the caller
+        ties in Metal1, e.g. sources on the bulk rail)."""
         units = [c for c in pattern if not c.isspace()]
         if not units:
             raise LayoutError("klay: empty row pattern")
@@ -603,14 +620,17 @@ class Lay(object):
         # Metal2 bars: one per distinct S/D net
         used = []
         for n in strip_net:
-            if n not in used:
+            if n not in used and n not in nobar:
                 used.append(n)
         if order:
+            order = [n for n in order if n not in nobar]
             missing = [n for n in used if n not in order]
             if missing:
                 raise LayoutError("klay: order lacks nets %s" % missing)
             used = [n for n in order if n in used]
-        if bars is not None:
+        if not used:
+            bl = []
+        elif bars is not None:
             if len(bars) != len(used):
                 raise LayoutError("klay: %d bars given for the %d nets %s" % (len(bars), len(used), used))
             bl = [tuple(b) for b in bars]
@@ -618,7 +638,7 @@ class Lay(object):
             bl = bars_in(y0, fw, len(used), hmax)
         bar = dict(zip(used, bl))
         idx = {n: i for i, n in enumerate(used)}
-        self.straps(strip_x, y0, fw, s, bl, [idx[n] for n in strip_net], strap, vias)
+        self.straps(strip_x, y0, fw, s, bl, [idx.get(n) for n in strip_net], strap, vias, narrow)
         for n in used:
             self.rect("Metal2", x0, bar[n][0], xr, bar[n][1], s)
         # gates: consecutive units of one letter share a bar segment

@@ -8,7 +8,8 @@
 # See README.md beside this file for the floorplan. In short: side a (inp -> fa -> outn) is drawn as
 # the left half and placed again mirrored for side b; the shared devices sit on the axis. Bands, top
 # down: vdd rail; M7 M3 (PMOS); bias P (start-up MSU1 over it), M4, boosters' PMOS rows; n+ / p+ ties;
-# the input pair (common-centroid, tied dummies, own p+ ring), boosters' NMOS rows; M0, M5, M6; vss rail;
+# the input pair (common-centroid and half-turn symmetric, tied dummies, own p+ ring; the inputs leave
+# at its centre height to the edges), boosters' NMOS rows; shared tracks; M0, M5, M6; vss rail;
 # bias N (start-up MSU2 / MSU3 in its lower row), CC, CS, transmission gates; clock / vcm lines and the
 # bottom pins. Metal2 in the rows, Metal3 vertical, Metal4 horizontal, Metal5 / TopMetal1 only for the
 # caps. -rd sizes=PATH draws another sizes.yaml (a scratch sizing; LVS it against a schematic written
@@ -134,7 +135,9 @@ def via(cut, x0, y0, x1, y1, maxn=None):
 
 
 # ------------------------------------------------------------------ device drawing
-WIDE = 20.0     # bars_in hmax: S/D bars as tall as the finger allows (big devices' currents)
+WIDE = 0.8      # bars_in hmax of the big devices' S/D bars: two Via1 rows per strip; taller bars
+                # only add S-D overlap capacitance (every strip of the other net runs under a bar)
+NARROW = True   # S/D strips: the PCell's 0.16 um strips, widened only under their Via1 (klay narrow)
 GD = 0.3        # Activ gap between the PCells of one device (finger groups, separate dummies)
 TPITCH = 0.35 + klay.rule("Mn_b")   # klay's stacked gate-track pitch
 
@@ -159,6 +162,12 @@ def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True,
     d, g, s, b = DEV[name]["nets"]
     bulk = bulk_of(kind)
     groups = fgroups(w, ng)
+    # a source on the bulk net is tied to its rail in Metal1 (tie_strips): no bar for it
+    nobar = (bulk,) if s == bulk else ()
+    if nobar:
+        if bars is not None:
+            bars = [bb for net, bb in zip(order, bars) if net != bulk]
+        order = [net for net in order if net != bulk]
     if scale:
         groups = [(sn(fw * scale), n) for fw, n in groups]
     rows, x = [], xr
@@ -170,7 +179,7 @@ def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True,
         x = sn(xr - td.W)
         y0 = yref if align == "bottom" else sn(yref - fw)
         sepd.append(L.mos_row(kind, fw * 2, l, "D", x, y0, nf=2, nets={"D": (bulk, bulk)}, gates={"D": gate},
-                              tie=("D",)))
+                              tie=("D",), narrow=NARROW, nobar=(bulk,)))
         x = sn(x - GD)
     for k, (fw, n) in enumerate(groups):
         y0 = yref if align == "bottom" else sn(yref - fw)
@@ -189,7 +198,7 @@ def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True,
             nets["D"] = (bulk, bulk)
         r = L.mos_row(kind, fw * nf, l, pat, x0, y0, nf=nf, nets=nets, gates={"A": gate, "D": gate},
                       tie=("D",) if "D" in pat else (), abut=abut, order=list(order), bars=bars,
-                      vias=vias, hmax=WIDE)
+                      vias=vias, hmax=WIDE, narrow=NARROW, nobar=nobar)
         r.fwr = fw
         rows.append(r)
         x = x0 - GD
@@ -198,7 +207,8 @@ def big_dev(name, xr, yref, align, gate, order, bars=None, vias=4, dummies=True,
         td = L.mos_template(kind, fw * 2, l, 2)
         y0 = yref if align == "bottom" else sn(yref - fw)
         sepd.append(L.mos_row(kind, fw * 2, l, "D", sn(x + GD - td.W - GD), y0, nf=2,
-                              nets={"D": (bulk, bulk)}, gates={"D": gate}, tie=("D",)))
+                              nets={"D": (bulk, bulk)}, gates={"D": gate}, tie=("D",), narrow=NARROW,
+                              nobar=(bulk,)))
         for r in sepd:
             for net, (ya, yb) in r.bar.items():
                 reg("Metal2", (r.x0, ya, r.x1, yb), net)
@@ -247,7 +257,7 @@ def small_dev(name, x0, y0, gate, bars, lo, barmap, vias=1):
     nets = [lo if k % 2 == 0 else hi for k in range(ng + 1)]
     sd = [barmap.get(n) for n in nets]
     t = L.mos_template(kind, w, l, ng)
-    dv = L.mos(t, x0, y0, gate=gate, bars=bars, sd=sd, vias=vias)
+    dv = L.mos(t, x0, y0, gate=gate, bars=bars, sd=sd, vias=vias, narrow=NARROW)
     for net in (lo, hi):
         if net in barmap:
             bb = bars[barmap[net]]
@@ -408,6 +418,33 @@ def cc_pattern(k):
     return "".join("AB" if i % 2 == 0 else "BA" for i in range(k))
 
 
+def cc_anti(k):
+    """A common-centroid row of two devices of k units each that a half turn about its centre maps onto
+    itself with A and B swapped (unit i and unit 2k-1-i are of different devices): with A's gates below
+    and B's above, the row's every shape then has a twin of the other input (the pair's parasitics are
+    the same for inp and inn). Of the sign choices with A's centroid on the centre, the one with the
+    shortest runs of one letter."""
+    best = None
+    for bits in range(1 << k):
+        sg = [1 if bits >> j & 1 else -1 for j in range(k)]
+        if sum(v * (2 * j + 1) for j, v in enumerate(sg)) != 0:
+            continue
+        pat = [""] * (2 * k)
+        for j, v in enumerate(sg):
+            pat[k + j], pat[k - 1 - j] = ("A", "B") if v > 0 else ("B", "A")
+        runs, run = [], 1
+        for a, b in zip(pat, pat[1:]):
+            run = run + 1 if a == b else 1
+            runs.append(run)
+        key = (max(runs + [1]), "".join(pat))
+        if best is None or key < best[0]:
+            best = (key, "".join(pat))
+    if best is None:
+        raise LayoutError("ota_layout: no common-centroid, half-turn symmetric pattern of 2 x %d units "
+                          "(the pair's ng / 2 must be 0 or 3 modulo 4)" % k)
+    return best[1]
+
+
 BOOST_IN = ["M1", "1", "T", "2", "M2"]          # input row, inner to outer
 BIAS_P = ["MS1", "MB2", "MB2C", "MS5", "MS6"]    # left to right, B2 centre
 BIAS_NU = ["MB0", "MB1", "MS4", "MS3"]           # B6 centre, upper row (vss sources up to T4)
@@ -510,8 +547,8 @@ BIASN_W = max(BIASNU_W, w_of(BIAS_NL, SGB))
 CC_S = float(DEV["CCN"]["size"]["w"])
 CS_S = float(DEV["CSN"]["size"]["w"])
 MIMP = klay.rule("Mim_c")          # Metal5 plate past the MIM (the PCell's)
-CGAP = 1.0                         # plate to plate
-TGP = 2.4                          # transmission-gate column pitch
+CGAP = 0.5                         # plate to plate (MIM to MIM 1.7 um: Mim_b, TM1_b)
+TGP = 2.2                          # transmission-gate column pitch (four Metal3 verticals, Metal2 bars 0.34 apart)
 BPB, BPA = boost_plan("BB"), boost_plan("BA")
 
 X = {}
@@ -533,41 +570,37 @@ X["csr"] = X["ccr"] + CC_S + 2 * MIMP + CGAP
 X["tgr"] = X["csr"] + CS_S + MIMP + GG
 X["b6"] = X["tgr"] + len(TGS) * TGP
 HW = sn(max(X["b1"], X["b23"], X["b4"], X["b6"]) + EDGE)
-# the fa / fb and tail verticals (route_center): 1.1 um apart "in" the overlap of M4's fa bar and the
-# pair (M4 over the pair), outside the bias trunks and drops (|x| < CX); when a wide bias P row pushes M4
-# beyond the pair, "out" beyond the pair's guard ring over M4 and M0 (the pair's tail and fa / fb bars
-# run out to them; the pair's dummies take their vss bar on the band that stays in)
-CX = max(3.9, BIASN_W / 2 + 0.62, BIASP_W / 2 + 0.62)
+# the pair's surroundings (route_center): the input channels (inp / inn from their gate lines to the row's
+# centre height y_c, over the dummies), then beyond them, 1.1 um apart, the tail verticals (inner, on M0's
+# tail bar) and the fa / fb verticals (outer, on M4's fa bar), every one at the same |x| on both sides
+X["pdum"] = sn(PAIR_T.W / 2 + GD + PAIR_D.W / 2)     # dummy centre: the input channel
 
 
-def fa_plan():
-    """(ext, xs): the side-a x positions of the fa / tail verticals, inner to outer, 1.1 um apart from
-    M4's inner edge outwards over M4's fa bar, outside the bias trunks and drops (|x| < CX): all of
-    them within the pair when there are three or more, else up to four running on beyond the pair's row
-    (over its dummy and ring; ext: the pair's tail and fa / fb bars then run out to them in Metal2).
-    All but the outermost (which runs down to the fa track instead of a tail) over M0's tail bar too."""
-    inpair = lambda v: v - 0.25 > -PAIR_T.W / 2 + 0.3                               # noqa: E731
-    on_m0 = lambda v: v - 0.25 > -M0_W / 2 + 0.3                                    # noqa: E731
-    lim = max(-X["m4b"] + 0.3, -X["bb"] + 0.6)
-    xs, x = [], sn(-X["m4a"] - 0.4)
-    while x - 0.25 > lim and (inpair(x) or len(xs) < 4) and all(map(on_m0, xs[-1:])):
-        if x < -CX:
-            if not inpair(x) and len(xs) >= 3 and all(map(inpair, xs)):
-                break
-            xs.append(x)
-        x = sn(x - 1.1)
-    if len(xs) < 3:
-        raise LayoutError("ota_layout: room for %d fa verticals only (M4 %.2f..%.2f, pair %.2f, M0 %.2f)"
-                          % (len(xs), X["m4a"], X["m4b"], PAIR_T.W / 2, M0_W / 2))
-    return not all(map(inpair, xs)), xs
+def vert_plan():
+    """(tail xs, fa xs): positive |x| of the tail and fa / fb verticals, 1.1 um apart from 1.2 um
+    beyond the input channel: two or three tail verticals over M0's tail bar, then three or four fa
+    verticals over M4's fa bar (inside booster B's edge)."""
+    x = sn(X["pdum"] + 1.2)
+    on_m0 = lambda v: v + 0.25 <= M0_W / 2 - 0.3                                  # noqa: E731
+    on_m4 = lambda v: X["m4a"] + 0.3 <= v - 0.25 and v + 0.25 <= min(X["m4b"] - 0.3, X["bb"] - 0.6)  # noqa
+    tx, fx = [], []
+    while on_m0(x) and len(tx) < 3 and (len(tx) < 2 or on_m4(sn(x + 1.1 * 3))):
+        tx.append(x)
+        x = sn(x + 1.1)
+    while on_m4(x) and len(fx) < 4:
+        fx.append(x)
+        x = sn(x + 1.1)
+    if len(tx) < 2 or len(fx) < 3:
+        raise LayoutError("ota_layout: room for %d tail and %d fa verticals only (channel %.2f, M0 %.2f, "
+                          "M4 %.2f..%.2f)" % (len(tx), len(fx), X["pdum"], M0_W / 2, X["m4a"], X["m4b"]))
+    return tx, fx
 
 
-FA = fa_plan()
+TX, FX = vert_plan()
 VERBOSE = str(klay.rd("verbose", "0")) == "1"
 if VERBOSE:
     print("ota_layout: X " + " ".join("%s %.2f" % (k, v) for k, v in X.items())
-          + " pair %.2f biasP %.2f biasN %.2f fa %s %s" % (PAIR_T.W / 2, BIASP_W / 2, BIASN_W / 2,
-                                                           "out" if FA[0] else "in", FA[1]))
+          + " pair %.2f biasP %.2f biasN %.2f tail %s fa %s" % (PAIR_T.W / 2, BIASP_W / 2, BIASN_W / 2, TX, FX))
     print("ota_layout: half widths " + " ".join("%s %.2f" % (k, X[k]) for k in ("b1", "b23", "b4", "b6"))
           + " -> HW %.2f" % HW)
 
@@ -598,21 +631,27 @@ Y["t4"] = sn(max(Y["bnu"] + max(mos_fw(n) for n in BIAS_NU), Y["cap"] + CC_S + M
                  Y["tgt"] + TIE + 0.3, Y["cmfb4"] + 0.3) + 0.55)     # p+ tie T4 (vss rail)
 Y["out4"] = Y["t4"] + TIE / 2                     # Metal4: outn (CC top stack, TG3, M5, pin)
 Y["b4"] = Y["t4"] + TIE + 0.45                    # M0, M5, M6 Activ bottom (gates above)
-# tracks below B3 (between B4's gate lines and B3's) and above B2
-Y["tb"] = [sn(Y["b4"] + M0FW + GL + 0.55 + TP * k) for k in range(8)]
+# tracks below B3 (between B4's gate lines and B3's) and above B2. Below B3 the shared ones first: they
+# run on to the axis under the pair's ring, PAIR_CLR below its inp gate line; fa / g5 stay at the sides
+TBN = ["ibias", "vcna", "fref", "f", "g5"]
+TBS = 3                                           # the shared ones
+PAIR_CLR = 0.5
+Y["tb"] = [sn(Y["b4"] + M0FW + 0.35 + TP * k) for k in range(len(TBN))]    # ibias over B4's gate lines
+TBY = dict(zip(TBN, Y["tb"]))
 B3FW = max([mos_fw(NA["BB" + k]) for k in BOOST_IN] +
            [mos_fw(NA["BA" + k]) for k in ("C1", "F1", "F2", "C2")])
 # pair Activ bottom: over B4's gate lines and its ring, or higher when B3's rows (gates below, their
 # Activ top a fixed step under the ring's top) reach down to the tracks
 Y["pair"] = sn(max(Y["b4"] + M0FW + GL + 0.3 + RING_W + RING_GAP + GL,
+                   Y["tb"][TBS - 1] + 0.15 + PAIR_CLR + GL,
                    Y["tb"][-1] + B3FW + GL + 0.3 + 0.5 + TIE - (M1FW + GL + RING_GAP + RING_W)))
+Y["yc"] = sn(Y["pair"] + M1FW / 2)                # the pair's centre: its tail bar, the input lines
 Y["ringt"] = Y["pair"] + M1FW + GL + RING_GAP + RING_W               # ring outer top (Activ)
 Y["t3"] = Y["ringt"] - TIE                        # p+ tie T3 (vss), merges with the ring's top
 Y["b3"] = Y["t3"] - 0.5                           # B3 rows' Activ top (gates below)
 Y["nw"] = Y["ringt"] + PSD + 0.6                  # n-well bottom
 Y["t2"] = Y["nw"] + 0.31                          # n+ tie T2 (vdd)
 Y["b2"] = Y["t2"] + TIE + 0.55                    # B2 Activ bottom (gates above)
-Y["inn4"] = Y["ringt"] - 0.2                      # Metal4: inn to the right edge
 
 
 # start-up MSU1 above bias P (gate below, 0.25 um of Metal2 over bias P's gate lines), its pad row above
@@ -628,6 +667,8 @@ def b2_top():
 Y["ta"] = [sn(b2_top() + 0.35 + TP * k) for k in range(5)]
 B1FW = [fw for n in (NA["M7"], NA["M3"]) for fw, _ in fgroups(mos_size(n)[1], mos_size(n)[3])]
 Y["b1t"] = sn(b2_top() + 0.45 + GL + max(B1FW))  # B1 Activ top (gates below)
+Y["b1b"] = sn(Y["b1t"] - max(B1FW))               # B1 Activ bottom: M3 and M7 bottom-aligned, fa's bar
+                                                  # low in the row (short fa verticals)
 Y["t1"] = Y["b1t"] + 0.55                         # n+ tie T1 (vdd rail)
 Y["top"] = sn(Y["t1"] + TIE + 1.0)
 if Y["tb"][-1] > Y["b3"] - B3FW - GL - 0.3 + 1e-6:
@@ -783,7 +824,7 @@ def bar_y(name, net, order, yref, align="bottom", explicit=None):
     return klay.bars_in(y0, fw, 2, WIDE)[list(order).index(net)]
 
 
-B1BARS = klay.bars_in(Y["b1t"] - min(B1FW), min(B1FW), 2, hmax=WIDE)        # (f, vdd)
+B1BARS = klay.bars_in(Y["b1b"], min(B1FW), 2, hmax=WIDE)        # (f, vdd): the vdd one is not drawn
 M4BARS = klay.bars_in(Y["b2"], mos_fw(NA["M4"]), 2, WIDE)                   # (f, out)
 
 
@@ -791,25 +832,25 @@ M4BARS = klay.bars_in(Y["b2"], mos_fw(NA["M4"]), 2, WIDE)                   # (f
 def draw_center():
     C = {}
     fa, fb = DEV["M1A"]["nets"][0], DEV["M1B"]["nets"][0]
-    # ---- input pair: one common-centroid row (A = M1A below, B = M1B above), tied dummies (own
-    # diffusion, all terminals on vss) at both ends, inside a p+ guard ring
+    # ---- input pair: one common-centroid row (A = M1A gates below, B = M1B gates above) that a half
+    # turn about its centre maps onto itself with A and B swapped (cc_anti), bars fa / tail / fb bottom
+    # to top; tied dummies (own diffusion, all terminals on vss) at both ends, inside a p+ guard ring
     x0 = sn(-PAIR_T.W / 2)
-    C["pair"] = pr = L.mos_row("nmos", M1FW * 2, M1L, cc_pattern(M1NG // 2), x0, Y["pair"], nf=2,
+    C["pair"] = pr = L.mos_row("nmos", M1FW * 2, M1L, cc_anti(M1NG // 2), x0, Y["pair"], nf=2,
                                nets={"A": ("tail", fa), "B": ("tail", fb)}, gates={"A": -1, "B": +1},
-                               order=["tail", fa, fb], vias=4, hmax=WIDE)
+                               order=[fa, "tail", fb], vias=4, hmax=WIDE, narrow=NARROW)
     for net, (ya, yb) in pr.bar.items():
         reg("Metal2", (pr.x0, ya, pr.x1, yb), net)
     reg("Metal2", (pr.gate_x["A"][0], pr.gate["A"][0], pr.gate_x["A"][1], pr.gate["A"][1]), "inp")
     reg("Metal2", (pr.gate_x["B"][0], pr.gate["B"][0], pr.gate_x["B"][1], pr.gate["B"][1]), "inn")
     C["pdum"] = []
-    for xd, keep in ((sn(pr.x0 - GD - PAIR_D.W), fb), (sn(pr.x1 + GD), fa)):
-        # FA "out": the tail and this side's fa / fb bar run out over the dummy: its bar on the other one
-        bars = None
-        if FA[0]:
-            c = yc_(pr.bar[keep])
-            bars = [(c - 0.2, c + 0.2)]
+    for xd, keep, gs in ((sn(pr.x0 - GD - PAIR_D.W), fb, -1), (sn(pr.x1 + GD), fa, +1)):
+        # the tail bar and this side's fa / fb bar run out over the dummy: its vss bar on the other one
+        # (left: fb's level, right: fa's), its tied gate on its side's input's side (half-turn twins)
+        c = yc_(pr.bar[keep])
         C["pdum"].append(L.mos_row("nmos", M1FW * 2, M1L, "D", xd, Y["pair"], nf=2,
-                                   nets={"D": ("vss", "vss")}, gates={"D": -1}, tie=("D",), bars=bars))
+                                   nets={"D": ("vss", "vss")}, gates={"D": gs}, tie=("D",),
+                                   bars=[(c - 0.2, c + 0.2)], narrow=NARROW))
     C["ring"] = ring = L.ring("p", C["pdum"][0].x0, pr.gate["A"][0], C["pdum"][1].x1, pr.gate["B"][1],
                               w=RING_W, gap=RING_GAP)
     for dm, side in zip(C["pdum"], (-1, 1)):
@@ -819,6 +860,15 @@ def draw_center():
         L.rect("Metal2", min(xo, dm.x0), ya, max(xo, dm.x1), yb)
         reg("Metal2", (min(xo, dm.x0), ya, max(xo, dm.x1), yb), "vss")
         L.cuts("Via1", min(xo, xi), ya, max(xo, xi), yb)
+    # the ring's bottom and top sides carry Metal2 too (vss, Via1 every 1.5 um): a shield between each
+    # input's gate line and what lies beyond it (M0's gate line and the shared tracks below, T2's vdd above)
+    ro, ri = ring["outer"], ring["inner"]
+    for ya, yb in ((ro.bottom, ri.bottom), (ri.top, ro.top)):
+        wire("Metal2", ro.left, ya, ro.right, yb, "vss")
+        xv = ro.left + 0.4
+        while xv < ro.right - 0.4:
+            L.cuts("Via1", xv - 0.1, ya, xv + 0.1, yb, maxn=1)
+            xv = sn(xv + 1.5)
     # ---- tail M0: one row on the axis, dummies on vss, gates above, sources down to T4
     C["M0"] = m0 = big_dev("M0", sn(M0_W / 2), Y["b4"], "bottom", +1, ("vss", "tail"))
     tie_strips(m0, Y["t4"] + TIE - 0.05)
@@ -862,39 +912,33 @@ def route_center(C):
     """Tail, fa / fb, inputs and the bias trunks (Metal3 verticals near the axis)."""
     pr, m0, b, u, lw = C["pair"], C["M0"], C["bp"], C["bnu"], C["bnl"]
     fa, fb = DEV["M1A"]["nets"][0], DEV["M1B"]["nets"][0]
-    # ---- tail and fa / fb share x positions (tail below the pair's fa / fb bars, fa / fb above),
-    # 1.1 um apart (FA: in the pair's and M4's overlap, or out beyond the pair's ring)
-    ext, xs = FA
-    C["fax"] = xs
+    # ---- beyond the input channels (over the dummies): the tail verticals (inner) and the fa / fb ones
+    # (outer), at the same |x| on both sides. The tail bar runs out to the tail verticals on both sides,
+    # fa's (the bottom bar) to the left, fb's (the top one) to the right (half-turn twins); every tail
+    # vertical spans the pair's three bar levels, every fa / fb one from under the bottom level up to B1
     yt0, yt1 = m0.bar["tail"]
-    yp0, yp1 = pr.bar["tail"]
-    txs = list(xs[:-1])                  # the outermost fa vertical runs on down (no tail)
-    if xs[0] - 0.25 > -PAIR_T.W / 2 + 0.3:
-        x = sn(xs[0] + 1.1)
-        while x < -CX:                   # more tail verticals towards the bias trunks
-            txs.append(x)
-            x = sn(x + 1.1)
-    if ext:
-        # the pair's tail bar (both sides) and fa / fb bar (its side) run out over the dummies and the
-        # ring to the verticals
-        for sg, net in ((-1, fa), (1, fb)):
-            for bnet, xe in (("tail", min(txs + [pr.x0])), (net, xs[-1])):
-                ya, yb = pr.bar[bnet]
-                xa, xb = sorted((sg * (-pr.x0), sg * (-xe + 0.3)))
-                wire("Metal2", xa, ya, xb, yb, bnet)
-    for x in txs:
-        for xx in (x, -x):
-            R.v("tail", xx, yt0, yp1, w=0.5)
+    ybf, ybt, ybb = pr.bar[fa], pr.bar["tail"], pr.bar[fb]
+    ylo, yhi = ybf[0] - 0.3, ybb[1] + 0.3
+    xe = TX[-1] + 0.25
+    wire("Metal2", -xe, ybt[0], pr.x0, ybt[1], "tail")
+    wire("Metal2", pr.x1, ybt[0], xe, ybt[1], "tail")
+    xe = FX[-1] + 0.25
+    wire("Metal2", -xe, ybf[0], pr.x0, ybf[1], fa)
+    wire("Metal2", pr.x1, ybb[0], xe, ybb[1], fb)
+    for x in TX:
+        for xx in (-x, x):
+            R.v("tail", xx, yt0, yhi, w=0.5)
             vias_in("Via2", xx - 0.25, xx + 0.25, yt0, yt1)
-            vias_in("Via2", xx - 0.25, xx + 0.25, yp0, yp1)
-    for xx, net in [(x, fa) for x in xs] + [(-x, fb) for x in xs]:
-        y_lo = Y["tb"][5] - 0.15 if abs(xx) == abs(xs[-1]) else pr.bar[net][0]
-        R.v(net, xx, y_lo, B1BARS[0][1], w=0.5)
-        if abs(xx) == abs(xs[-1]):
-            R.via("Via3", xx, Y["tb"][5])
-        for (ya, yb) in (pr.bar[net], M4BARS[0], B1BARS[0]):
-            vias_in("Via2", xx - 0.25, xx + 0.25, ya, yb)
-    C["fadown"] = xs[-1]
+            vias_in("Via2", xx - 0.25, xx + 0.25, ybt[0], ybt[1])
+    for x in FX:
+        for xx, net in ((-x, fa), (x, fb)):
+            out_ = x == FX[-1]               # the outermost runs on down to the fa track (booster B)
+            R.v(net, xx, TBY["f"] - 0.15 if out_ else ylo, B1BARS[0][1], w=0.5)
+            if out_:
+                R.via("Via3", xx, TBY["f"])
+            for (ya, yb) in (pr.bar[net], M4BARS[0], B1BARS[0]):
+                vias_in("Via2", xx - 0.25, xx + 0.25, ya, yb)
+    C["fadown"] = -FX[-1]
     # ---- bias trunks: Metal3 verticals from the bias N rows (B6) up through M0 and the pair
     def trunk(net, xr, y0, y1, lands=(), v3=(), pref=None):
         x = R.pick(net, xr[0] + 0.15, xr[1] - 0.15, y0, y1, pref=pref)
@@ -904,7 +948,7 @@ def route_center(C):
         for y in v3:
             R.via("Via3", x, y)
         return x
-    m7y0 = Y["b1t"] - min(fgroups(mos_size(NA["M7"])[1], mos_size(NA["M7"])[3]))[0]
+    m7y0 = Y["b1b"]
     m7g = (m7y0 - GL, m7y0 - 0.2)
     # cmfb on the axis: the Metal4 cmfb line of the caps up to M7's gate line (the open fault cuts it
     # 0.6 um over the pair: M7's gates lose the caps and TG4)
@@ -918,7 +962,7 @@ def route_center(C):
     R.via("Via2", 0.0, sn((m7g[0] + m7g[1]) / 2))
     C["cmfbx"] = 0.0
     ib = lw["MB0C"]
-    C["ibiasx"] = trunk("ibias", (ib.x0, ib.x1), 0.0, Y["tb"][2] + 0.15, v3=[Y["tb"][2]],
+    C["ibiasx"] = trunk("ibias", (ib.x0, ib.x1), 0.0, TBY["ibias"] + 0.15, v3=[TBY["ibias"]],
                         lands=[sbar(ib, "ibias"), band(u["MB0"], "gate"), band(m0, "gate")], pref=ib.x1)
     L.pin("ibias", "Metal3", C["ibiasx"] - W3 / 2, 0.0, C["ibiasx"] + W3 / 2, 0.6)
     # x0 / x1: the cascode's source to the mirror's drain, beside the trunk
@@ -977,38 +1021,39 @@ def route_center(C):
     d, m = lw["MS2"], u["MS3"]
     trunk("sref", (m.x0, m.x1), (sbar(d, "sref")[2] + sbar(d, "sref")[3]) / 2 - 0.15, Y["ta"][2] + 0.15,
           lands=[sbar(d, "sref"), sbar(m, "sref")], v3=[Y["ta"][2]], pref=m.x0)
-    trunk("vcna", (d.x0, d.x1), (d.gate[0] + d.gate[1]) / 2 - 0.15, Y["tb"][3] + 0.15,
-          lands=[band(d, "gate"), sbar(d, "vcna"), band(m, "gate")], v3=[Y["tb"][3]], pref=d.x1)
+    trunk("vcna", (d.x0, d.x1), (d.gate[0] + d.gate[1]) / 2 - 0.15, TBY["vcna"] + 0.15,
+          lands=[band(d, "gate"), sbar(d, "vcna"), band(m, "gate")], v3=[TBY["vcna"]], pref=d.x1)
     # bias P: MS1's drain (vcna) down to the vcna line, MS5 / MS6 (fref) down to the fref line,
     # the vbp gates (MS1, MB2) and MS6's gate (vcpb) up to their lines
-    R.drop("vcna", sbar(b["MS1"], "vcna"), Y["tb"][3])
-    R.drop("fref", (b["MS5"].x0, b["MS6"].x1, b["MS6"].bars[0][0], b["MS6"].bars[0][1]), Y["tb"][4])
+    R.drop("vcna", sbar(b["MS1"], "vcna"), TBY["vcna"])
+    R.drop("fref", (b["MS5"].x0, b["MS6"].x1, b["MS6"].bars[0][0], b["MS6"].bars[0][1]), TBY["fref"])
     R.drop("vbp", band(b["MB2"], "gate"), Y["ta"][0], xr=(b["MS1"].x0 + 0.15, b["MB2"].x1 - 0.15))
     R.drop("vcpb", band(b["MS6"], "gate"), Y["ta"][1])
 
-    # ---- inputs: inp from the A gate line (below the row) to the left edge, inn from the B gate
-    # line (above) to the right edge, both on Metal4
-    ga = pr.gate["A"]
-    e = VIA / 2 + klay.rule("Vn_c1")
-    x = R.pick("inp", pr.gate_x["A"][0] + e, pr.gate_x["A"][1] - e, Y["tb"][0] - 0.15,
-               (ga[0] + ga[1]) / 2 + 0.15, pref=-3.0)
-    R.v("inp", x, Y["tb"][0] - 0.15, (ga[0] + ga[1]) / 2 + 0.15)
-    R.via("Via2", x, sn((ga[0] + ga[1]) / 2))
-    R.via("Via3", x, Y["tb"][0])
-    R.h("inp", Y["tb"][0], -HW, x + 0.15)
-    L.pin("inp", "Metal4", -HW, Y["tb"][0] - W3 / 2, -HW + 0.6, Y["tb"][0] + W3 / 2,
-          with_text=(FAULT != "nolabel"))
+    # ---- inputs, half-turn twins: each gate line runs out over its side's dummy (A: left, below the row;
+    # B: right, above it), a Metal3 channel over the dummy from it to the row's centre height y_c, and a
+    # Metal4 line at y_c out to the cell's edge (inp left, inn right): the two lines cross the same
+    # (mirrored) side nets, and nothing of the centre
+    yc = Y["yc"]
+    for net, lt, sg in (("inp", "A", -1), ("inn", "B", 1)):
+        g, gx = pr.gate[lt], pr.gate_x[lt]
+        xc = sg * X["pdum"]
+        xa, xb = (xc - 0.3, gx[0]) if sg < 0 else (gx[1], xc + 0.3)
+        wire("Metal2", xa, g[0], xb, g[1], net)
+        gy = sn((g[0] + g[1]) / 2)
+        R.v(net, xc, gy + sg * 0.15, yc - sg * 0.15)
+        R.via("Via2", xc, gy)
+        R.via("Via3", xc, yc)
+        if sg < 0:
+            R.h(net, yc, -HW, xc + 0.15)
+        else:
+            R.h(net, yc, xc - 0.15, HW)
+    L.pin("inp", "Metal4", -HW, yc - W3 / 2, -HW + 0.6, yc + W3 / 2, with_text=(FAULT != "nolabel"))
     if FAULT == "spacing":      # a 0.15 um notch in the inp line (same net, LVS neutral; Metal4 Mn.b)
-        xa, y = -HW + 3.0, Y["tb"][0]
+        xa, y = -HW + 3.0, yc
         L.rect("Metal4", xa, y - W3 / 2 - 0.15 - 0.3, xa + 2.0, y - W3 / 2 - 0.15)
         L.rect("Metal4", xa, y - W3 / 2 - 0.15 - 0.3, xa + 0.3, y)
-    gb, gb_x = pr.gate["B"], pr.gate_x["B"]
-    x = R.pick("inn", gb_x[0] + e, gb_x[1] - e, (gb[0] + gb[1]) / 2 - 0.15, Y["inn4"] + 0.15, pref=3.0)
-    R.v("inn", x, (gb[0] + gb[1]) / 2 - 0.15, Y["inn4"] + 0.15)
-    R.via("Via2", x, sn((gb[0] + gb[1]) / 2))
-    R.via("Via3", x, Y["inn4"])
-    R.h("inn", Y["inn4"], x - 0.15, HW)
-    L.pin("inn", "Metal4", HW - 0.6, Y["inn4"] - W3 / 2, HW, Y["inn4"] + W3 / 2)
+    L.pin("inn", "Metal4", HW - 0.6, yc - W3 / 2, HW, yc + W3 / 2)
 
 # ------------------------------------------------------------------ start-up (centre, not mirrored)
 def draw_startup(C):
@@ -1075,7 +1120,7 @@ def route_startup(C):
          lands=[yc(bb[2:]), yc(s1.gate)])
     # MSU1's source up to B1's vdd bar (side a's, which ends at -AX)
     yp = yc(s1.pad)
-    x = lane("vdd", s1.x0 - 1.0, -AX - e, yp, yc(B1BARS[1]), s1.strips[0][0], lands=[yp, yc(B1BARS[1])])
+    x = lane("vdd", s1.x0 - 1.0, -AX - e, yp, Y["t1"] + TIE, s1.strips[0][0], lands=[yp])
     pad(s1, 0, x, "vdd")
     # su: the long vertical from MSU1's drain down to a Metal2 jog over the bias N upper row
     yj = sn(max(d.bars[0][1] for d in C["bnu"].values()) + 0.5)
@@ -1151,10 +1196,11 @@ def draw_half(t, fault):
     f, out, s_ = nt["f"], nt["out"], nt["s"]
     G = {"N": N}
     # ---- B1: PMOS folding sources M7 (axis side), M3; gates below, sources up to the vdd rail T1
-    G["M7"] = m7 = big_dev(N["M7"], -AX, Y["b1t"], "top", -1, (f, "vdd"), bars=B1BARS)
-    G["M3"] = m3 = big_dev(N["M3"], m7.x0 - GD, Y["b1t"], "top", -1, (f, "vdd"), bars=B1BARS)
+    G["M7"] = m7 = big_dev(N["M7"], -AX, Y["b1b"], "bottom", -1, (f, "vdd"), bars=B1BARS)
+    G["M3"] = m3 = big_dev(N["M3"], m7.x0 - GD, Y["b1b"], "bottom", -1, (f, "vdd"), bars=B1BARS)
     for net, (ya, yb) in zip((f, "vdd"), B1BARS):
-        wire("Metal2", m3.x0, ya, m7.x1, yb, net)
+        if net != "vdd":                 # the sources go up to the vdd rail in Metal1 (no vdd bar)
+            wire("Metal2", m3.x0, ya, m7.x1, yb, net)
     wire("Metal2", m7.gate_x[0], m7.gate[0], 0.0, m7.gate[1], "cmfb")
     for dv in (m7, m3):
         tie_strips(dv, Y["t1"] + 0.05)
@@ -1238,7 +1284,7 @@ def route_half(G, t):
         stubs.setdefault((net, y), []).append(x)
 
     # ---- boosters: the four straight internal verticals, then the gate stubs
-    for key, plan, xin, to_y in (("BA", BPA, X["ba"], TB[6]), ("BB", BPB, X["bb"], TA[3])):
+    for key, plan, xin, to_y in (("BA", BPA, X["ba"], TBY["g5"]), ("BB", BPB, X["bb"], TA[3])):
         d = G[key]
         nn = d["nets"]
         xr = lambda c: (-(xin + plan.cols[c][1]), -(xin + plan.cols[c][0]))   # noqa: E731
@@ -1257,18 +1303,18 @@ def route_half(G, t):
     stub("vbp", fb2(BB), TA[0])
     stub("vcpb", band(BB["C1"], "gate"), TA[1])
     stub("vcpb", band(BB["C2"], "gate"), TA[1])
-    stub(f, band(BB["1"], "gate"), TB[5])
-    stub("ibias", band(BB["T"], "gate"), TB[2])
-    stub("fref", band(BB["2"], "gate"), TB[4])
-    stub("ibias", fb2(BA), TB[2])
-    stub("vcna", band(BA["C1"], "gate"), TB[3])
-    stub("vcna", band(BA["C2"], "gate"), TB[3])
+    stub(f, band(BB["1"], "gate"), TBY["f"])
+    stub("ibias", band(BB["T"], "gate"), TBY["ibias"])
+    stub("fref", band(BB["2"], "gate"), TBY["fref"])
+    stub("ibias", fb2(BA), TBY["ibias"])
+    stub("vcna", band(BA["C1"], "gate"), TBY["vcna"])
+    stub("vcna", band(BA["C2"], "gate"), TBY["vcna"])
     # ---- main devices' gates
     stub("vbp", band(m3, "gate"), TA[0])
     stub(g4, band(m4, "gate"), TA[3], pref=m4.gate_x[0])
-    stub(g5, band(m5, "gate"), TB[6])
-    stub("ibias", band(m6, "gate"), TB[2])
-    onto(f, TB[5], CEN["fadown"])
+    stub(g5, band(m5, "gate"), TBY["g5"])
+    stub("ibias", band(m6, "gate"), TBY["ibias"])
+    onto(f, TBY["f"], CEN["fadown"])
     # sa: from the M5-M6 bridge up to BA1's gate (Metal4 above B2)
     b4 = m5.bar[s_]
     x = R.pick(s_, m6.x0 + 0.15, m5.x1 - 0.15, (b4[0] + b4[1]) / 2 - 0.15, TA[3] + 0.15,
@@ -1278,8 +1324,11 @@ def route_half(G, t):
     R.via("Via3", x, TA[3])
     onto(s_, TA[3], x)
     # ---- outn: M4's and M5's drain bars, TG3, the CC top plate, the pin: one Metal4 line over T4
-    xo = vert(out, [band(m4, out)], ys=[Y["out4"]], xr=(m4.x0, max(CEN["fadown"] - 0.6, m4.x0 + 0.9)),
-              pref=m4.x0)
+    # (from M4's outn bar run on over its outer dummy: clear of the outermost fa vertical)
+    bo = M4BARS[1]
+    wire("Metal2", m4.ext[0] + 0.1, bo[0], m4.x0, bo[1], out)
+    xo = vert(out, [(m4.ext[0] + 0.1, m4.x0, bo[0], bo[1])], ys=[Y["out4"]],
+              xr=(m4.ext[0] + 0.4, m4.x0 - GD - 0.2), pref=(m4.ext[0] + m4.x0 - GD) / 2)
     onto(out, Y["out4"], xo)
     stub(out, band(m5, out), Y["out4"])
     # ---- transmission gates

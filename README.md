@@ -28,7 +28,9 @@ Blocks: `BLOCKS` in the `Makefile` is the one list (`make` and `make test` run e
 `knitphase/` is block-agnostic; a block is a folder `blocks/<block>/` with `xschem/<block>.sch|.sym`,
 `cace/<block>.yaml` (its CACE datasheet and benches), `cace/ideal/<block>_ideal.spice` (the floor),
 `layout/<block>_layout.py` (a KLayout generator taking `-rd out=... -rd NAME=VALUE`), optionally
-`cace/crosscheck.py` (run by the sim step), and `block.py`, the small Python file knitphase loads by
+`cace/crosscheck.py` (run by the sim step) and `layout/parasitics.py` (the block's own check of
+`build/<block>/pex`, run by the pex step after the extraction; exit 1 on a miss), and `block.py`, the
+small Python file knitphase loads by
 path (`knitphase/blocks.py` checks it and documents every entry) that holds what is the block's own:
 
 | entry | required | what |
