@@ -679,6 +679,9 @@ if VERBOSE:
 
 # ------------------------------------------------------------------ routing: Metal3 verticals, Metal4 tracks
 W3 = 0.3        # Metal3 / Metal4 routing width
+WIN = 0.8       # the input lines' Metal4 width (their series resistance is in the loop: about 1 degree)
+WO = 0.5        # outn / outp: Metal3 width of M4's and M5's verticals to the output line (two vias each)
+WO4 = 0.8       # ... and the output line's Metal4 width
 SP3 = klay.rule("Mn_b")
 SP3E = klay.rule("Mn_e")   # ... next to a line wider than Mn_e_w (0.39 um: the 0.5 um fa / tail verticals)
 VIA = klay.rule("Vn_a")
@@ -761,25 +764,26 @@ class Router(object):
         wx, wy = nx * a + (nx - 1) * sp, ny * a + (ny - 1) * sp
         L.cuts(cut, x - wx / 2, y - wy / 2, x + wx / 2, y + wy / 2)
 
-    def drop(self, net, band, y_to, pref=None, via3=True, w=W3, xr=None):
+    def drop(self, net, band, y_to, pref=None, via3=True, w=W3, xr=None, ny=1):
         """A Metal3 stub from the Metal2 band (x0, x1, y0, y1) to y_to: Via2 at the band's centre,
         Via3 at y_to (via3). x searched in the band (less the via end enclosure) or in xr."""
         x0, x1, y0, y1 = band
         yc = sn((y0 + y1) / 2)
         e = VIA / 2 + klay.rule("Vn_c1")
         lo, hi = (x0 + e, x1 - e) if xr is None else xr
-        ya, yb = min(yc, y_to) - 0.15, max(yc, y_to) + 0.15
+        m = 0.15 + (ny - 1) * 0.205          # the via arrays' half height
+        ya, yb = min(yc, y_to) - m, max(yc, y_to) + m
         x = self.pick(net, lo, hi, ya, yb, pref, w)
         self.v(net, x, ya, yb, w)
-        self.via("Via2", x, yc)
+        self.via("Via2", x, yc, ny=ny)
         if via3:
-            self.via("Via3", x, y_to)
+            self.via("Via3", x, y_to, ny=ny)
         return x
 
-    def track(self, net, y, xs, extra=()):
+    def track(self, net, y, xs, extra=(), w=W3):
         """Metal4 track at y over the stubs at xs (and the x positions in extra, e.g. the axis)."""
         pts = list(xs) + list(extra)
-        self.h(net, y, min(pts) - 0.15, max(pts) + 0.15)
+        self.h(net, y, min(pts) - 0.15, max(pts) + 0.15, w=w)
 
 
 R = Router()
@@ -1041,19 +1045,19 @@ def route_center(C):
         xa, xb = (xc - 0.3, gx[0]) if sg < 0 else (gx[1], xc + 0.3)
         wire("Metal2", xa, g[0], xb, g[1], net)
         gy = sn((g[0] + g[1]) / 2)
-        R.v(net, xc, gy + sg * 0.15, yc - sg * 0.15)
+        R.v(net, xc, gy + sg * 0.25, yc - sg * 0.4, w=0.5)
         R.via("Via2", xc, gy)
-        R.via("Via3", xc, yc)
+        R.via("Via3", xc, yc, ny=2)
         if sg < 0:
-            R.h(net, yc, -HW, xc + 0.15)
+            R.h(net, yc, -HW, xc + 0.25, w=WIN)
         else:
-            R.h(net, yc, xc - 0.15, HW)
-    L.pin("inp", "Metal4", -HW, yc - W3 / 2, -HW + 0.6, yc + W3 / 2, with_text=(FAULT != "nolabel"))
+            R.h(net, yc, xc - 0.25, HW, w=WIN)
+    L.pin("inp", "Metal4", -HW, yc - WIN / 2, -HW + 0.6, yc + WIN / 2, with_text=(FAULT != "nolabel"))
     if FAULT == "spacing":      # a 0.15 um notch in the inp line (same net, LVS neutral; Metal4 Mn.b)
         xa, y = -HW + 3.0, yc
-        L.rect("Metal4", xa, y - W3 / 2 - 0.15 - 0.3, xa + 2.0, y - W3 / 2 - 0.15)
-        L.rect("Metal4", xa, y - W3 / 2 - 0.15 - 0.3, xa + 0.3, y)
-    L.pin("inn", "Metal4", HW - 0.6, yc - W3 / 2, HW, yc + W3 / 2)
+        L.rect("Metal4", xa, y - WIN / 2 - 0.15 - 0.3, xa + 2.0, y - WIN / 2 - 0.15)
+        L.rect("Metal4", xa, y - WIN / 2 - 0.15 - 0.3, xa + 0.3, y)
+    L.pin("inn", "Metal4", HW - 0.6, yc - WIN / 2, HW, yc + WIN / 2)
 
 # ------------------------------------------------------------------ start-up (centre, not mirrored)
 def draw_startup(C):
@@ -1256,13 +1260,14 @@ def vert(net, bands, ys=(), w=W3, xr=None, pref=None, nvia=1):
     if xr is not None:
         lo, hi = max(lo, xr[0]), min(hi, xr[1])
     yc = [sn((b[2] + b[3]) / 2) for b in bands] + list(ys)
-    ya, yb = min(yc) - 0.15, max(yc) + 0.15
+    m = 0.15 + (nvia - 1) * 0.205
+    ya, yb = min(yc) - m, max(yc) + m
     x = R.pick(net, lo, hi, ya, yb, pref=pref, w=w)
     R.v(net, x, ya, yb, w=w)
     for b in bands:
-        R.via("Via2", x, sn((b[2] + b[3]) / 2))
+        R.via("Via2", x, sn((b[2] + b[3]) / 2), ny=nvia)
     for y in ys:
-        R.via("Via3", x, y)
+        R.via("Via3", x, y, ny=nvia)
     return x
 
 
@@ -1327,10 +1332,10 @@ def route_half(G, t):
     # (from M4's outn bar run on over its outer dummy: clear of the outermost fa vertical)
     bo = M4BARS[1]
     wire("Metal2", m4.ext[0] + 0.1, bo[0], m4.x0, bo[1], out)
-    xo = vert(out, [(m4.ext[0] + 0.1, m4.x0, bo[0], bo[1])], ys=[Y["out4"]],
-              xr=(m4.ext[0] + 0.4, m4.x0 - GD - 0.2), pref=(m4.ext[0] + m4.x0 - GD) / 2)
+    xo = vert(out, [(m4.ext[0] + 0.1, m4.x0, bo[0], bo[1])], ys=[Y["out4"]], w=WO,
+              xr=(m4.ext[0] + 0.5, m4.x0 - GD - 0.3), pref=(m4.ext[0] + m4.x0 - GD) / 2, nvia=2)
     onto(out, Y["out4"], xo)
-    stub(out, band(m5, out), Y["out4"])
+    stub(out, band(m5, out), Y["out4"], w=WO, ny=2)
     # ---- transmission gates
     tg = G["TG"]
     dest = {"vcm": Y["clk"][4], nt["cst"]: Y["cst4"], out: Y["out4"], "cmfb": Y["cmfb4"],
@@ -1370,10 +1375,10 @@ def route_half(G, t):
         extra = [0.0] if net in shared else []
         if net == out and y == Y["out4"]:
             extra = [-HW + 0.15]
-        R.track(net, y, xs, extra)
+        R.track(net, y, xs, extra, w=(WO4 if net == out and y == Y["out4"] else W3))
     if t == "a" and FAULT == "short":       # fa bridged to outn over M4's outer end (Metal2)
         L.rect("Metal2", m4.x0, M4BARS[0][0], m4.x0 + 0.3, M4BARS[1][1])
-    L.pin(out, "Metal4", -HW, Y["out4"] - W3 / 2, -HW + 0.6, Y["out4"] + W3 / 2)
+    L.pin(out, "Metal4", -HW, Y["out4"] - WO4 / 2, -HW + 0.6, Y["out4"] + WO4 / 2)
     return stubs
 
 

@@ -106,6 +106,11 @@ nets (tail, fa / fb verticals, booster A's output g5, the boosters' internal ver
 verticals), never the centre's trunks, and every centre trunk that reaches the pair crosses both gate
 lines (the bias P drops to the shared tracks now pass the whole pair).
 
+The input lines (Metal4) and the output lines (outn / outp, Metal4 over T4) are 0.8 um wide, M4's and
+M5's verticals to the output lines 0.5 um with two vias a level: their series resistance is in the
+loop (about 1 and 1.4 degrees of the ADB loop's phase margin at ff_hv in the extraction, against none
+for the fold nodes' own resistance; the supplies' does not matter).
+
 Pins (12, on metal with pin shape and text): inp (Metal4, left edge), inn (Metal4, right edge), both at
 the pair's centre height,
 outn / outp (Metal4, left / right edge), vcm ibias p1 p1b p2 p2b (Metal3, bottom edge), vdd (Metal3,
@@ -150,5 +155,5 @@ routing.
 Faults (side a): `missized` M6A's fingers 10 % taller (W x 1.1), `open` a 0.6 um cut in the
 cmfb trunk over the pair (M7A/B's gates lose the caps and TG4), `short` a Metal2 bridge from fa to
 outn over M4A's outer end, `spacing` a 0.15 um Metal4 notch on the inp line (same net: LVS still
-matches; DRC M4.b), `nolabel` the inp pin shape without its text. `spacing` must fail DRC, the others
+matches; DRC M4.b, and M4.e beside the 0.8 um line), `nolabel` the inp pin shape without its text. `spacing` must fail DRC, the others
 LVS; those stay DRC clean.
