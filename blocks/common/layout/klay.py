@@ -71,7 +71,7 @@ MOS
                                    only under each Via1 (less S-D sidewall capacitance)
     L.mos_row(kind, w, l, pattern, x0, y0, s=1, nf=2, nets=None, gates=None, tie=(),
               abut=True, gap=0.6, order=None, strap=0.26, bars=None, vias=1, hmax=0.4, narrow=False,
-              nobar=()) -> Row
+              nobar=(), gate_vias=2) -> Row
                                    unit devices (w, l per unit, nf fingers each) in a row in the order
                                    of `pattern` ("D A B B A D", one letter a unit). abut=True: one
                                    shared diffusion (one PCell with ng = nf x units; nf even, the
@@ -86,7 +86,8 @@ MOS
                                    per net in `order` (rows of one device side by side share them);
                                    hmax: bars_in's (wide bars); vias: Via1 per strip and bar;
                                    narrow: see straps; nobar: S/D nets left without bar and Via1
-                                   (e.g. sources the caller ties to a rail in Metal1).
+                                   (e.g. sources the caller ties to a rail in Metal1); gate_vias: a
+                                   gate Via1 on every gate_vias-th finger (track-0 gate lines).
                                    Row: x0 x1 y0 y1, bar {net: (ya, yb)}, gate {letter: (ya, yb)},
                                    gate_x {letter: (xa, xb)}, units [(letter, xa, xb)], strip_net,
                                    devices {letter: (w total, ng total)}
@@ -551,7 +552,7 @@ class Lay(object):
 
     def mos_row(self, kind, w, l, pattern, x0, y0, s=1, nf=2, nets=None, gates=None, tie=(),
                 abut=True, gap=0.6, order=None, strap=STRAP, bars=None, vias=1, hmax=0.4, narrow=False,
-                nobar=()):
+                nobar=(), gate_vias=2):
         """A row of unit devices (w, l per unit, nf fingers each) in the order of `pattern`
         ("D A B B A D" or "DABBAD"): common-centroid / interdigitated placement. See the module
         docstring. Raises on a net plan the row cannot draw (shared strips of different nets).
@@ -662,7 +663,7 @@ class Lay(object):
             side = gates[c]
             ya = y0 if side < 0 else y0 + fw
             tk = track.get(c, 0)
-            pad, band = self.gate_contact(ps, ya, side, s, vias=(2 if (c not in tie and tk == 0) else 0),
+            pad, band = self.gate_contact(ps, ya, side, s, vias=(gate_vias if (c not in tie and tk == 0) else 0),
                                           pad="segment")
             if c in tie:
                 # the dummy's gate tied to its own drain strips in Metal1

@@ -680,8 +680,8 @@ if VERBOSE:
 # ------------------------------------------------------------------ routing: Metal3 verticals, Metal4 tracks
 W3 = 0.3        # Metal3 / Metal4 routing width
 WIN = 0.8       # the input lines' Metal4 width (their series resistance is in the loop: about 1 degree)
-WO = 0.5        # outn / outp: Metal3 width of M4's and M5's verticals to the output line (two vias each)
-WO4 = 0.8       # ... and the output line's Metal4 width
+WO = 0.8        # outn / outp: Metal3 width of M4's and M5's verticals to the output line (2 x 2 vias)
+WO4 = 1.2       # ... and the output line's Metal4 width
 SP3 = klay.rule("Mn_b")
 SP3E = klay.rule("Mn_e")   # ... next to a line wider than Mn_e_w (0.39 um: the 0.5 um fa / tail verticals)
 VIA = klay.rule("Vn_a")
@@ -764,7 +764,7 @@ class Router(object):
         wx, wy = nx * a + (nx - 1) * sp, ny * a + (ny - 1) * sp
         L.cuts(cut, x - wx / 2, y - wy / 2, x + wx / 2, y + wy / 2)
 
-    def drop(self, net, band, y_to, pref=None, via3=True, w=W3, xr=None, ny=1):
+    def drop(self, net, band, y_to, pref=None, via3=True, w=W3, xr=None, ny=1, nx=1):
         """A Metal3 stub from the Metal2 band (x0, x1, y0, y1) to y_to: Via2 at the band's centre,
         Via3 at y_to (via3). x searched in the band (less the via end enclosure) or in xr."""
         x0, x1, y0, y1 = band
@@ -775,15 +775,16 @@ class Router(object):
         ya, yb = min(yc, y_to) - m, max(yc, y_to) + m
         x = self.pick(net, lo, hi, ya, yb, pref, w)
         self.v(net, x, ya, yb, w)
-        self.via("Via2", x, yc, ny=ny)
+        self.via("Via2", x, yc, nx=nx, ny=ny)
         if via3:
-            self.via("Via3", x, y_to, ny=ny)
+            self.via("Via3", x, y_to, nx=nx, ny=ny)
         return x
 
     def track(self, net, y, xs, extra=(), w=W3):
         """Metal4 track at y over the stubs at xs (and the x positions in extra, e.g. the axis)."""
         pts = list(xs) + list(extra)
-        self.h(net, y, min(pts) - 0.15, max(pts) + 0.15, w=w)
+        m = 0.15 if w <= W3 else 0.45            # wide lines carry 2 x 2 via arrays
+        self.h(net, y, min(pts) - m, max(pts) + m, w=w)
 
 
 R = Router()
@@ -842,7 +843,7 @@ def draw_center():
     x0 = sn(-PAIR_T.W / 2)
     C["pair"] = pr = L.mos_row("nmos", M1FW * 2, M1L, cc_anti(M1NG // 2), x0, Y["pair"], nf=2,
                                nets={"A": ("tail", fa), "B": ("tail", fb)}, gates={"A": -1, "B": +1},
-                               order=[fa, "tail", fb], vias=4, hmax=WIDE, narrow=NARROW)
+                               order=[fa, "tail", fb], vias=4, hmax=WIDE, narrow=NARROW, gate_vias=1)
     for net, (ya, yb) in pr.bar.items():
         reg("Metal2", (pr.x0, ya, pr.x1, yb), net)
     reg("Metal2", (pr.gate_x["A"][0], pr.gate["A"][0], pr.gate_x["A"][1], pr.gate["A"][1]), "inp")
@@ -1042,16 +1043,23 @@ def route_center(C):
     for net, lt, sg in (("inp", "A", -1), ("inn", "B", 1)):
         g, gx = pr.gate[lt], pr.gate_x[lt]
         xc = sg * X["pdum"]
-        xa, xb = (xc - 0.3, gx[0]) if sg < 0 else (gx[1], xc + 0.3)
+        xa, xb = (xc - 0.6, gx[0]) if sg < 0 else (gx[1], xc + 0.6)
         wire("Metal2", xa, g[0], xb, g[1], net)
         gy = sn((g[0] + g[1]) / 2)
-        R.v(net, xc, gy + sg * 0.25, yc - sg * 0.4, w=0.5)
-        R.via("Via2", xc, gy)
-        R.via("Via3", xc, yc, ny=2)
+        R.v(net, xc, gy + sg * 0.25, yc - sg * 0.4, w=0.8)
+        R.via("Via2", xc, gy, nx=2)         # two Via2 along the line, in the channel's width
+        R.via("Via3", xc, yc, nx=2, ny=2)
+        # a vss guard (Metal3, from the ring's bottom side to its top side) between the channel and the
+        # centre's trunks and drops, which are not the same on both sides
+        ro, ri = C["ring"]["outer"], C["ring"]["inner"]
+        xg = sn(xc - sg * 1.0)
+        R.v("vss", xg, sn((ro.bottom + ri.bottom) / 2) - 0.15, sn((ri.top + ro.top) / 2) + 0.15)
+        for yv in (sn((ro.bottom + ri.bottom) / 2), sn((ri.top + ro.top) / 2)):
+            R.via("Via2", xg, yv)
         if sg < 0:
-            R.h(net, yc, -HW, xc + 0.25, w=WIN)
+            R.h(net, yc, -HW, xc + 0.45, w=WIN)
         else:
-            R.h(net, yc, xc - 0.25, HW, w=WIN)
+            R.h(net, yc, xc - 0.45, HW, w=WIN)
     L.pin("inp", "Metal4", -HW, yc - WIN / 2, -HW + 0.6, yc + WIN / 2, with_text=(FAULT != "nolabel"))
     if FAULT == "spacing":      # a 0.15 um notch in the inp line (same net, LVS neutral; Metal4 Mn.b)
         xa, y = -HW + 3.0, yc
@@ -1251,7 +1259,7 @@ def draw_half(t, fault):
     return G
 
 
-def vert(net, bands, ys=(), w=W3, xr=None, pref=None, nvia=1):
+def vert(net, bands, ys=(), w=W3, xr=None, pref=None, nvia=1, nx=1):
     """A Metal3 vertical of `net` through the Metal2 bands (Via2 on each) and to the Metal4 track
     heights ys (Via3 on each); x in the bands' common span (less the via end enclosure) or xr."""
     e = VIA / 2 + klay.rule("Vn_c1")
@@ -1265,9 +1273,9 @@ def vert(net, bands, ys=(), w=W3, xr=None, pref=None, nvia=1):
     x = R.pick(net, lo, hi, ya, yb, pref=pref, w=w)
     R.v(net, x, ya, yb, w=w)
     for b in bands:
-        R.via("Via2", x, sn((b[2] + b[3]) / 2), ny=nvia)
+        R.via("Via2", x, sn((b[2] + b[3]) / 2), nx=nx, ny=nvia)
     for y in ys:
-        R.via("Via3", x, y, ny=nvia)
+        R.via("Via3", x, y, nx=nx, ny=nvia)
     return x
 
 
@@ -1333,9 +1341,9 @@ def route_half(G, t):
     bo = M4BARS[1]
     wire("Metal2", m4.ext[0] + 0.1, bo[0], m4.x0, bo[1], out)
     xo = vert(out, [(m4.ext[0] + 0.1, m4.x0, bo[0], bo[1])], ys=[Y["out4"]], w=WO,
-              xr=(m4.ext[0] + 0.5, m4.x0 - GD - 0.3), pref=(m4.ext[0] + m4.x0 - GD) / 2, nvia=2)
+              xr=(m4.ext[0] + 0.5, m4.x0 - GD - 0.3), pref=(m4.ext[0] + m4.x0 - GD) / 2, nvia=2, nx=2)
     onto(out, Y["out4"], xo)
-    stub(out, band(m5, out), Y["out4"], w=WO, ny=2)
+    stub(out, band(m5, out), Y["out4"], w=WO, ny=2, nx=2)
     # ---- transmission gates
     tg = G["TG"]
     dest = {"vcm": Y["clk"][4], nt["cst"]: Y["cst4"], out: Y["out4"], "cmfb": Y["cmfb4"],

@@ -101,15 +101,20 @@ to the bottom vss rail; MSU3's drain down to the Metal4 vbp line at B6.
 
 Inputs: each gate line runs out over its side's dummy (A: left, under the row; B: right, over it), a
 Metal3 channel over the dummy takes it to the row's centre height y_c (the tail bar's), and a Metal4
-line at y_c runs out to the cell's edge: inp left, inn right. The two lines cross only mirrored side
+line at y_c runs out to the cell's edge: inp left, inn right. A vss guard (Metal3, from the ring's
+bottom side to its top side, 1 um inside each channel) keeps the centre's trunks and drops, which are
+not the same on both sides (MS1's vcna drop left, MS5 / MS6's fref drop right), off the channels.
+The two lines cross only mirrored side
 nets (tail, fa / fb verticals, booster A's output g5, the boosters' internal verticals, the edge
 verticals), never the centre's trunks, and every centre trunk that reaches the pair crosses both gate
 lines (the bias P drops to the shared tracks now pass the whole pair).
 
-The input lines (Metal4) and the output lines (outn / outp, Metal4 over T4) are 0.8 um wide, M4's and
-M5's verticals to the output lines 0.5 um with two vias a level: their series resistance is in the
-loop (about 1 and 1.4 degrees of the ADB loop's phase margin at ff_hv in the extraction, against none
-for the fold nodes' own resistance; the supplies' does not matter).
+The input lines (Metal4) are 0.8 um wide, their channels 0.8 um with 2 x 2 Via3 and two Via2 on the
+gate line, the pair's gate Via1 on every finger; the output lines (outn / outp, Metal4 over T4) 1.2 um,
+M4's and M5's verticals to them 0.8 um with 2 x 2 vias a level: their series resistance is in the loop
+(in the extraction before this, about 1 and 1.4 degrees of the ADB loop's phase margin at ff_hv, against
+none for the fold nodes' own resistance; the supplies' does not matter). Input pin to the gates now
+about 12 Ohm (32 before), output pin to M4's drains 8 (25).
 
 Pins (12, on metal with pin shape and text): inp (Metal4, left edge), inn (Metal4, right edge), both at
 the pair's centre height,
@@ -137,8 +142,9 @@ order), and prints the total wiring C of fa / fb, tail, booster B's nodes, sa / 
 the inputs, and every coupling of inp beside inn's to the mirrored net, in both views. Exit 1 when one
 differs by more than 10 % and 0.1 fF (or a net stays unnamed; `--fold-max` also bounds fa / fb).
 
-At the sizes of 16869dd (netlist / .ext, fF): fa 64.0 / 66.4 (92.7 / 95.1 before this rework), tail
-45.9 / 68.7 (67.5 / 99.9), g4a 9.8, outn 31.7 (40.1); inp and inn 17.1 / 17.0, every coupling matched
+At the sizes of 16869dd (netlist / .ext, fF): fa 64.3 / 66.8 (92.7 / 95.1 before this rework), tail
+46.2 / 69.6 (67.5 / 99.9), g4a 9.8 (9.4), outn 34.8 (40.1; its line is wider now); inp and inn 19.0 /
+18.8 (21.3 / 18.0), every coupling matched
 (before: inp-ibias 2.72 against inn-ibias 0.05, inn-vdd 0.96 against 0.12, inp-outn 0.30 against
 inn-outp 0.07; in the .ext inp-fa 2.23 against inn-fb 4.82, inp-tail 4.78 against 2.04). What is left
 of fa is mostly the devices' own: with Metal3 and above removed (each device's piece of fa alone) M3 /
