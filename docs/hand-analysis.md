@@ -485,7 +485,7 @@ the falling output slews for about 1.2 ns of the 5.5 ns window, and the bench se
 5.34 ns (ss_lv). At half the sink current the slewing alone would take twice as long, which is why M6 is
 17.5 units and why the sink, not the tail, sets the output branch's current.
 
-### The rows that stand unmet, and what it would take
+### The rows that stand unmet (schematic), and what it would take
 
 - **OA1 (59.0 dB at ss_lv, 62.4 at ss, 67.6 at tt; >= 66 dB).** The gain at vod = 0 is 63.7 dB at ss_lv,
   59.0 dB the smallest over the swing: the upper side has 0.161 V of range at ss_lv, less than the 0.2 V a
@@ -510,6 +510,35 @@ the falling output slews for about 1.2 ns of the 5.5 ns window, and the bench se
   divides booster B's noise power by (gm1 ro_f)^2 (now 5.9^2); larger booster devices cut their flicker,
   more booster current their thermal noise; less input capacitance (booster B's Miller half) raises beta.
   Each of these is the same booster-B and folding-node trade as OA1-OA3.
+
+### On the extracted layout
+
+Benches 1 and 2 (loop gain, step) rerun on the Magic R+C extraction at the five corners (`make BLOCK=ota
+postsim`; the DC swing, noise and Monte Carlo are the schematic's). The first layout lost 4 degrees of
+phase margin in the ADB loop (57.8 at ff_hv) and 0.35 ns of settling at ss_lv (5.69 ns). Two layout faults
+showed in the extracted netlist: the folding nodes carried 93 fF of wiring a side, and the inputs were
+routed asymmetrically (inp-ibias 2.72 fF against inn-ibias 0.05 fF, inn-vdd 0.96 against 0.12): in the
+step the output common mode dips about 25 mV and recovers over about 10 ns, and through the unequal
+couplings that came back into the differential output. The reworked layout (blocks/ota/layout/README.md)
+has the input pair as a row that a half turn maps onto itself with A and B swapped, shielded input
+channels, every input coupling within 10 % of its mirror (checked in the pex step by
+`blocks/ota/layout/parasitics.py`, which fails on an asymmetry), the folding nodes at 64 fF (about 55 fF
+of it the devices' own strips: fewer or shorter fingers, not routing, would go lower) and the signal
+lines' series resistance cut (input pin to gates 12 Ohm, was 32). Extracted, short form:
+
+| corner | tt | ss | ff | ss_lv | ff_hv |
+|---|---|---|---|---|---|
+| phase margin, ADB loop (deg) | 63.3 | 65.7 | 61.6 | 66.4 | 60.5 |
+| UGB, subfilter (MHz) | 546 | 434 | 641 | 420 | 658 |
+| 0.1 % settling (ns) | 4.35 | 5.33 | 3.91 | 5.74 | 3.91 |
+
+OA3 holds on the extracted layout (60.5 degrees at ff_hv); OA6 does not at ss_lv (5.74 ns against 5.5;
+OA6E in the unmet list). Removing every extracted capacitor raises the ff_hv margin by only 0.4 degree;
+extracting without resistance gives 61.6 degrees: the input lines' resistance costs about 1 degree, the
+output lines' 1.4. The extracted crossover stays about 18 % under the schematic's even without wiring C
+and R: the devices' own extracted capacitance. The slow corner needs speed that the ADB loop's margin at
+the fast corner does not leave while the bias current is constant over corners (the 20 uA pin is a bench
+source here; the bias generator, a later block, may give a current that rises at the slow corner).
 
 `tests/test_ota_design.py` (2 s) holds the script's mechanics: its netlist edits change exactly the four
 reference devices and exactly booster B's 18 devices, and its per-device noise split adds up to ngspice's
