@@ -38,7 +38,7 @@ path (`knitphase/blocks.py` checks it and documents every entry) that holds what
 | `CELL_PARAMS` | yes | the cell parameters (defaults in the symbol's template; default conditions of the datasheet; `-rd` arguments of the layout generator) |
 | `FORMS` | yes | `{"short": {...}, "full": {...}}`: per datasheet parameter, condition overrides (record lengths, Monte Carlo runs) |
 | `REPORT` | yes | `{datasheet parameter: {CACE result: (name, unit, transform)}}`: the figures reported, under the names `specs/specs.yaml` holds |
-| `SCHEMATIC_ONLY` | no | datasheet parameters run on the schematic (and ideal equivalent) only |
+| `SCHEMATIC_ONLY` | no | datasheet parameters that do not run on the extracted layout (the schematic, the ideal equivalent and a planted fault's netlist run them) |
 | `noise_dut(text)` | no | netlist text -> the bench-only noise variant of the cell, written for the datasheet condition `dut_noise` |
 | `SCHEMATIC_FAULTS` | no | `{name: (what, [rows that must miss], [datasheet parameters], plant(text) -> text)}` (`python -m knitphase.faults --block B`) |
 | `LAYOUT_FAULTS` | no | `{name: ("LVS" or "DRC", {layout generator argument: value})}` (`python -m knitphase.signoff faults --block B [--NAME VALUE]`) |
@@ -56,3 +56,10 @@ table (rows M1-M8) and plants its faults; `make test` runs it first. The hand an
 is printed by `docs/hand/tap_search.py` (the integer search), `docs/hand/cap_kit.py` (the kit's cap_cmim
 density and mismatch, measured), `docs/hand/budgets.py` (taps beside Table I, offset, noise, skew, swing,
 power, area) and `docs/hand/opamp_req.py` (the opamps the filter needs).
+
+Blocks so far: `tap` (the SC tap branch, blocks/tap) and `ota` (the core opamp of the ADBs and subfilters,
+blocks/ota: a folded cascode with gain-boosted cascodes and a switched-capacitor CMFB, biased from one
+20 uA input pin; `blocks/ota/xschem/sizes.yaml` holds every size and `make_ota.py` writes the schematic
+and symbol from it; `docs/hand/ota_design.py` prints the design facts behind it). The layout generators
+share `blocks/common/layout/klay.py` (vias, devices with straps and gate contacts, common-centroid rows,
+ties and rings, pins), each generator holding only its floorplan.
