@@ -62,6 +62,8 @@ benches' (blocks/ota/README.md).
 |---|---|---|
 | kT/C noise from sized `trnoise` sources | the same waveform (Gaussian samples every NT = 20 ps of rms sqrt(S/(2 NT)), S the one-sided PSD from `.noise` on the held-on switch loop, linear in between), drawn with `sgauss` after `setseed` and played by an XSPICE `filesource` in series with each Cs | ngspice 45's `trnoise` draws from a Gaussian pool that it fills at start-up from the process seed, so `setseed N` + `reset`, `.options seed=N` and `set rndseed=N` in `.spiceinit` all leave it different from run to run (measured: two runs of one deck, three different sample sets each); a CI check must repeat. `sgauss` does repeat under `setseed`. The sizing from `.noise` and the comparison with `.noise` are as the brief asks (rows T7, T8). |
 | checked against `.noise` on a static case | `.noise` with the phase-1 loop and the phase-2 loop held on, integrated across the capacitor core | the sampled variance of a switch-RC loop is the integral of its noise across C; the kit's MOS channel noise is about 1.37 x 4kTR, so `.noise` is held against F x kT/Cs with F measured, and the transient against `.noise` |
+| (the OTA) loop gain with the CMFB in its hold state | Middlebrook's double injection on the differential loop, in the ADB and the subfilter networks; the switched-capacitor CMFB held (p1 = 0, p2 = vdd) and its floating node given its DC by a bench-only 1e9 H inductor to a B-source of the CMFB's own steady-state law (cmfb = vbp + out_cm - vcm, gain 1) | the SC CMFB node has no DC path, so `.op` (and with it AC and `.noise`) is undefined without one; the inductor is open at every AC frequency, so the loop sees the real held CMFB. In the step bench (a transient) the same inductor stopped about one Monte Carlo draw in 30 with "timestep too small": there a 1 mS pull acts at t = 0 only |
+| (the OTA) noise | `.noise` of the OTA in the ADB flip-around, integrated from 10 MHz to 20 GHz | the autozero's correlated double sampling at 80 MS/s removes what lies below about fs/8, the opamp's flicker noise with it; the integral from 1 kHz is printed beside it (about 7 % more) |
 | (the benches' own accuracy) every bench measures its own floor | every bench runs a second time, same corners and seeds, with the tap replaced by its ideal equivalent (`blocks/tap/cace/ideal/tap_ideal.spice`: ideal noiseless switches that follow the nMOS clocks, mismatch-free cap_cmim); each figure is printed beside that floor, a figure within 10 dB (a factor of 3) of it is printed as a bound, and a row fails when its floor is not 20 dB (a factor of 10) beyond its limit | an independent rerun of the tap showed that the held-input SNDR and spur the datasheet printed (70-75 dB, -77 to -90 dBc) and most of its gain error were the bench's, not the cell's; a bench that does not measure its floor cannot tell |
 | a held input (the filter's taps sample held values) | an exact staircase: a PWL source whose corners the control block computes (`alter @vstp[pwl] = vector` after `reset`), each step the sine's value at one sample instant, stepped 9.0 ns into the period over 0.2 ns while the input switch is open | the former bench T/H, a 1 S conductance into 1 pF switched by V(p2), measured 73.0 dB SNDR and -83.5 dBc with the ideal tap behind it (short form, tt): its hold instant moves with the solver's time points on the 80 ps p2 edge, as a sampling jitter of about 1.6 ps rms would (73 dB at 22.8 MHz). The staircase's floor is 142 dB / -150 dBc |
 | integrator (bench opamp) | VCVS gain 1e7 (was 1e5) | its static error -(Cs/Cf)/A (y is read across Cf) was -4e-5 (the floor run at 1e5 measures -0.0040 %), 86-100 % of the gain error printed for the cell; at 1e7 the floor run measures -4.4e-7 (-4.4e-5 %). A higher gain costs resolution on the transistor netlist (held-input SNDR, schematic, tt: 118.0 dB at 1e5, 112.7 dB at 1e7, 107.8 dB at 1e9: the summing node's solution error times A); 1e7 keeps the gain floor 1000 times under T1 and the SNDR over 50 dB above T3 |
