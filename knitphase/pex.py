@@ -118,31 +118,40 @@ def units(devs, extracted=False):
 
 
 def net_names(sdevs, devs, pins):
-    """Schematic names for unlabeled extracted nets, matched by their device connections."""
+    """Schematic names for unlabeled extracted nets, matched by their device connections: per net, the
+    set of its connections with the neighbours' names where known ('*' else), a MOS gate blind to the
+    S / D order (Magic's cards swap them at will); repeated with the names found so far, since the two
+    sides of a symmetric cell (a booster's internal nets) look alike until a named neighbour tells them
+    apart."""
     def sigs(dd, known):
         sg = defaultdict(set)
-        name = lambda n: n if n in known else "*"
+        name = lambda n: n if n in known else "*"                    # noqa: E731
         for d in dd:
             nodes = [base(x) for x in d["nodes"]]
             if d["model"] in MOS:
                 dn, g, s_, b = nodes[:4]
                 for x, o in ((dn, s_), (s_, dn)):
                     sg[x].add((d["model"], "sd", name(g), name(o)))
-                sg[g].add((d["model"], "g", name(dn), name(s_)))
+                sg[g].add((d["model"], "g", frozenset((name(dn), name(s_)))))
             elif d["model"] in CAPS:
                 sg[nodes[0]].add((d["model"], "+", name(nodes[1])))
                 sg[nodes[1]].add((d["model"], "-", name(nodes[0])))
         return sg
-    known = set(pins)
-    ss, ls = sigs(sdevs, known), sigs(devs, known)
     alias = {}
-    for n, sig in ls.items():
-        if n in known:
-            continue
-        hit = [m for m, t in ss.items() if m not in known and t == sig]
-        if len(hit) == 1:
-            alias[n] = hit[0]
-    return alias
+    while True:
+        known = set(pins) | set(alias.values())
+        ren = [dict(d, nodes=[alias.get(base(n), n) for n in d["nodes"]]) for d in devs]
+        ss, ls = sigs(sdevs, known), sigs(ren, known)
+        new = {}
+        for n, sig in ls.items():
+            if n in known:
+                continue
+            hit = [m for m, t in ss.items() if m not in known and t == sig]
+            if len(hit) == 1:
+                new[n] = hit[0]
+        if not new:
+            return alias
+        alias.update(new)
 
 
 # ---------------------------------------------------------------- kit models

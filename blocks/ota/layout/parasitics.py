@@ -99,45 +99,6 @@ def read_extracted(path):
     return ports, devs, caps
 
 
-def _sigs(devs, known):
-    """Per net, the set of its device connections with the neighbours' names where known ('*' else);
-    like knitphase.pex.net_names's, but blind to the S / D order (Magic's cards swap them at will)."""
-    sg = defaultdict(set)
-    name = lambda n: n if n in known else "*"                    # noqa: E731
-    for d in devs:
-        nodes = d["nodes"]
-        if d["model"] in pex.MOS:
-            dn, g, s_, b = nodes[:4]
-            for x, o in ((dn, s_), (s_, dn)):
-                sg[x].add((d["model"], "sd", name(g), name(o)))
-            sg[g].add((d["model"], "g", frozenset((name(dn), name(s_)))))
-        elif d["model"] in pex.CAPS:
-            sg[nodes[0]].add((d["model"], "+", name(nodes[1])))
-            sg[nodes[1]].add((d["model"], "-", name(nodes[0])))
-    return sg
-
-
-def net_names(sdevs, devs, pins):
-    """{extracted net: schematic net} for Magic's unlabelled nets, matched by their device connections
-    (knitphase.pex.net_names's idea), repeated with the names found so far: the two sides' internal
-    nets (booster B's f1 / f2 / tail ...) look alike until a named neighbour (fa / fb) tells them apart."""
-    alias = {}
-    while True:
-        known = set(pins) | set(alias.values())
-        ren = [dict(d, nodes=[alias.get(n, n) for n in d["nodes"]]) for d in devs]
-        ss, ls = _sigs(sdevs, known), _sigs(ren, known)
-        new = {}
-        for n, sig in ls.items():
-            if n in known:
-                continue
-            hit = [m for m, t in ss.items() if m not in known and t == sig]
-            if len(hit) == 1:
-                new[n] = hit[0]
-        if not new:
-            return alias
-        alias.update(new)
-
-
 def read_ext(path):
     """Magic's .ext beside the netlist (extraction before extresist): every coupling between two nets
     ([(net1, net2, F)], the substrate caps on vss as knitphase.pex puts them). ext2spice with
@@ -172,7 +133,7 @@ def couplings(caps, name):
 def analyse(spice, sizes=None, ext=None):
     sdevs = schematic_devices(sizes)
     ports, devs, caps = read_extracted(spice)
-    alias = net_names(sdevs, devs, ports)
+    alias = pex.net_names(sdevs, devs, ports)
     name = lambda n: alias.get(n, n)                          # noqa: E731
     known = {n for d in sdevs for n in d["nodes"]} | set(ports)
     cpl, tot = couplings(caps, name)
