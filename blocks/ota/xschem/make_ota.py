@@ -81,29 +81,25 @@ def devices(s=None):
     n("M5B", "outp", "g5b", "sb", "M5", "ncas")
     n("M6A", "sa", "ibias", "vss", "M6", "sink")
     n("M6B", "sb", "ibias", "vss", "M6", "sink")
-    # boosters
+    # boosters: one folded cascode drawn twice with the device types swapped (A: PMOS input, NMOS folding
+    # sinks and cascodes, PMOS mirror; B: NMOS input, PMOS folding sources and cascodes, NMOS mirror)
+    def booster(key, t, inp, fold, cas, sense, ref, out_):
+        """key BA / BB (device names and size entries), t the side (a / b)."""
+        (dev_i, bias_i, rail_i), (dev_f, bias_f, rail_f) = inp, fold
+        name, g = key + t.upper(), f"boost{key[1]}{t}"
+        tail, f1, f2, dm = (f"{key.lower()}{x}{t}" for x in ("t", "f1", "f2", "d"))
+        dev_i(f"{name}T", tail, bias_i, rail_i, key + "t", g)
+        dev_i(f"{name}1", f1, sense, tail, key + "i", g)
+        dev_i(f"{name}2", f2, ref, tail, key + "i", g)
+        dev_f(f"{name}F1", f1, bias_f, rail_f, key + "f", g)
+        dev_f(f"{name}F2", f2, bias_f, rail_f, key + "f", g)
+        dev_f(f"{name}C1", out_, cas, f1, key + "c", g)
+        dev_f(f"{name}C2", dm, cas, f2, key + "c", g)
+        dev_i(f"{name}M1", out_, dm, rail_i, key + "m", g)
+        dev_i(f"{name}M2", dm, dm, rail_i, key + "m", g)
     for t in "ab":
-        T = t.upper()
-        g = f"boostA{t}"
-        p(f"BA{T}T", f"bat{t}", "vbp", "vdd", "BAt", g)
-        p(f"BA{T}1", f"baf1{t}", f"s{t}", f"bat{t}", "BAi", g)
-        p(f"BA{T}2", f"baf2{t}", "sref", f"bat{t}", "BAi", g)
-        n(f"BA{T}F1", f"baf1{t}", "ibias", "vss", "BAf", g)
-        n(f"BA{T}F2", f"baf2{t}", "ibias", "vss", "BAf", g)
-        n(f"BA{T}C1", f"g5{t}", "vcna", f"baf1{t}", "BAc", g)
-        n(f"BA{T}C2", f"bad{t}", "vcna", f"baf2{t}", "BAc", g)
-        p(f"BA{T}M1", f"g5{t}", f"bad{t}", "vdd", "BAm", g)
-        p(f"BA{T}M2", f"bad{t}", f"bad{t}", "vdd", "BAm", g)
-        g = f"boostB{t}"
-        n(f"BB{T}T", f"bbt{t}", "ibias", "vss", "BBt", g)
-        n(f"BB{T}1", f"bbf1{t}", f"f{t}", f"bbt{t}", "BBi", g)
-        n(f"BB{T}2", f"bbf2{t}", "fref", f"bbt{t}", "BBi", g)
-        p(f"BB{T}F1", f"bbf1{t}", "vbp", "vdd", "BBf", g)
-        p(f"BB{T}F2", f"bbf2{t}", "vbp", "vdd", "BBf", g)
-        p(f"BB{T}C1", f"g4{t}", "vcpb", f"bbf1{t}", "BBc", g)
-        p(f"BB{T}C2", f"bbd{t}", "vcpb", f"bbf2{t}", "BBc", g)
-        n(f"BB{T}M1", f"g4{t}", f"bbd{t}", "vss", "BBm", g)
-        n(f"BB{T}M2", f"bbd{t}", f"bbd{t}", "vss", "BBm", g)
+        booster("BA", t, (p, "vbp", "vdd"), (n, "ibias", "vss"), "vcna", f"s{t}", "sref", f"g5{t}")
+        booster("BB", t, (n, "ibias", "vss"), (p, "vbp", "vdd"), "vcpb", f"f{t}", "fref", f"g4{t}")
     # switched-capacitor CMFB
     for side, o in (("P", "outp"), ("N", "outn")):
         k = side.lower()
