@@ -110,6 +110,16 @@ def _scripts():
 _LG = ["f"] + [f"{q}{k}{p}" for k in (1, 2) for q in ("va", "vb", "ai", "j") for p in "ri"]
 
 
+def _save(fig, png, n):
+    """Write the figure when it holds n > 0 records; return n (the datasheet's plots hook)."""
+    import matplotlib.pyplot as plt
+    fig.tight_layout()
+    if n:
+        fig.savefig(png, dpi=90)
+    plt.close(fig)
+    return n
+
+
 def _draw_bode(recs, png, names):
     """Loop gain |T| and phase in the subfilter loop, per corner, each source (the floor dashed)."""
     import matplotlib
@@ -143,11 +153,7 @@ def _draw_bode(recs, png, names):
     ph.legend(fontsize=7, loc="lower left")
     for ax in (am, ph):
         ax.grid(alpha=0.3, which="both")
-    fig.tight_layout()
-    if n:
-        fig.savefig(png, dpi=90)
-    plt.close(fig)
-    return n
+    return _save(fig, png, n)
 
 
 def _draw_settling(recs, png, names):
@@ -184,11 +190,7 @@ def _draw_settling(recs, png, names):
     for a in (ax, ay):
         a.grid(alpha=0.3, which="both")
         a.legend(fontsize=7, loc="upper right")
-    fig.tight_layout()
-    if n:
-        fig.savefig(png, dpi=90)
-    plt.close(fig)
-    return n
+    return _save(fig, png, n)
 
 
 # ------------------------------------------------------------------ datasheet
