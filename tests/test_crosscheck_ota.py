@@ -92,3 +92,43 @@ def test_schematic_checks_pass_on_consistent_figures():
 def test_schematic_checks_fail_an_inconsistent_figure(over):
     cs = cc.schematic_checks(schematic_results(**over))
     assert any(not cc.agree(m, h, t, k) for _, m, h, t, k in cs)
+
+
+SIZES = cc.sizes_table()
+
+
+def noise_power(noise=None, power=None):
+    """A consistent noise and power set at tt (noise: factor on the output noise; power: on the power)."""
+    e_n, b, fc = 6.73, 0.65, 400.0
+    hand_n = 1e9 * (e_n * 1e-9 / b) ** 2 * math.pi / 2 * fc * 1e6
+    hand_p = 1e3 * 1.2 * cc.supply_units(SIZES) * cc.IBIAS
+    fig = dict(noise_in=e_n, beta_adb=b, fc_adb=fc, noise_adb=hand_n * (noise or 1.0), power=hand_p * (power or 1.0))
+    return [dict(param=k, corner="tt", value=v) for k, v in fig.items()]
+
+
+def test_supply_units_count_the_branches():
+    # tail + both output branches, the bias (ibias, MB1, MS1, MS4), each booster's two folding devices
+    assert 100 < cc.supply_units(SIZES) < 130
+
+
+@pytest.mark.parametrize("which", ["noise", "power"])
+@pytest.mark.parametrize("factor,ok", [(1.0, True), (0.62, True), (1.28, True),          # inside
+                                       (0.58, False), (1.42, False),                      # just past (noise 40 %)
+                                       (2.0, False), (0.5, False), (-1.0, False)])        # 2x, 1/2, sign
+def test_noise_and_power_checks(which, factor, ok):
+    tol = {"noise": 0.4, "power": 0.3}[which]
+    if which == "power" and 0.6 < factor < 1.4 and abs(factor - 1) > tol:
+        ok = False                                                                        # past power's 30 %
+    cs = cc.schematic_checks(noise_power(**{which: factor}), {"tt": 1.2}, SIZES)
+    mine = [c for c in cs if c[0].startswith("ADB output noise" if which == "noise" else "power")]
+    assert len(mine) == 1
+    _, m, h, t, k = mine[0]
+    assert cc.agree(m, h, t, k) is ok
+
+
+@pytest.mark.parametrize("factor,ok", [(1 - 0.3 * (1 - REL), True), (1 - 0.3 * (1 + REL), False),
+                                       (1 + 0.3 * (1 - REL), True), (1 + 0.3 * (1 + REL), False)])
+def test_power_check_just_past_and_inside(factor, ok):
+    cs = cc.schematic_checks(noise_power(power=factor), {"tt": 1.2}, SIZES)
+    _, m, h, t, k = [c for c in cs if c[0].startswith("power")][0]
+    assert cc.agree(m, h, t, k) is ok

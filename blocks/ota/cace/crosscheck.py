@@ -21,7 +21,15 @@ On the schematic (results_schematic_<form>.json), bench against bench:
 - 0.1 % settling against the single pole 6.9/(2 pi f_c) of the loop bench's crossover (40 %: the
   measured step also carries the bench's 80 ps ramp, the second pole's damping and any slewing; at
   the sizing of cb9a9ea the ratio is 0.78-0.99 over the corners, at the earlier sizings that slewed
-  or rang 2.1-2.9, which this check fails as OA6 does).
+  or rang 2.1-2.9, which this check fails as OA6 does);
+- output noise in the ADB network (from 10 MHz) against the input-referred density at 10 MHz carried by
+  a single pole: (e_n / beta_adb)^2 (pi/2) f_c,adb, beta_adb and f_c,adb from the loop bench (40 %: the
+  density is not white, flicker below and the boosters' shaping above 10 MHz; at f991616 the ratio is
+  0.77-0.79 over the corners);
+- power against vdd x the supply current the unit counts of sizes.yaml give (30 %: the tail and the
+  output branches, I_tail + 2 I_M6; the bias, ibias + MB1 + MS1 + MS4; each booster its two folding
+  devices, 2 I_f, all at 20 uA a unit; the kit's units carry up to 18 % more in wider fingers: at
+  f991616 the ratio is 1.09-1.16).
 
     python blocks/ota/cace/crosscheck.py --form short|full [--source ideal --source schematic]
 exit 1 on a disagreement or a missing figure.
@@ -91,7 +99,22 @@ def ideal_checks(res, gm, a0, vdd):
     return out
 
 
-def schematic_checks(res):
+def supply_units(sizes):
+    """The cell's supply current in units of the 20 uA bias, from sizes.yaml's widths (see above)."""
+    nu = sizes["MB0"]["w"]                                   # one NMOS unit
+    pu = sizes["MB2"]["w"] / (sizes["MB1"]["w"] / nu)        # one PMOS unit: MB2 carries MB1's units
+    main = sizes["M0"]["w"] / nu + 2 * sizes["M6"]["w"] / nu
+    bias = 1 + sizes["MB1"]["w"] / nu + sizes["MS1"]["w"] / pu + sizes["MS4"]["w"] / nu
+    boosters = 2 * (2 * sizes["BAf"]["w"] / nu) + 2 * (2 * sizes["BBf"]["w"] / pu)
+    return main + bias + boosters
+
+
+def sizes_table():
+    import yaml
+    return yaml.safe_load((ROOT / "blocks" / "ota" / "xschem" / "sizes.yaml").read_text())
+
+
+def schematic_checks(res, vdd=None, sizes=None):
     """[(what, measured, hand, tolerance, kind)] on the cell's results; kind 'both' holds the ratio
     on both sides, 'above' and 'below' one side of a bracket."""
     out = []
@@ -113,6 +136,16 @@ def schematic_checks(res):
         if c in fc:
             out.append((f"0.1 % settling vs the single pole 6.9/(2 pi f_c) {c} (ns)", v,
                         1e9 * LN1000 / (2 * math.pi * fc[c] * 1e6), 0.4, "both"))
+    e_n, b_a, f_a = by(res, "noise_in"), by(res, "beta_adb"), by(res, "fc_adb")
+    for c, v in by(res, "noise_adb").items():
+        if c in e_n and c in b_a and c in f_a:
+            hand = 1e9 * (e_n[c] * 1e-9 / b_a[c]) ** 2 * math.pi / 2 * f_a[c] * 1e6      # nV2 = 1e-9 V^2
+            out.append((f"ADB output noise vs (e_n/beta)^2 (pi/2) f_c {c} (nV2)", v, hand, 0.4, "both"))
+    if vdd and sizes:
+        amps = supply_units(sizes) * IBIAS
+        for c, v in by(res, "power").items():
+            if c in vdd:
+                out.append((f"power vs vdd x the unit counts' current {c} (mW)", v, 1e3 * vdd[c] * amps, 0.3, "both"))
     return out
 
 
@@ -147,7 +180,7 @@ def main(argv=None):
             continue
         res = json.loads(p.read_text())
         cs = ([c + ("both",) for c in ideal_checks(res, gm, a0, vdd_table())] if src == "ideal"
-              else schematic_checks(res))
+              else schematic_checks(res, vdd_table(), sizes_table()))
         if not cs:
             print(f"CROSS ota {src}: no figures to check")
             bad += 1
